@@ -1,0 +1,45 @@
+* bench-side parts of the culvert-mixer testbenches
+* these are the only ideal elements; none of them is part of the IP
+
+* rf source: 50 ohm, series coil of Q = 10, pad capacitance
+.subckt bench_rf_source rf_in vss vrf=0 frf=403.5e6 lcoil=80n
+vsrc emf vss dc 0 sin(0 {vrf} {frf})
+rsrc emf n1 50
+lcoil n1 n2 {lcoil}
+rcoil n2 rf_in {6.283185307*frf*lcoil/10}
+cpad rf_in vss 0.25p
+.ends bench_rf_source
+
+* lo drive: two 50 ohm sources in antiphase, 300 mV peak open-circuit each
+.subckt bench_lo_source lo_p lo_n vss vlo=0.3 flo=402.5e6
+vlop ep vss dc 0 sin(0 {vlo} {flo} 0 0 0)
+vlon en vss dc 0 sin(0 {vlo} {flo} 0 0 180)
+rlop ep lo_p 50
+rlon en lo_n 50
+.ends bench_lo_source
+
+* if amplifier input model
+.subckt bench_if_load if_p if_n vss
+cifp if_p vss 0.5p
+cifn if_n vss 0.5p
+rif if_p if_n 200k
+.ends bench_if_load
+
+* tester load on the test pin
+.subckt bench_test_pin test_out vss
+ctest test_out vss 100p
+.ends bench_test_pin
+
+* logic-level drive for a select or test input: 1 kohm source, 1 ns edges
+.subckt bench_logic_drive out vss vdd=1.8 ton=1 toff=1
+vdrv d vss dc 0 pwl(0 0 {ton} 0 {ton+1n} {vdd} {toff} {vdd} {toff+1n} 0)
+rdrv d out 1k
+.ends bench_logic_drive
+
+* nominal bias reference current in uA at inom, from the constant-gm law
+* I = 10 uA (T / 300.15 K) (5690 ohm / RB), with RB read from a bench copy of the bias resistor
+.subckt bench_iref_nominal inom vss
+isense vss rsense 10u
+xrsense rsense vss vss sky130_fd_pr__res_high_po w=1.41 l=23.5
+bnominal inom vss v = 10*(temper + 273.15)/300.15*5690/(v(rsense)/10u)
+.ends bench_iref_nominal

@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} 0 -600 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 -570 0 0 {name=p2 lab=if_p}
+C {devices/iopin.sym} 0 -540 0 0 {name=p3 lab=if_n}
+C {devices/iopin.sym} 0 -510 0 0 {name=p4 lab=vss}
+T {loads} 60 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 100 -240 0 0 {name=RLP W=1.41 L=34.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 -270 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 100 -210 0 0 {name=l2 lab=if_p}
+C {devices/lab_pin.sym} 80 -240 0 0 {name=l3 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 -240 0 0 {name=RLN W=1.41 L=34.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 -270 0 0 {name=l4 lab=vdd}
+C {devices/lab_pin.sym} 200 -210 0 0 {name=l5 lab=if_n}
+C {devices/lab_pin.sym} 180 -240 0 0 {name=l6 lab=vss}
+T {8.3 kohm for 0.5 V at 60 uA,
+w = 1.41 um like RB and Rs so the gain ratio holds} 40 -160 0 0 0.2 0.2 {}
+T {if filter} 460 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -240 0 0 {name=CFP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -270 0 0 {name=l7 lab=if_p}
+C {devices/lab_pin.sym} 500 -210 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -240 0 0 {name=CFN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -270 0 0 {name=l9 lab=if_n}
+C {devices/lab_pin.sym} 600 -210 0 0 {name=l10 lab=vss}
+T {1.9 pF a side, pole near 10 MHz against the LO feedthrough} 440 -160 0 0 0.2 0.2 {}
+T {estimated wire loads} 760 -340 0 0 0.3 0.3 {}
+C {devices/capa.sym} 800 -240 0 0 {name=CWP m=1 value=10f}
+C {devices/lab_pin.sym} 800 -270 0 0 {name=l11 lab=if_p}
+C {devices/lab_pin.sym} 800 -210 0 0 {name=l12 lab=vss}
+C {devices/capa.sym} 900 -240 0 0 {name=CWN m=1 value=10f}
+C {devices/lab_pin.sym} 900 -270 0 0 {name=l13 lab=if_n}
+C {devices/lab_pin.sym} 900 -210 0 0 {name=l14 lab=vss}
