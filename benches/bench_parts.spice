@@ -43,3 +43,10 @@ isense vss rsense 10u
 xrsense rsense vss vss sky130_fd_pr__res_high_po w=1.41 l=23.5
 bnominal inom vss v = 10*(temper + 273.15)/300.15*5690/(v(rsense)/10u)
 .ends bench_iref_nominal
+
+* test pin preset: holds the pin at level through 10 ohm, and lets it go for open seconds every period
+.subckt bench_pin_preset pin level vss start=1u open=20u period=25u
+vctl ctl vss pulse(1 0 {start} 1n 1n {open} {period})
+spreset pin level ctl vss preset_switch
+.model preset_switch sw vt=0.5 vh=0.2 ron=10 roff=1e12
+.ends bench_pin_preset

@@ -1,0 +1,75 @@
+* culvert-mixer bias start-up: supply ramps of 1 us and 100 us, and a start from the full-supply operating point
+
+.include $ROOT/benches/bench_parts.spice
+.include $ROOT/spice/culvert_mixer.spice
+
+* three mixers, each with its own supply
+vfast vdd_fast 0 pwl(0 0 1u {vdd})
+vslow vdd_slow 0 pwl(0 0 100u {vdd})
+vfull vdd_full 0 {vdd}
+
+xfast vdd_fast 0 rf_fast lop_fast lon_fast ifp_fast ifn_fast pin_fast 0 0 0 0 culvert_mixer
+xslow vdd_slow 0 rf_slow lop_slow lon_slow ifp_slow ifn_slow pin_slow 0 0 0 0 culvert_mixer
+xfull vdd_full 0 rf_full lop_full lon_full ifp_full ifn_full pin_full 0 0 0 0 culvert_mixer
+
+* rf and lo idle
+xrf_fast rf_fast 0 bench_rf_source vrf=0 lcoil=73n
+xrf_slow rf_slow 0 bench_rf_source vrf=0 lcoil=73n
+xrf_full rf_full 0 bench_rf_source vrf=0 lcoil=73n
+xlo_fast lop_fast lon_fast 0 bench_lo_source vlo=0
+xlo_slow lop_slow lon_slow 0 bench_lo_source vlo=0
+xlo_full lop_full lon_full 0 bench_lo_source vlo=0
+xif_fast ifp_fast ifn_fast 0 bench_if_load
+xif_slow ifp_slow ifn_slow 0 bench_if_load
+xif_full ifp_full ifn_full 0 bench_if_load
+xpin_fast pin_fast 0 bench_test_pin
+xpin_slow pin_slow 0 bench_test_pin
+xpin_full pin_full 0 bench_test_pin
+xnominal inom 0 bench_iref_nominal
+
+.control
+set num_threads=1
+save v(vdd_fast) v(vdd_slow) v(inom) v(xfast.xbias.st)
++ @m.xfast.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
++ @m.xslow.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
++ @m.xfull.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+tran 10n 130u 0 50n
+
+let i_fast = @m.xfast.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
+let i_slow = @m.xslow.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
+let i_full = @m.xfull.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
+let last = length(time) - 1
+let iref_ua = i_full[last]
+let iref_nominal_ua = v(inom)[last]
+print iref_ua iref_nominal_ua
+
+* settling: the last time each current is more than 2 % from its final value
+let e_fast = abs(i_fast/i_fast[last] - 1)
+let e_slow = abs(i_slow/i_slow[last] - 1)
+let e_full = abs(i_full/i_full[last] - 1)
+let v90 = 0.9*v(vdd_fast)[last]
+meas tran t90_fast when v(vdd_fast)=$&v90 rise=1
+meas tran t90_slow when v(vdd_slow)=$&v90 rise=1
+meas tran tset_fast when e_fast=0.02 cross=last
+meas tran tset_slow when e_slow=0.02 cross=last
+let e_full_max = maximum(e_full)
+print e_full_max
+
+let iref_error = abs(iref_ua/iref_nominal_ua - 1)
+if iref_error > 0.3
+  echo "bias reference current more than 30 % from nominal: no figure printed"
+else
+  let settle_us = (tset_fast - t90_fast)*1e6
+  print settle_us
+  let settle_us = (tset_slow - t90_slow)*1e6
+  print settle_us
+  if e_full_max < 0.02
+    let settle_us = 0
+  else
+    meas tran tset_full when e_full=0.02 cross=last
+    let settle_us = tset_full*1e6
+  end
+  print settle_us
+end
+.endc
+.end
