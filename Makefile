@@ -6,9 +6,14 @@ PYTHON ?= python3
 LEAF_CELLS := culvert_transconductor culvert_switches culvert_loads culvert_bias culvert_test_mux
 NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists conversion test signoff clean
+.PHONY: all setup netlists conversion pytest signoff test crossings clean
 
 all: netlists
+
+setup:
+	@for tool in ngspice xschem signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 netlists: $(NETLISTS)
 
@@ -18,6 +23,27 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || (cat build/xschem/$*.log; exit 1)
+
+# main job: the whole mixer's conversion gain and power at tt
+conversion: setup netlists
+	signoff sim signoff/culvert.toml conversion --corner tt
+
+pytest: setup netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup netlists
+	signoff run signoff/culvert.toml
+
+# what CI runs; the pending list is printed whatever the verdict
+test: setup netlists
+	$(PYTHON) -m pytest -q tests
+	status=0; signoff run signoff/culvert.toml || status=$$?; \
+	  echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+# crossings of the specification's ranges, outside CI
+crossings: setup netlists
+	for corner in ss_hot_low_res ff_hot_low_vdd ss_low_passives ff_high_passives; do \
+	  signoff sim benches/crossings.toml conversion --corner $$corner; done
 
 clean:
 	rm -rf build spec

@@ -28,7 +28,7 @@ let if_dc_v = v(if_p)
 print x_dc_v if_dc_v
 
 * 1 us to settle, then a 2 us window of 807 rf, 805 lo and 2 if periods
-tran 0.1n 3u 0 0.1n
+tran 0.05n 3u 0 0.05n
 linearize v(vdd) v(inom) v(rf_in) v(if_p) v(if_n) v(xdut.x) i(vsup) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 let t = time
 let win = t ge 1u
@@ -51,13 +51,15 @@ let if_mean_v = mean(win*v(if_p))/share
 print iref_ua iref_nominal_ua x_mean_v if_mean_v if_amplitude_mv rf_amplitude_mv
 
 * a dead or runaway bias loop is a valid operating point, so no figure then
+* fails closed: a missing reading leaves the error at 1
+let iref_error = 1
 let iref_error = abs(iref_ua/iref_nominal_ua - 1)
-if iref_error > 0.3
-  echo "bias reference current more than 30 % from nominal: no figure printed"
-else
+if iref_error < 0.3
   let cg_db = 20*log10(if_amplitude_mv/rf_amplitude_mv)
   let power_mw = -mean(win*i(vsup)*v(vdd))/share*1e3
   print cg_db power_mw
+else
+  echo "bias reference current missing or more than 30 % from nominal: no figure printed"
 end
 .endc
 .end

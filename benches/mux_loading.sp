@@ -28,7 +28,7 @@ xif_b ifp_b ifn_b 0 bench_if_load
 set num_threads=1
 save v(rf_a) v(ifp_a) v(ifn_a) v(rf_b) v(ifp_b) v(ifn_b) v(inom) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 
-tran 0.1n 3u 0 0.1n
+tran 0.05n 3u 0 0.05n
 linearize v(rf_a) v(ifp_a) v(ifn_a) v(rf_b) v(ifp_b) v(ifn_b) v(inom) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 let t = time
 let win = t ge 1u
@@ -51,12 +51,14 @@ let iref_ua = mean(win*@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id])/share*1
 let iref_nominal_ua = mean(win*v(inom))/share
 print iref_ua iref_nominal_ua cg_with_mux_db cg_without_mux_db
 
+* fails closed: a missing reading leaves the error at 1
+let iref_error = 1
 let iref_error = abs(iref_ua/iref_nominal_ua - 1)
-if iref_error > 0.3
-  echo "bias reference current more than 30 % from nominal: no figure printed"
-else
+if iref_error < 0.3
   let cg_change_db = cg_with_mux_db - cg_without_mux_db
   print cg_change_db
+else
+  echo "bias reference current missing or more than 30 % from nominal: no figure printed"
 end
 .endc
 .end

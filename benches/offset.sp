@@ -30,12 +30,14 @@ let iref_ua = mean(win*@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id])/share*1
 let iref_nominal_ua = mean(win*v(inom))/share
 print iref_ua iref_nominal_ua
 
+* fails closed: a missing reading leaves the error at 1
+let iref_error = 1
 let iref_error = abs(iref_ua/iref_nominal_ua - 1)
-if iref_error > 0.3
-  echo "bias reference current more than 30 % from nominal: no figure printed"
-else
+if iref_error < 0.3
   let offset_mv = mean(win*(v(if_p) - v(if_n)))/share*1e3
   print offset_mv
+else
+  echo "bias reference current missing or more than 30 % from nominal: no figure printed"
 end
 .endc
 .end

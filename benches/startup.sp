@@ -55,10 +55,10 @@ meas tran tset_slow when e_slow=0.02 cross=last
 let e_full_max = maximum(e_full)
 print e_full_max
 
+* fails closed: a missing reading leaves the error at 1
+let iref_error = 1
 let iref_error = abs(iref_ua/iref_nominal_ua - 1)
-if iref_error > 0.3
-  echo "bias reference current more than 30 % from nominal: no figure printed"
-else
+if iref_error < 0.3
   let settle_us = (tset_fast - t90_fast)*1e6
   print settle_us
   let settle_us = (tset_slow - t90_slow)*1e6
@@ -70,6 +70,8 @@ else
     let settle_us = tset_full*1e6
   end
   print settle_us
+else
+  echo "bias reference current missing or more than 30 % from nominal: no figure printed"
 end
 .endc
 .end

@@ -1,0 +1,60 @@
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "benches"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+MIXER_INCLUDE = ".include $ROOT/spice/culvert_mixer.spice"
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# typical corner, included file by file as the sign-off tool does
+HEADER = """* stand-in run at tt
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include {m}/continuous/parameters_fet_tt.spice
+.include {m}/continuous/parameters_res_nom.spice
+.include {m}/continuous/parameters_cap_nom.spice
+.include {m}/continuous/models_global.spice
+.include {m}/continuous/models_fet.spice
+.include {m}/continuous/models_resistors.spice
+.include {m}/continuous/models_capacitors.spice
+.temp 27
+.param vdd=1.8 vdd_final=1.8
+"""
+
+DEFAULTS = {
+    "standin_gain": 7.962,
+    "standin_mux_factor": 1.0,
+    "standin_offset": 0.0,
+    "standin_iref": 10e-6,
+    "standin_tau": 1e-9,
+    "standin_isupply": 100e-6,
+}
+
+
+def run_bench(deck, mixer="standin_mixer.spice", **params):
+    """Run a bench deck on the stand-in mixer and return every figure it printed."""
+    values = dict(DEFAULTS, **params)
+    text = (ROOT / "benches" / deck).read_text()
+    if MIXER_INCLUDE not in text:
+        raise ValueError(f"{deck} does not include the mixer as expected")
+    text = text.replace(MIXER_INCLUDE, f".include {CASES / mixer}")
+    text = text.replace("$ROOT", str(ROOT))
+    title, body = text.split("\n", 1)
+    settings = ".param " + " ".join(f"{name}={value!r}" for name, value in values.items())
+    deck_text = "\n".join([title, HEADER.format(m=MODELS), settings, body])
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "run.sp"
+        path.write_text(deck_text)
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
+                                text=True, timeout=600)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures, result.stdout
