@@ -16,20 +16,20 @@ C {devices/iopin.sym} 0 -520 0 0 {name=p9 lab=sel_2}
 C {devices/iopin.sym} 0 -490 0 0 {name=p10 lab=sel_3}
 C {devices/iopin.sym} 0 -460 0 0 {name=p11 lab=test_out}
 T {x channel} 160 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 200 -300 0 0 {name=RX W=1.41 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -300 0 0 {name=RX W=0.35 L=13.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -330 0 0 {name=l1 lab=x}
 C {devices/lab_pin.sym} 200 -270 0 0 {name=l2 lab=x_mux}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l3 lab=vss}
-T {16.9 kohm at tt, about eight times the gate,
-so the LO ripple at x falls here and not across
-the gate, and the gate hangs off x through it.
-Pin settles in under 15 us from a rail} 120 -250 0 0 0.2 0.2 {}
+T {14 kohm at tt, 15 kohm at ss_cold, six times the
+gate, so the LO ripple at x falls here and not across
+the gate. No larger, for settling from vdd at ss_cold.
+Minimum width, since its own capacitance adds to Cp} 120 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MN0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l4 lab=x_mux}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l5 lab=sel_0}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l6 lab=test_out}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l7 lab=vss}
-T {2.2 kohm at 0.45 V, ss_cold} 360 -370 0 0 0.2 0.2 {}
+T {2.4 kohm at 0.45 V, ss_cold} 360 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 0 {name=MP0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -330 0 1 {name=l8 lab=x_mux}
 C {devices/lab_pin.sym} 540 -300 0 0 {name=l9 lab=sel_0_n}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 1280 -330 0 1 {name=l28 lab=if_p}
 C {devices/lab_pin.sym} 1240 -300 0 0 {name=l29 lab=sel_1_n}
 C {devices/lab_pin.sym} 1280 -270 0 1 {name=l30 lab=test_out}
 C {devices/lab_pin.sym} 1280 -300 0 1 {name=l31 lab=vdd}
-T {lvt, 3.6 kohm at 0.95 V, ss_cold.
+T {lvt, 3.4 kohm at 0.95 V, ss_cold.
 No larger, to keep leakage and
 capacitance off the IF node} 1220 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=MD1 W=0.42 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -125,14 +125,15 @@ C {devices/lab_pin.sym} 2520 -330 0 1 {name=l64 lab=vbias_test}
 C {devices/lab_pin.sym} 2480 -300 0 0 {name=l65 lab=sel_3}
 C {devices/lab_pin.sym} 2520 -270 0 1 {name=l66 lab=test_out}
 C {devices/lab_pin.sym} 2520 -300 0 1 {name=l67 lab=vss}
-T {lvt, 1.4 kohm at 0.6 V, ss_cold} 2440 -250 0 0 0.2 0.2 {}
+T {lvt, 1.2 kohm at 0.6 V, ss_cold} 2440 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 -300 0 0 {name=MP3 W=6 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2680 -330 0 1 {name=l68 lab=vbias_test}
 C {devices/lab_pin.sym} 2640 -300 0 0 {name=l69 lab=sel_3_n}
 C {devices/lab_pin.sym} 2680 -270 0 1 {name=l70 lab=test_out}
 C {devices/lab_pin.sym} 2680 -300 0 1 {name=l71 lab=vdd}
-T {lvt, 3.7 kohm at 0.9 V, ss_cold, where
-the nfet has lost its overdrive} 2620 -250 0 0 0.2 0.2 {}
+T {lvt, carries the top of the range at ss_cold,
+where the nfet has lost its overdrive. The gate
+stays under 3.8 kohm from 0.6 to 0.9 V} 2620 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -100 0 0 {name=MD3 W=0.42 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -130 0 1 {name=l72 lab=sel_3}
 C {devices/lab_pin.sym} 2280 -100 0 0 {name=l73 lab=vdd}
@@ -151,7 +152,7 @@ C {devices/lab_pin.sym} 2680 -70 0 1 {name=l82 lab=sel_3_n}
 C {devices/lab_pin.sym} 2680 -100 0 1 {name=l83 lab=vdd}
 T {local inverter} 2480 -40 0 0 0.2 0.2 {}
 T {estimated wire loads} 2960 -420 0 0 0.3 0.3 {}
-C {devices/capa.sym} 3000 -300 0 0 {name=CWX m=1 value=3f}
+C {devices/capa.sym} 3000 -300 0 0 {name=CWX m=1 value=1f}
 C {devices/lab_pin.sym} 3000 -330 0 0 {name=l84 lab=x}
 C {devices/lab_pin.sym} 3000 -270 0 0 {name=l85 lab=vss}
 C {devices/capa.sym} 3100 -300 0 0 {name=CWIP m=1 value=10f}
@@ -166,5 +167,5 @@ C {devices/lab_pin.sym} 3300 -270 0 0 {name=l91 lab=vss}
 C {devices/capa.sym} 3400 -300 0 0 {name=CWT m=1 value=20f}
 C {devices/lab_pin.sym} 3400 -330 0 0 {name=l92 lab=test_out}
 C {devices/lab_pin.sym} 3400 -270 0 0 {name=l93 lab=vss}
-T {x is kept short, the mux sits
-beside the core} 2960 -240 0 0 0.2 0.2 {}
+T {RX and the x gate sit at the core's edge,
+so the long run is on test_out, not on x} 2960 -240 0 0 0.2 0.2 {}
