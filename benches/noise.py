@@ -1,0 +1,453 @@
+#!/usr/bin/env python3
+"""Noise bench: the SSB noise figure estimate of culvert_mixer at one corner.
+
+ngspice has no periodic noise analysis, so every figure printed here is an estimate. The densities come from
+.noise at the quiescent point and the switching from one LO period of a transient, combined by the method of
+"Periodic Time-Varying Noise in Current-Commutating CMOS Mixers" (B. Guo and G. Wen, Progress In
+Electromagnetics Research, 2011), Section 2.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).absolute().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from culvert import lptv, spice_io  # noqa: E402
+
+F_LO = 402.5e6
+F_IF = 1e6
+F_RF = F_LO + F_IF
+LO_AMPLITUDE = 0.3
+ORDERS = 25
+SAMPLES = lptv.SAMPLES_PER_ORDER * ORDERS
+SETTLE = 1e-6
+SETTLED_VOLTS = 1e-3
+IREF_VECTOR = "@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]"
+IREF_WINDOW = 0.3
+CP_CHECK = 50e-15
+CP_CHECK_TOLERANCE = 3e-15
+T0_KELVIN = 290.0
+
+SWITCH_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+SWITCH_PATH = [("xdut", "culvert_mixer"), ("xcore", "culvert_core"), ("xsw", "culvert_switches")]
+TOP_NODES = "vdd 0 rf_in lo_p lo_n if_p if_n test_out sel_0 sel_1 sel_2 sel_3".split()
+GROUND = {"0", "gnd"}
+SPICE = [ROOT / "spice" / "culvert_core.spice", ROOT / "spice" / "culvert_mixer.spice"]
+
+# a log line that voids a run
+FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                     r"interrupted due to error|Timestep too small|no such command|"
+                     r"is not a valid .* line, ignored|"
+                     r"^Undefined parameter|Unable to open input file|no such vector|no such plot|has no AC value|"
+                     r"Transient op started|^Too (few|many) parameters for subcircuit", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+class Corner:
+    def __init__(self):
+        names = ("HEADER", "NETLIST", "DIR", "CORNER", "TEMP")
+        missing = [f"SIGNOFF_{name}" for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+        if missing:
+            raise BenchError("not set: " + ", ".join(missing))
+        self.header = Path(os.environ["SIGNOFF_HEADER"]).absolute()
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).absolute()
+        self.folder = Path(os.environ["SIGNOFF_DIR"]).absolute()
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} does not exist")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+
+def simulate(corner, name, text):
+    deck, log = corner.folder / f"{name}.sp", corner.folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=handle,
+                              stderr=subprocess.STDOUT, timeout=600)
+    output = log.read_text()
+    found = FAILURE.search(output)
+    if done.returncode != 0 or found:
+        reason = f"exit code {done.returncode}"
+        if found:
+            reason = output[output.rfind("\n", 0, found.start()) + 1:].split("\n")[0].strip()
+        raise BenchError(f"ngspice failed on {deck}: {reason}; see {log}")
+
+
+def deck(title, parts, control):
+    return "\n".join([f"* culvert-mixer noise bench: {title}", *parts, "", ".control", "set num_threads=1",
+                      *control, ".endc", ".end", ""])
+
+
+# netlist
+
+class Switches:
+    """The switching pair as drawn in culvert_switches, and the top-level names of its nodes."""
+
+    def __init__(self, cells):
+        if "culvert_switches" not in cells:
+            raise BenchError("culvert_switches is not in $SIGNOFF_NETLIST")
+        devices = [device for device in cells["culvert_switches"].instances() if device[2] == SWITCH_MODEL]
+        gates = list(dict.fromkeys(nodes[1] for _, nodes, _, _ in devices))
+        if len(gates) != 2:
+            raise BenchError(f"culvert_switches has {SWITCH_MODEL} devices on {len(gates)} gate nets, not 2")
+        self.sides = [[device for device in devices if device[1][1] == gate] for gate in gates]
+        for gate, side in zip(gates, self.sides):
+            if len({nodes[0] for _, nodes, _, _ in side}) != 1:
+                raise BenchError(f"the switches on gate {gate} drive more than one drain")
+        sources = {nodes[2] for _, nodes, _, _ in devices}
+        bodies = {nodes[3] for _, nodes, _, _ in devices}
+        if len(sources) != 1 or len(bodies) != 1:
+            raise BenchError("the switches do not share one source (the tail) and one body")
+
+        self.gate = [top_node(cells, SWITCH_PATH, gate) for gate in gates]
+        self.drain = [top_node(cells, SWITCH_PATH, side[0][1][0]) for side in self.sides]
+        self.tail = top_node(cells, SWITCH_PATH, sources.pop())
+        self.body = top_node(cells, SWITCH_PATH, bodies.pop())
+
+
+def top_node(cells, path, node):
+    """The name at the top level of the bench of a node in the innermost cell of path."""
+    for depth in range(len(path) - 1, -1, -1):
+        instance, cell = path[depth]
+        ports = cells[cell].ports
+        if node not in ports:
+            return ".".join(name for name, _ in path[:depth + 1]) + "." + node
+        if depth == 0:
+            nodes = TOP_NODES
+        else:
+            parent = cells[path[depth - 1][1]]
+            matches = [nodes for name, nodes, _, _ in parent.instances() if name == instance]
+            if len(matches) != 1:
+                raise BenchError(f"{parent.name} has no single instance {instance}")
+            nodes = matches[0]
+        if len(nodes) != len(ports):
+            raise BenchError(f"{instance} connects {len(nodes)} nodes to the {len(ports)} ports of {cell}")
+        node = nodes[ports.index(node)]
+    return node
+
+
+def voltage(node):
+    return "0" if node in GROUND else f"v({node})"
+
+
+def coil():
+    """The conversion bench's coil, so that both benches see the same match."""
+    conversion = ROOT / "benches" / "conversion.sp"
+    cards = [line for line in conversion.read_text().lower().split("\n")
+             if re.match(r"x\S*\s.*\bbench_rf_source\b", line)]
+    if len(cards) != 1:
+        raise BenchError(f"{conversion} has {len(cards)} bench_rf_source instances, not 1")
+    found = re.search(r"\blcoil\s*=\s*(\S+)", cards[0])
+    return f" lcoil={found[1]}" if found else ""
+
+
+def mixer_deck(corner, title, lo_amplitude, parts, control, supply_ac=False):
+    include = [corner.header, corner.netlist, *SPICE, ROOT / "benches" / "bench_parts.spice"]
+    lines = [f'.include "{path}"' for path in include]
+    lines += [
+        "",
+        f"vsup vdd 0 dc {{vdd}}{' ac 1' if supply_ac else ''}",
+        "xdut " + " ".join(TOP_NODES) + " culvert_mixer",
+        f"xrf rf_in 0 bench_rf_source vrf=0 frf={F_RF:.6g}{coil()}",
+        f"xlo lo_p lo_n 0 bench_lo_source vlo={lo_amplitude} flo={F_LO:.6g}",
+        "xif if_p if_n 0 bench_if_load",
+        "xpin test_out 0 bench_test_pin",
+        "xnominal inom 0 bench_iref_nominal",
+        "",
+        "* test mode off",
+        *(f"rsel{index} sel_{index} 0 1k" for index in range(4)),
+        "",
+        *parts,
+    ]
+    return deck(title, lines, control)
+
+
+def check_bias(iref_ua, nominal_ua, where):
+    """A dead or runaway bias loop is a valid operating point, so no estimate is formed from one."""
+    if not (nominal_ua > 0 and abs(iref_ua / nominal_ua - 1) <= IREF_WINDOW):
+        raise BenchError(f"the bias reference current in {where} is {iref_ua:.3g} uA, more than "
+                         f"{IREF_WINDOW:.0%} from its nominal {nominal_ua:.3g} uA")
+
+
+# switch bias over one LO period
+
+def switching(corner, switches):
+    period = 1 / F_LO
+    nodes = [*switches.gate, *switches.drain, switches.tail, switches.body]
+    probes = list(dict.fromkeys(voltage(node) for node in nodes if node not in GROUND))
+    vectors = probes + [IREF_VECTOR, "v(inom)"]
+    stop = SETTLE + 2 * period
+    control = [
+        "save " + " ".join(vectors),
+        f"tran {period / SAMPLES:.6g} {stop:.9g} {SETTLE - 0.1 * period:.9g}",
+        "wrdata transient.txt " + " ".join(vectors),
+    ]
+    simulate(corner, "transient", mixer_deck(corner, "transient with the lo running", LO_AMPLITUDE, [], control))
+    time, values = spice_io.read_wrdata(corner.folder / "transient.txt", vectors)
+    values["0"] = np.zeros_like(time)
+
+    def period_of(vector, back):
+        grid = stop - back * period + period * np.arange(SAMPLES) / SAMPLES
+        if grid[0] < time[0]:
+            raise BenchError("the transient saved less than two LO periods")
+        return np.interp(grid, time, values[vector])
+
+    for vector in probes:
+        drift = abs(np.mean(period_of(vector, 1)) - np.mean(period_of(vector, 2)))
+        if drift > SETTLED_VOLTS:
+            raise BenchError(f"{vector} moves {drift * 1e3:.2f} mV between the last two LO periods, "
+                             "so it has not settled")
+
+    # vgs, vds and vbs of each side over the last period
+    tail = period_of(voltage(switches.tail), 1)
+    bias = [np.column_stack([period_of(voltage(switches.gate[side]), 1) - tail,
+                             period_of(voltage(switches.drain[side]), 1) - tail,
+                             period_of(voltage(switches.body), 1) - tail]) for side in (0, 1)]
+    iref_ua = float(np.mean(period_of(IREF_VECTOR, 1))) * 1e6
+    nominal_ua = float(np.mean(period_of("v(inom)", 1)))
+    return bias, iref_ua, nominal_ua
+
+
+# gm of each side from a dc table of the same devices
+
+def device_lines(side, drain, gate, source, body):
+    lines = []
+    for name, _, model, parameters in side:
+        values = " ".join(f"{key}={value}" for key, value in parameters.items())
+        lines.append(f"x{name}_{drain} {drain} {gate} {source} {body} {model} {values}")
+    return lines
+
+
+def gm_waveforms(corner, switches, bias):
+    points = np.vstack(bias)
+    low, span = points.min(axis=0), np.ptp(points, axis=0)
+    vgs_step = 2e-3
+    vgs = np.round(low[0], 3) - 10 * vgs_step + vgs_step * np.arange(int(span[0] / vgs_step) + 21)
+    vds_step = np.round(span[1] / 4 + 0.01, 3)
+    vds = np.round(low[1], 3) - 0.02 + vds_step * np.arange(5)
+    vbs = np.round(low[2], 3) - 0.02 + 0.5 * (span[2] + 0.04) * np.arange(3)
+
+    parts = [f'.include "{corner.header}"', "vg g 0 dc 0", "vd d 0 dc 0", "vb b 0 dc 0",
+             "vm1 d d1 dc 0", "vm2 d d2 dc 0"]
+    parts += device_lines(switches.sides[0], "d1", "g", "0", "b")
+    parts += device_lines(switches.sides[1], "d2", "g", "0", "b")
+    sweep = (f"dc vg {vgs[0]:.9g} {vgs[-1] + vgs_step / 2:.9g} {vgs_step:.9g} "
+             f"vd {vds[0]:.9g} {vds[-1] + vds_step / 2:.9g} {vds_step:.9g}")
+    control = []
+    for index, level in enumerate(vbs):
+        control += [f"alter vb dc = {level:.9g}", sweep, f"wrdata table_{index}.txt i(vm1) i(vm2) v(d) v(b)"]
+    simulate(corner, "gm_table", deck(f"switch gm table at {corner.name}", parts, control))
+
+    table = np.empty((2, vgs.size, vds.size, vbs.size))
+    for index in range(vbs.size):
+        scale, values = spice_io.read_wrdata(corner.folder / f"table_{index}.txt",
+                                             ["i(vm1)", "i(vm2)", "v(d)", "v(b)"])
+        asked = (np.tile(vgs, vds.size), np.repeat(vds, vgs.size), np.full(vgs.size * vds.size, vbs[index]))
+        found = (scale, values["v(d)"], values["v(b)"])
+        if scale.size != vgs.size * vds.size or not all(np.allclose(read, wanted, rtol=0, atol=1e-6)
+                                                        for read, wanted in zip(found, asked)):
+            raise BenchError(f"table_{index}.txt does not hold the {vgs.size} by {vds.size} points asked for")
+        for side, vector in enumerate(("i(vm1)", "i(vm2)")):
+            current = values[vector].reshape(vds.size, vgs.size).T
+            table[side, :, :, index] = np.gradient(current, vgs, axis=0)
+    return [lptv.grid_lookup([vgs, vds, vbs], table[side], bias[side]) for side in (0, 1)]
+
+
+# one switch side at the bias of gm1max
+
+def switch_noise(corner, switches, bias, gm_max):
+    vgs, vds, vbs = bias
+    parts = [f'.include "{corner.header}"', f"vg g 0 dc {vgs:.6g} ac 1", f"vd d 0 dc {vds:.6g}",
+             f"vb b 0 dc {vbs:.6g}", "vm1 d d1 dc 0", "hout out 0 vm1 1"]
+    parts += device_lines(switches.sides[0], "d1", "g", "0", "b")
+    control = ["set sqrnoise", f"noise v(out) vg lin 2 {F_IF:.6g} {2 * F_IF:.6g} 1", "setplot previous",
+               "set wr_singlescale", "set wr_vecnames", "wrdata switch_noise.txt all"]
+    simulate(corner, "switch_noise", deck(f"one switch at the bias of gm1max at {corner.name}", parts, control))
+
+    _, frequency, values = spice_io.read_wrdata_named(corner.folder / "switch_noise.txt")
+    at = int(np.argmin(abs(frequency - F_IF)))
+    total = values["onoise_spectrum"][at]
+    flicker = sum(vector[at] for name, vector in values.items() if name.endswith(".1overf"))
+    if not (total > 0 and flicker > 0):
+        raise BenchError("the switch shows no drain current noise or no flicker noise in .noise")
+    return total - flicker, flicker / gm_max ** 2
+
+
+# tail capacitance
+
+def tail_capacitance(corner, tail, extra=0.0):
+    parts = [f"iprobe 0 {tail} dc 0 ac 1"]
+    if extra:
+        parts.append(f"cknown {tail} 0 {extra:.6g}")
+    name = "cp_check" if extra else "cp_probe"
+    control = [f"ac lin 2 {F_LO:.6g} {F_LO * 1.001:.6g}", f"wrdata {name}.txt {voltage(tail)}"]
+    simulate(corner, name, mixer_deck(corner, "ac probe at the tail, lo at its common mode", 0, parts, control))
+    frequency, values = spice_io.read_wrdata(corner.folder / f"{name}.txt", [voltage(tail)], complex_values=True)
+    admittance = 1 / values[voltage(tail)][0]
+    return admittance.imag / (2 * np.pi * frequency[0])
+
+
+# densities at the quiescent point
+
+def contributions(values):
+    """{generator: density} of a noise plot, each device once, without its own parts (.id, _thermal and so on)."""
+    names = [name for name in values if name.startswith("onoise") and name != "onoise_spectrum"]
+
+    def is_part(name):
+        return any(name.startswith((other + ".", other + "_")) for other in names if other != name)
+
+    return {name: values[name] for name in names if not is_part(name)}
+
+
+def group(name, switch_cell):
+    """The term that a noise generator belongs to."""
+    device = re.sub(r"^onoise[._][a-z]+\.", "", name)
+    if device.startswith(switch_cell):
+        return "switch" if name.startswith("onoise.m.") else "gate"
+    if device.startswith("xlo."):
+        return "gate"
+    if device.startswith("xdut.xcore.xload."):
+        return "loads"
+    if device.startswith("xif."):
+        return "if_model"
+    if device == "xrf.rsrc":
+        return "source"
+    return "transconductor"
+
+
+def noise_tables(corner, name, title, parts, runs):
+    """.noise for each (output, vector, band) of runs. Returns {(output, group): (frequencies, densities)}."""
+    bands = {"upper": (ORDERS + 1, F_IF, F_IF + ORDERS * F_LO),
+             "lower": (ORDERS, F_LO - F_IF, ORDERS * F_LO - F_IF),
+             "if": (2, F_IF, 2 * F_IF)}
+    control = ["save all", "op", f"let iref = {IREF_VECTOR}", "let nominal = v(inom)",
+               f"print iref > {name}_op.txt", f"print nominal >> {name}_op.txt",
+               "set sqrnoise", "set wr_singlescale", "set wr_vecnames"]
+    for output, vector, band in runs:
+        points, start, stop = bands[band]
+        control += [f"noise {vector} vsup lin {points} {start:.9g} {stop:.9g} 1", "setplot previous",
+                    f"wrdata noise_{output}_{band}.txt all"]
+    simulate(corner, name, mixer_deck(corner, title, 0, parts, control, supply_ac=True))
+
+    quiescent = spice_io.read_values(corner.folder / f"{name}_op.txt")
+    check_bias(quiescent["iref"] * 1e6, quiescent["nominal"], f"the operating point of {name}.sp")
+
+    switch_cell = ".".join(instance for instance, _ in SWITCH_PATH) + "."
+    tables = {}
+    for output, _, band in runs:
+        _, frequency, values = spice_io.read_wrdata_named(corner.folder / f"noise_{output}_{band}.txt")
+        found = contributions(values)
+        if not np.allclose(sum(found.values()), values["onoise_spectrum"], rtol=1e-3, atol=0):
+            raise BenchError(f"the generators in noise_{output}_{band}.txt do not add up to onoise_spectrum")
+        by_group = {}
+        for generator, density in found.items():
+            key = (output, group(generator, switch_cell))
+            by_group[key] = by_group.get(key, 0) + density
+        for key, density in by_group.items():
+            earlier = tables.get(key, (np.empty(0), np.empty(0)))
+            tables[key] = (np.r_[earlier[0], frequency], np.r_[earlier[1], density])
+    return tables
+
+
+def table(tables, output, name):
+    if (output, name) not in tables:
+        raise BenchError(f"no noise generator of the {name} group reaches the {output} output")
+    return tables[(output, name)]
+
+
+def densities(corner, switches):
+    # the gates are ac-grounded here, so that gate noise does not enter the tail's short
+    tail_parts = [
+        "* ac shorts at the tail, the gates and each output, the tail and outputs sensed by 0 V sources",
+        f"cxs {switches.tail} xs 1",
+        "vxs xs 0 dc 0",
+        "hx tail_current 0 vxs 1",
+        f"cgp {switches.gate[0]} 0 1",
+        f"cgn {switches.gate[1]} 0 1",
+        "cps if_p ps 1",
+        "vps ps 0 dc 0",
+        "cns if_n ns 1",
+        "vns ns 0 dc 0",
+        "hifp if_current mid vps 1",
+        "hifn mid 0 vns -1",
+    ]
+    tail = noise_tables(corner, "tail_noise", ".noise into an ac short at the tail, lo at its common mode",
+                        tail_parts, [("tail", "v(tail_current)", "upper"), ("tail", "v(tail_current)", "lower"),
+                                     ("output", "v(if_current)", "if")])
+    gate_vector = f"v({switches.gate[0]})"
+    gate = noise_tables(corner, "gate_noise", ".noise at one switch gate, lo at its common mode", [],
+                        [("gate", gate_vector, "upper"), ("gate", gate_vector, "lower")])
+
+    # poly resistors must show their noise
+    gate_frequency, gate_density = table(gate, "gate", "gate")
+    load_frequency, load_density = table(tail, "output", "loads")
+    if not (np.all(gate_density > 0) and np.all(load_density > 0)):
+        raise BenchError("Rlo or the loads show no noise in .noise")
+
+    # the source is taken at 290 K, as the noise figure defines it, and the rest at the corner's temperature
+    source_frequency, source = table(tail, "tail", "source")
+    trans_frequency, trans = table(tail, "tail", "transconductor")
+    if not np.array_equal(source_frequency, trans_frequency):
+        raise BenchError("the source and the transconductor densities were not taken at the same frequencies")
+    source = source * T0_KELVIN / corner.kelvin
+    return (lptv.tabulated(trans_frequency, trans + source), lptv.tabulated(source_frequency, source),
+            lptv.tabulated(gate_frequency, gate_density), float(np.interp(F_IF, load_frequency, load_density)))
+
+
+def main():
+    corner = Corner()
+    cells = spice_io.read_subckts([corner.netlist, *SPICE])
+    for cell in ("culvert_mixer", "culvert_core"):
+        if cell not in cells:
+            raise BenchError(f"{cell} is not defined in spice/")
+    switches = Switches(cells)
+
+    bias, iref_ua, nominal_ua = switching(corner, switches)
+    print(f"iref_ua = {iref_ua:.4g} estimate input from the transient")
+    print(f"iref_nominal_ua = {nominal_ua:.4g} estimate input from the bench copy of RB")
+    check_bias(iref_ua, nominal_ua, "the transient")
+
+    gm1, gm2 = gm_waveforms(corner, switches, bias)
+    peak = int(np.argmax(gm1))
+    s_switch, v_flicker = switch_noise(corner, switches, bias[0][peak], gm1[peak])
+
+    cp = tail_capacitance(corner, switches.tail)
+    moved = tail_capacitance(corner, switches.tail, CP_CHECK) - cp
+    if abs(moved - CP_CHECK) > CP_CHECK_TOLERANCE:
+        raise BenchError(f"a known {CP_CHECK * 1e15:g} fF at the tail moved the Cp reading "
+                         f"by {moved * 1e15:.2f} fF")
+
+    s_trans, s_src, s_gate, s_load = densities(corner, switches)
+    result = lptv.estimate(gm1, gm2, cp, F_LO, F_IF, s_trans, s_src, s_gate, s_switch, v_flicker, s_load,
+                           orders=ORDERS)
+    figures = {
+        "nf_ssb_db": result.nf_db,
+        "c_gain": result.c,
+        "alpha": result.alpha,
+        "beta": result.beta,
+        "beta_eff": result.beta_eff,
+        "cp_ff": cp * 1e15,
+        "gm1_max_ms": result.gm1_max * 1e3,
+        **{f"share_{name}_pct": share * 100 for name, share in result.shares().items()},
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g} estimate from .noise and the LPTV method")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError, subprocess.SubprocessError) as error:
+        print(f"noise bench: {error}", file=sys.stderr)
+        sys.exit(1)

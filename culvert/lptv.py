@@ -1,0 +1,237 @@
+"""SSB noise figure estimate of the single-balanced current-commutating mixer.
+
+The method is the linear periodic time-varying analysis of "Periodic
+Time-Varying Noise in Current-Commutating CMOS Mixers" (B. Guo and G. Wen,
+Progress In Electromagnetics Research, 2011), Section 2 and Appendix A. Every
+figure it returns is an estimate: ngspice has no periodic noise analysis, so
+the densities come from .noise at the quiescent point and the switching from
+one LO period of a transient.
+"""
+
+from dataclasses import dataclass
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+SAMPLES_PER_ORDER = 8
+
+
+@dataclass(frozen=True)
+class Estimate:
+    c: float
+    alpha: float
+    beta: float
+    beta_eff: float
+    g0: complex
+    gm1_max: float
+    terms: dict
+    signal: float
+    noise_factor: float
+    nf_db: float
+
+    def shares(self):
+        total = sum(self.terms.values())
+        return {name: value / total for name, value in self.terms.items()}
+
+
+# transfer functions over one period, equations (1), (6) and (9)
+
+def transfer_p(gm1, gm2, cp, omega):
+    return (gm1 - gm2) / _tail(gm1, gm2, cp, omega)
+
+
+def transfer_g(gm1, gm2, cp, omega):
+    return gm1 * (2 * gm2 + 1j * omega * cp) / _tail(gm1, gm2, cp, omega)
+
+
+def transfer_g_eff(gm1, gm2, cp, omega, gm1_max):
+    return np.sqrt(gm1 / gm1_max) * (2 * gm2 + 1j * omega * cp) / _tail(gm1, gm2, cp, omega)
+
+
+def _tail(gm1, gm2, cp, omega):
+    tail = gm1 + gm2 + 1j * omega * cp
+    if np.any(tail == 0):
+        raise ValueError("gm1 + gm2 + j w Cp is zero at some sample; give the switches a conductance floor")
+    return tail
+
+
+def harmonics(transfers, orders, omega, omega_lo, samples, chunk=64):
+    """H_n(w) of equation (A4) for each n of orders and each named transfer function: the time average of
+    H(t, w - n wLO) exp(-j n wLO t) over one uniformly sampled period. A transfer function takes a column of
+    angular frequencies and returns a row of samples for each."""
+    orders = np.asarray(orders)
+    phase_step = np.arange(samples) / samples
+    result = {name: np.empty(orders.size, dtype=complex) for name in transfers}
+    for start in range(0, orders.size, chunk):
+        n = orders[start:start + chunk, None]
+        phase = np.exp(-2j * np.pi * n * phase_step)
+        for name, transfer in transfers.items():
+            result[name][start:start + chunk] = np.mean(transfer(omega - n * omega_lo) * phase, axis=1)
+    return result
+
+
+def estimate(gm1, gm2, cp, f_lo, f_if, s_trans, s_src, s_gate, s_switch, v_flicker, s_load, orders=25):
+    """The noise estimate from the switch transconductances over one LO period.
+
+    gm1, gm2: siemens at uniform samples of one period, the same start for both.
+    cp: farads at the tail. f_lo, f_if: hertz.
+    s_trans, s_src, s_gate: densities as functions of frequency in hertz (or
+    a constant): the transconductor's short-circuit output current at the tail
+    (A^2/Hz), its part from the source resistance alone (A^2/Hz), and the noise
+    voltage at each switch gate (V^2/Hz).
+    s_switch: white drain current density of one switch at the bias of gm1_max (A^2/Hz).
+    v_flicker: gate-referred flicker density of one switch at f_if (V^2/Hz).
+    s_load: the loads' density at the differential output (A^2/Hz).
+    orders: the harmonic sum runs over n from -orders to orders.
+    """
+    gm1, gm2 = _waveforms(gm1, gm2, orders)
+    cp = _nonnegative(cp, "Cp")
+    f_lo, f_if = _positive(f_lo, "f_lo"), _positive(f_if, "f_if")
+    s_switch = _nonnegative(s_switch, "switch white density")
+    v_flicker = _nonnegative(v_flicker, "flicker density")
+    s_load = _nonnegative(s_load, "load density")
+    s_trans = _density(s_trans, "transconductor density")
+    s_src = _density(s_src, "source density")
+    s_gate = _density(s_gate, "gate density")
+
+    gm1_max = float(np.max(gm1))
+    samples = len(gm1)
+    omega, omega_lo = 2 * np.pi * f_if, 2 * np.pi * f_lo
+
+    # harmonic transfer functions, with H of equation (6) as G with the switches swapped
+    n = np.arange(-orders, orders + 1)
+    found = harmonics({
+        "p": lambda w: transfer_p(gm1, gm2, cp, w),
+        "g": lambda w: transfer_g(gm1, gm2, cp, w),
+        "h": lambda w: transfer_g(gm2, gm1, cp, w),
+        "g_eff": lambda w: transfer_g_eff(gm1, gm2, cp, w, gm1_max),
+    }, n, omega, omega_lo, samples)
+    p, g, h, g_eff = found["p"], found["g"], found["h"], found["g_eff"]
+    at = {order: index for index, order in enumerate(n)}
+
+    # factors, c by equation (4)
+    c = float(abs(p[at[-1]]))
+    alpha = float(np.sum(abs(p) ** 2))
+    beta = float(np.sum(abs(g) ** 2))
+    beta_eff = float(np.sum(abs(g_eff) ** 2))
+    g0 = complex(g[at[0]])
+
+    # output current densities, equations (A11), (8), (11), (12) and (15)
+    band = abs(f_if - n * f_lo)
+    terms = {
+        "transconductor": float(sum(abs(p[i]) ** 2 * s_trans(band[i]) for i in range(n.size))),
+        "lo_port": float(sum((abs(g[i]) ** 2 + abs(h[i]) ** 2) * s_gate(band[i]) for i in range(n.size))),
+        "switch_white": 2 * beta_eff * s_switch,
+        "switch_flicker": 2 * abs(g0) ** 2 * v_flicker,
+        "loads": s_load,
+    }
+    signal = c ** 2 * s_src(band[at[-1]])
+    if not signal > 0:
+        raise ValueError("the signal term c^2 S_src is zero, so no noise figure can be formed")
+    # equation (14)
+    noise_factor = sum(terms.values()) / signal
+    nf_db = 10 * math.log10(noise_factor)
+    return Estimate(c, alpha, beta, beta_eff, g0, gm1_max, terms, signal, noise_factor, nf_db)
+
+
+def _waveforms(gm1, gm2, orders):
+    if not isinstance(orders, int) or orders < 1:
+        raise ValueError(f"orders must be a positive integer, not {orders!r}")
+    arrays = []
+    for name, values in (("gm1", gm1), ("gm2", gm2)):
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or values.size == 0:
+            raise ValueError(f"{name} must be a non-empty one-dimensional array")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} holds NaN or infinity")
+        if np.any(values < 0):
+            raise ValueError(f"{name} holds a negative transconductance")
+        arrays.append(values)
+    if arrays[0].size != arrays[1].size:
+        raise ValueError(f"gm1 has {arrays[0].size} samples and gm2 has {arrays[1].size}")
+    if arrays[0].size < SAMPLES_PER_ORDER * orders:
+        raise ValueError(f"{arrays[0].size} samples a period are too few for orders up to {orders}; "
+                         f"give at least {SAMPLES_PER_ORDER * orders}")
+    if not np.max(arrays[0]) > 0:
+        raise ValueError("gm1 is zero over the whole period")
+    return arrays
+
+
+def _nonnegative(value, name):
+    value = float(value)
+    if not math.isfinite(value) or value < 0:
+        raise ValueError(f"{name} must be finite and not negative, not {value}")
+    return value
+
+
+def _positive(value, name):
+    value = float(value)
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be finite and positive, not {value}")
+    return value
+
+
+def _density(value, name):
+    if not callable(value):
+        constant = _nonnegative(value, name)
+        return lambda frequency: constant
+    return lambda frequency: _nonnegative(value(frequency), f"{name} at {frequency:g} Hz")
+
+
+def tabulated(frequencies, densities):
+    """A density given at frequencies, linear between them and exact at each. Outside the table it raises."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    densities = np.asarray(densities, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size == 0 or frequencies.shape != densities.shape:
+        raise ValueError("a density table needs equal, non-empty frequency and density columns")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(densities))):
+        raise ValueError("a density table holds NaN or infinity")
+    order = np.argsort(frequencies)
+    frequencies, densities = frequencies[order], densities[order]
+
+    def density(frequency):
+        span = 1e-9 * max(abs(frequencies[-1]), 1.0)
+        if not frequencies[0] - span <= frequency <= frequencies[-1] + span:
+            raise ValueError(f"{frequency:g} Hz is outside the density table, "
+                             f"{frequencies[0]:g} to {frequencies[-1]:g} Hz")
+        return float(np.interp(frequency, frequencies, densities))
+
+    return density
+
+
+def grid_lookup(axes, table, points):
+    """Multilinear interpolation of table, with one ascending axis for each of its dimensions, at points given one
+    row a point. A point outside the grid raises, because a table that misses the bias would be extrapolated."""
+    axes = [np.asarray(axis, dtype=float) for axis in axes]
+    table = np.asarray(table, dtype=float)
+    points = np.atleast_2d(np.asarray(points, dtype=float))
+    if table.shape != tuple(axis.size for axis in axes) or points.shape[1] != len(axes):
+        raise ValueError(f"a table of shape {table.shape} does not fit axes of {[axis.size for axis in axes]} "
+                         f"and points of {points.shape[1]} coordinates")
+    if not (np.all(np.isfinite(table)) and np.all(np.isfinite(points))):
+        raise ValueError("the table or the points hold NaN or infinity")
+
+    lower, weight = [], []
+    for dimension, axis in enumerate(axes):
+        if axis.size < 2 or np.any(np.diff(axis) <= 0):
+            raise ValueError(f"axis {dimension} must have two or more ascending values")
+        coordinate = points[:, dimension]
+        span = 1e-9 * (axis[-1] - axis[0])
+        if np.any(coordinate < axis[0] - span) or np.any(coordinate > axis[-1] + span):
+            raise ValueError(f"a point's coordinate {dimension} lies outside the table, "
+                             f"{axis[0]:g} to {axis[-1]:g}")
+        index = np.clip(np.searchsorted(axis, coordinate, side="right") - 1, 0, axis.size - 2)
+        lower.append(index)
+        weight.append(np.clip((coordinate - axis[index]) / (axis[index + 1] - axis[index]), 0.0, 1.0))
+
+    result = np.zeros(points.shape[0])
+    for corner in range(2 ** len(axes)):
+        factor = np.ones(points.shape[0])
+        index = []
+        for dimension in range(len(axes)):
+            upper = (corner >> dimension) & 1
+            factor *= weight[dimension] if upper else 1 - weight[dimension]
+            index.append(lower[dimension] + upper)
+        result += factor * table[tuple(index)]
+    return result
