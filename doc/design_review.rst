@@ -49,7 +49,7 @@ The last column names the bench, test or recorded run that covers the finding to
      - Minimum-width loads give 41 to 49 mV of 3 sigma IF offset.
      - high
      - RB, Rs and RL at w = 1.41 um, switch W L of 4 um2.
-     - ``offset`` bench, 30 fixed-seed samples at tt. The offset crossing at ff_hot has not been run yet.
+     - ``offset`` bench, 30 fixed-seed samples at tt. Offset crossing at ff_hot with 300 samples, recorded in the README.
    * - R8
      - A 20 kohm LO bias resistor adds about 2.3 dB of noise through the switching instants.
      - medium
