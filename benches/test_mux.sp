@@ -5,7 +5,6 @@
 
 * each node gets one 24 us slot: the pin is let go at the slot start, the select rises 10 ns later
 * and falls 22.5 us after that, and the preset takes the pin back to its rail for the last 1 us
-.param vdd=1.8
 .param start=1u period=24u open=23u window=22.5u lead=10n
 .csparam start={start}
 .csparam period={period}
