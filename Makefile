@@ -35,8 +35,7 @@ signoff: setup netlists
 	signoff run signoff/culvert.toml
 
 # what CI runs; the pending list is printed whatever the verdict
-test: setup netlists
-	$(PYTHON) -m pytest -q tests
+test: pytest
 	status=0; signoff run signoff/culvert.toml || status=$$?; \
 	  echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
 

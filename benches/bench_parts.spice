@@ -2,7 +2,8 @@
 * these are the only ideal elements; none of them is part of the IP
 
 * rf source: 50 ohm, series coil of Q = 10, pad capacitance
-.subckt bench_rf_source rf_in vss vrf=0 frf=403.5e6 lcoil=80n
+* 73 nH resonates the pad, Cmatch and the input branch near 403.5 MHz
+.subckt bench_rf_source rf_in vss vrf=0 frf=403.5e6 lcoil=73n
 vsrc emf vss dc 0 sin(0 {vrf} {frf})
 rsrc emf n1 50
 lcoil n1 n2 {lcoil}

@@ -8,7 +8,7 @@ xnominal inom 0 bench_iref_nominal
 
 * the whole mixer, test mode off
 xdut vdd 0 rf_a lop_a lon_a ifp_a ifn_a test_out sel_0 sel_1 sel_2 sel_3 culvert_mixer
-xrf_a rf_a 0 bench_rf_source vrf=1m frf=403.5e6 lcoil=73n
+xrf_a rf_a 0 bench_rf_source vrf=1m frf=403.5e6
 xlo_a lop_a lon_a 0 bench_lo_source vlo=0.3 flo=402.5e6
 xif_a ifp_a ifn_a 0 bench_if_load
 xpin test_out 0 bench_test_pin
@@ -20,7 +20,7 @@ rsel3 sel_3 0 1k
 * the same core and bias with no mux
 xcore vdd 0 rf_b lop_b lon_b ifp_b ifn_b vgm_b vlocm_b x_b culvert_core
 xbias vdd 0 vgm_b vlocm_b vbias_test_b culvert_bias
-xrf_b rf_b 0 bench_rf_source vrf=1m frf=403.5e6 lcoil=73n
+xrf_b rf_b 0 bench_rf_source vrf=1m frf=403.5e6
 xlo_b lop_b lon_b 0 bench_lo_source vlo=0.3 flo=402.5e6
 xif_b ifp_b ifn_b 0 bench_if_load
 

@@ -141,17 +141,6 @@ def voltage(node):
     return "0" if node in GROUND else f"v({node})"
 
 
-def coil():
-    """The conversion bench's coil, so that both benches see the same match."""
-    conversion = ROOT / "benches" / "conversion.sp"
-    cards = [line for line in conversion.read_text().lower().split("\n")
-             if re.match(r"x\S*\s.*\bbench_rf_source\b", line)]
-    if len(cards) != 1:
-        raise BenchError(f"{conversion} has {len(cards)} bench_rf_source instances, not 1")
-    found = re.search(r"\blcoil\s*=\s*(\S+)", cards[0])
-    return f" lcoil={found[1]}" if found else ""
-
-
 def mixer_deck(corner, title, lo_amplitude, parts, control, supply_ac=False):
     include = [corner.header, corner.netlist, *SPICE, ROOT / "benches" / "bench_parts.spice"]
     lines = [f'.include "{path}"' for path in include]
@@ -159,7 +148,7 @@ def mixer_deck(corner, title, lo_amplitude, parts, control, supply_ac=False):
         "",
         f"vsup vdd 0 dc {{vdd}}{' ac 1' if supply_ac else ''}",
         "xdut " + " ".join(TOP_NODES) + " culvert_mixer",
-        f"xrf rf_in 0 bench_rf_source vrf=0 frf={F_RF:.6g}{coil()}",
+        f"xrf rf_in 0 bench_rf_source vrf=0 frf={F_RF:.6g}",
         f"xlo lo_p lo_n 0 bench_lo_source vlo={lo_amplitude} flo={F_LO:.6g}",
         "xif if_p if_n 0 bench_if_load",
         "xpin test_out 0 bench_test_pin",

@@ -13,9 +13,9 @@ xslow vdd_slow 0 rf_slow lop_slow lon_slow ifp_slow ifn_slow pin_slow 0 0 0 0 cu
 xfull vdd_full 0 rf_full lop_full lon_full ifp_full ifn_full pin_full 0 0 0 0 culvert_mixer
 
 * rf and lo idle
-xrf_fast rf_fast 0 bench_rf_source vrf=0 lcoil=73n
-xrf_slow rf_slow 0 bench_rf_source vrf=0 lcoil=73n
-xrf_full rf_full 0 bench_rf_source vrf=0 lcoil=73n
+xrf_fast rf_fast 0 bench_rf_source vrf=0
+xrf_slow rf_slow 0 bench_rf_source vrf=0
+xrf_full rf_full 0 bench_rf_source vrf=0
 xlo_fast lop_fast lon_fast 0 bench_lo_source vlo=0
 xlo_slow lop_slow lon_slow 0 bench_lo_source vlo=0
 xlo_full lop_full lon_full 0 bench_lo_source vlo=0

@@ -15,7 +15,7 @@ vsup vdd 0 {vdd}
 vground vss 0 0
 xdut vdd vss rf_in lo_p lo_n if_p if_n test_out sel_0 sel_1 sel_2 sel_3 culvert_mixer
 
-xrf rf_in vss bench_rf_source vrf=0 lcoil=73n
+xrf rf_in vss bench_rf_source vrf=0
 xlo lo_p lo_n vss bench_lo_source vlo=0 flo=402.5e6
 xif if_p if_n vss bench_if_load
 xpin test_out vss bench_test_pin

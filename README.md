@@ -75,19 +75,19 @@ Every figure here comes from the schematic: each leaf cell is simulated as trans
 The corner figures were made by the sign-off run of 2026-12-24 on commit d52312d (`signoff run signoff/culvert.toml`, recorded in `doc/runs/2026-12-24-signoff-run.md`).
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
 
-| figure | limit | tt | ss_cold | ff_hot | from |
-|---|---|---|---|---|---|
-| conversion gain, RF pad to differential IF (dB) | at least 10 | 13.27 | 13.06 | 13.29 | schematic, transient (`conversion`) |
-| SSB noise figure, estimate (dB) | at most 24; stretch 18 at tt | 12.39 | 12.62 | 13.13 | schematic, `.noise` and the LPTV estimate (`noise`) |
-| supply power, LO running, test mode off (mW) | at most 0.9; stretch 0.6 and 0.5 | 0.306 | not a row | not a row | schematic, transient (`conversion`) |
-| differential IF offset, mean and 3 sigma of 30 samples (mV) | within 40 | -13.1 to 12.1 | not a row | not a row | schematic, mismatch (`offset`) |
-| test pin error, worst of every node and case (mV) | within 3 | -0.027 | -0.081 | -0.019 | schematic, transient (`test_mux`) |
-| test pin settling, worst (us) | at most 20 | 11.0 | 12.9 | 9.7 | schematic, transient (`test_mux`) |
-| gain change with the mux present but off (dB) | within 0.2 | not a row | not a row | -0.006 | schematic, transient (`mux_loading`) |
-| bias start-up, worst of the 1 us and 100 us ramps (us) | at most 10 | 4.76 | 5.85 | 3.94 | schematic, transient (`startup`) |
-| input IIP3 (dBm) | at least -18 at ss_cold and ff_hot | open | open | open | the model, not built yet |
-| model gain minus transistor gain (dB) | within 0.5 | open | open | open | the model, not built yet |
-| sequencer bench, reset test and flow | as locked | open | open | open | the sequencer, not built yet |
+| figure | limit | tt | ss_cold | ff_hot | from | run |
+|---|---|---|---|---|---|---|
+| conversion gain, RF pad to differential IF (dB) | at least 10 | 13.27 | 13.06 | 13.29 | schematic, transient (`conversion`) | signoff run 2026-12-24, d52312d |
+| SSB noise figure, estimate (dB) | at most 24; stretch 18 at tt | 12.39 | 12.62 | 13.13 | schematic, `.noise` and the LPTV estimate (`noise`) | signoff run 2026-12-24, d52312d |
+| supply power, LO running, test mode off (mW) | at most 0.9; stretch 0.6 and 0.5 | 0.306 | not a row | not a row | schematic, transient (`conversion`) | signoff run 2026-12-24, d52312d |
+| differential IF offset, mean and 3 sigma of 30 samples (mV) | within 40 | -13.1 to 12.1 | not a row | not a row | schematic, mismatch (`offset`) | signoff run 2026-12-24, d52312d |
+| test pin error, worst of every node and case (mV) | within 3 | -0.027 | -0.081 | -0.019 | schematic, transient (`test_mux`) | signoff run 2026-12-24, d52312d |
+| test pin settling, worst (us) | at most 20 | 11.0 | 12.9 | 9.7 | schematic, transient (`test_mux`) | signoff run 2026-12-24, d52312d |
+| gain change with the mux present but off (dB) | within 0.2 | not a row | not a row | -0.006 | schematic, transient (`mux_loading`) | signoff run 2026-12-24, d52312d |
+| bias start-up, worst of the 1 us and 100 us ramps (us) | at most 10 | 4.76 | 5.85 | 3.94 | schematic, transient (`startup`) | signoff run 2026-12-24, d52312d |
+| input IIP3 (dBm) | at least -18 at ss_cold and ff_hot | open | open | open | the model, not built yet | none |
+| model gain minus transistor gain (dB) | within 0.5 | open | open | open | the model, not built yet | none |
+| sequencer bench, reset test and flow | as locked | open | open | open | the sequencer, not built yet | none |
 
 The conversion gain row is written for the extracted core. Until the core is drawn it is judged on the schematic, and the layout stands in `signoff/pending`.
 The noise figure is an estimate from `.noise` at the quiescent point and the linear periodic time-varying method of "Periodic Time-Varying Noise in Current-Commutating CMOS Mixers" (Guo and Wen, 2011), Section 2, because ngspice has no periodic noise analysis.
