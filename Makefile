@@ -5,6 +5,7 @@ PYTHON ?= python3
 
 LEAF_CELLS := culvert_transconductor culvert_switches culvert_loads culvert_bias culvert_test_mux
 NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
+CORE_LEAVES := culvert_transconductor culvert_switches culvert_loads
 
 .PHONY: all setup netlists conversion pytest signoff test crossings clean
 
@@ -15,7 +16,7 @@ setup:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/core/culvert_core.spice
 
 # set undo_type memory: xschem runs started together otherwise collide on ~/.xschem
 build/xschem/%.spice: xschem/%.sch
@@ -23,6 +24,11 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || (cat build/xschem/$*.log; exit 1)
+
+# culvert_core with its three leaves in one file, the schematic that LVS compares with
+build/core/culvert_core.spice: spice/culvert_core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p build/core
+	cat $^ >$@
 
 # main job: the whole mixer's conversion gain and power at tt
 conversion: setup netlists

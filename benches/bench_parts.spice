@@ -38,11 +38,11 @@ rdrv d out 1k
 .ends bench_logic_drive
 
 * nominal bias reference current in uA at inom, from the constant-gm law
-* I = 10 uA (T / 300.15 K) (5690 ohm / RB), with RB read from a bench copy of the bias resistor
+* I = 10 uA (T / 300.15 K) (5345 ohm / RB), with RB read from a bench copy of the bias resistor
 .subckt bench_iref_nominal inom vss
 isense vss rsense 10u
-xrsense rsense vss vss sky130_fd_pr__res_high_po w=1.41 l=23.5
-bnominal inom vss v = 10*(temper + 273.15)/300.15*5690/(v(rsense)/10u)
+xrsense rsense vss vss sky130_fd_pr__res_high_po w=1.41 l=22
+bnominal inom vss v = 10*(temper + 273.15)/300.15*5345/(v(rsense)/10u)
 .ends bench_iref_nominal
 
 * test pin preset: holds the pin at level through 10 ohm, and lets it go for open seconds every period

@@ -40,8 +40,10 @@ let i_slow = @m.xslow.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
 let i_full = @m.xfull.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
 let last = length(time) - 1
 let iref_ua = i_full[last]
+let iref_fast_ua = i_fast[last]
+let iref_slow_ua = i_slow[last]
 let iref_nominal_ua = v(inom)[last]
-print iref_ua iref_nominal_ua
+print iref_ua iref_fast_ua iref_slow_ua iref_nominal_ua
 
 * settling: the last time each current is more than 2 % from its final value
 let e_fast = abs(i_fast/i_fast[last] - 1)
@@ -55,9 +57,15 @@ meas tran tset_slow when e_slow=0.02 cross=last
 let e_full_max = maximum(e_full)
 print e_full_max
 
-* fails closed: a missing reading leaves the error at 1
+* every mixer must end near nominal, because a loop left dead at a steady current
+* settles at once; fails closed: a missing reading leaves the error at 1
 let iref_error = 1
 let iref_error = abs(iref_ua/iref_nominal_ua - 1)
+let fast_error = abs(iref_fast_ua/iref_nominal_ua - 1)
+let slow_error = abs(iref_slow_ua/iref_nominal_ua - 1)
+if not (fast_error < 0.3) | not (slow_error < 0.3)
+  let iref_error = 1
+end
 if iref_error < 0.3
   let settle_us = (tset_fast - t90_fast)*1e6
   print settle_us
@@ -71,7 +79,7 @@ if iref_error < 0.3
   end
   print settle_us
 else
-  echo "bias reference current missing or more than 30 % from nominal: no figure printed"
+  echo "a bias reference current missing or more than 30 % from nominal: no figure printed"
 end
 .endc
 .end

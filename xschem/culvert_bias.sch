@@ -10,34 +10,34 @@ C {devices/iopin.sym} 0 -740 0 0 {name=p3 lab=vgm}
 C {devices/iopin.sym} 0 -710 0 0 {name=p4 lab=vlocm}
 C {devices/iopin.sym} 0 -680 0 0 {name=p5 lab=vbias_test}
 T {beta multiplier, K = 4} 60 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=MP1 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=MP1 W=16 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -530 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 80 -500 0 0 {name=l2 lab=pb}
 C {devices/lab_pin.sym} 120 -470 0 1 {name=l3 lab=nb1}
 C {devices/lab_pin.sym} 120 -500 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=MP2 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=MP2 W=16 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -530 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l6 lab=pb}
 C {devices/lab_pin.sym} 320 -470 0 1 {name=l7 lab=pb}
 C {devices/lab_pin.sym} 320 -500 0 1 {name=l8 lab=vdd}
-T {10 uA a branch, L = 1 um for mirror accuracy} 60 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=MREF W=6 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {10 uA a branch; L = 4 um keeps the mirror error under 1 %} 60 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=MREF W=24 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -330 0 1 {name=l9 lab=nb1}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l10 lab=nb1}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 120 -300 0 1 {name=l12 lab=vss}
-T {unit device, M3's length and current density} 40 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MK W=24 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M3's current density at 48 um2, for 2 % current sigma} 40 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MK W=96 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l13 lab=pb}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l14 lab=nb1}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l15 lab=nrb}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l16 lab=vss}
 T {four units} 340 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -130 0 0 {name=RB W=1.41 L=23.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -130 0 0 {name=RB W=1.41 L=22 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -160 0 0 {name=l17 lab=nrb}
 C {devices/lab_pin.sym} 300 -100 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 280 -130 0 0 {name=l19 lab=vss}
-T {5.7 kohm sets 10 uA at tt, gm of the unit against RB} 240 -60 0 0 0.2 0.2 {}
+T {5.3 kohm sets 10 uA at tt, gm of the unit against RB} 240 -60 0 0 0.2 0.2 {}
 T {start-up} 560 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MSP1 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l20 lab=vdd}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 620 -370 0 1 {name=l81 lab=st}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l82 lab=vdd}
 T {two in series for 0.4 to 1.1 uA; a single L = 20 um
 device has no valid model bin at ss} 660 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MSD W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MSD W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -330 0 1 {name=l24 lab=st}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l25 lab=nb1}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l26 lab=vss}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 820 -300 0 1 {name=l31 lab=vss}
 T {feeds nb1 while the loop is dead,
 not only on a supply edge} 760 -230 0 0 0.2 0.2 {}
 T {vgm replica, M3 and Rs at 1/8} 1060 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 0 {name=MP3 W=6 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 0 {name=MP3 W=24 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -530 0 1 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 1080 -500 0 0 {name=l33 lab=pb}
 C {devices/lab_pin.sym} 1120 -470 0 1 {name=l34 lab=vgm}
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 1800 -330 0 0 {name=l52 lab=vgm}
 C {devices/lab_pin.sym} 1800 -270 0 0 {name=l53 lab=vss}
 T {0.5 pF decoupling} 1760 -230 0 0 0.2 0.2 {}
 T {vlocm, switch replica on the x level} 60 -1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -1000 0 0 {name=MP4 W=6 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -1000 0 0 {name=MP4 W=24 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -1030 0 1 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 80 -1000 0 0 {name=l55 lab=pb}
 C {devices/lab_pin.sym} 120 -970 0 1 {name=l56 lab=vlocm}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 800 -1030 0 0 {name=l65 lab=vlocm}
 C {devices/lab_pin.sym} 800 -970 0 0 {name=l66 lab=vss}
 T {0.5 pF decoupling} 760 -930 0 0 0.2 0.2 {}
 T {vbias_test, outside the loop} 1060 -1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -1000 0 0 {name=MP5 W=4.8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -1000 0 0 {name=MP5 W=19.2 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -1030 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 1080 -1000 0 0 {name=l68 lab=pb}
 C {devices/lab_pin.sym} 1120 -970 0 1 {name=l69 lab=vbias_test}
