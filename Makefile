@@ -46,9 +46,14 @@ test: pytest
 	  echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 # crossings of the specification's ranges, outside CI
+CROSSINGS := ss_hot_low_res ff_hot_low_vdd ss_low_passives ff_high_passives
 crossings: setup netlists
-	for corner in ss_hot_low_res ff_hot_low_vdd ss_low_passives ff_high_passives; do \
+	for corner in $(CROSSINGS) tt_cold tt_hot; do \
 	  signoff sim benches/crossings.toml conversion --corner $$corner; done
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml startup --corner $$corner; \
+	  signoff sim benches/crossings.toml test_mux --corner $$corner; done
+	signoff sim benches/crossings.toml offset --corner ss_cold
 
 clean:
 	rm -rf build spec
