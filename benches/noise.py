@@ -34,11 +34,16 @@ CP_CHECK = 50e-15
 CP_CHECK_TOLERANCE = 3e-15
 T0_KELVIN = 290.0
 
-SWITCH_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
-SWITCH_PATH = [("xdut", "culvert_mixer"), ("xcore", "culvert_core"), ("xsw", "culvert_switches")]
+KIT_PREFIX = "sky130_fd_pr__"
+SWITCH_MODEL = KIT_PREFIX + "nfet_01v8_lvt"
+CORE = "culvert_core"
 TOP_NODES = "vdd 0 rf_in lo_p lo_n if_p if_n test_out sel_0 sel_1 sel_2 sel_3".split()
-GROUND = {"0", "gnd"}
+GROUND = spice_io.GROUND
 SPICE = [ROOT / "spice" / "culvert_core.spice", ROOT / "spice" / "culvert_mixer.spice"]
+BENCH_PARTS = ROOT / "benches" / "bench_parts.spice"
+IF_LOAD = "xif"
+SOURCE_RESISTOR = "xrf.rsrc"
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd"}
 
 # a log line that voids a run
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -91,61 +96,40 @@ def deck(title, parts, control):
 
 # netlist
 
-class Switches:
-    """The switching pair as drawn in culvert_switches, and the top-level names of its nodes."""
-
-    def __init__(self, cells):
-        if "culvert_switches" not in cells:
-            raise BenchError("culvert_switches is not in $SIGNOFF_NETLIST")
-        devices = [device for device in cells["culvert_switches"].instances() if device[2] == SWITCH_MODEL]
-        gates = list(dict.fromkeys(nodes[1] for _, nodes, _, _ in devices))
-        if len(gates) != 2:
-            raise BenchError(f"culvert_switches has {SWITCH_MODEL} devices on {len(gates)} gate nets, not 2")
-        self.sides = [[device for device in devices if device[1][1] == gate] for gate in gates]
-        for gate, side in zip(gates, self.sides):
-            if len({nodes[0] for _, nodes, _, _ in side}) != 1:
-                raise BenchError(f"the switches on gate {gate} drive more than one drain")
-        sources = {nodes[2] for _, nodes, _, _ in devices}
-        bodies = {nodes[3] for _, nodes, _, _ in devices}
-        if len(sources) != 1 or len(bodies) != 1:
-            raise BenchError("the switches do not share one source (the tail) and one body")
-
-        self.gate = [top_node(cells, SWITCH_PATH, gate) for gate in gates]
-        self.drain = [top_node(cells, SWITCH_PATH, side[0][1][0]) for side in self.sides]
-        self.tail = top_node(cells, SWITCH_PATH, sources.pop())
-        self.body = top_node(cells, SWITCH_PATH, bodies.pop())
+def read_cells(netlist):
+    """The cells as simulated: those of $SIGNOFF_NETLIST, then the hand SPICE levels and bench parts that it
+    does not define. An extracted culvert_core in the netlist replaces the hand one."""
+    cells = spice_io.read_subckts([netlist])
+    for name, cell in spice_io.read_subckts([*SPICE, BENCH_PARTS]).items():
+        cells.setdefault(name, cell)
+    for name in ("culvert_mixer", CORE):
+        if name not in cells:
+            raise BenchError(f"{name} is neither in $SIGNOFF_NETLIST nor in spice/")
+    return cells
 
 
-def top_node(cells, path, node):
-    """The name at the top level of the bench of a node in the innermost cell of path."""
-    for depth in range(len(path) - 1, -1, -1):
-        instance, cell = path[depth]
-        ports = cells[cell].ports
-        if node not in ports:
-            return ".".join(name for name, _ in path[:depth + 1]) + "." + node
-        if depth == 0:
-            nodes = TOP_NODES
-        else:
-            parent = cells[path[depth - 1][1]]
-            matches = [nodes for name, nodes, _, _ in parent.instances() if name == instance]
-            if len(matches) != 1:
-                raise BenchError(f"{parent.name} has no single instance {instance}")
-            nodes = matches[0]
-        if len(nodes) != len(ports):
-            raise BenchError(f"{instance} connects {len(nodes)} nodes to the {len(ports)} ports of {cell}")
-        node = nodes[ports.index(node)]
-    return node
+def hand_levels(corner):
+    """Writes the hand SPICE levels for the decks, less their .include lines and the subcircuits that
+    $SIGNOFF_NETLIST defines, and returns the file's path."""
+    defined = spice_io.read_subckts([corner.netlist])
+    lines = ["* hand SPICE levels above the cells of $SIGNOFF_NETLIST, written by benches/noise.py"]
+    for path in SPICE:
+        skipping = False
+        for line in path.read_text().split("\n"):
+            words = line.lower().split()
+            if words[:1] == [".subckt"] and len(words) > 1 and words[1] in defined:
+                skipping = True
+            if not skipping and words[:1] != [".include"]:
+                lines.append(line)
+            if words[:1] == [".ends"]:
+                skipping = False
+    levels = corner.folder / "hand_levels.spice"
+    levels.write_text("\n".join(lines) + "\n")
+    return levels
 
 
-def voltage(node):
-    return "0" if node in GROUND else f"v({node})"
-
-
-def mixer_deck(corner, title, lo_amplitude, parts, control, supply_ac=False):
-    include = [corner.header, corner.netlist, *SPICE, ROOT / "benches" / "bench_parts.spice"]
-    lines = [f'.include "{path}"' for path in include]
-    lines += [
-        "",
+def bench_lines(lo_amplitude, parts, supply_ac=False):
+    return [
         f"vsup vdd 0 dc {{vdd}}{' ac 1' if supply_ac else ''}",
         "xdut " + " ".join(TOP_NODES) + " culvert_mixer",
         f"xrf rf_in 0 bench_rf_source vrf=0 frf={F_RF:.6g}",
@@ -159,6 +143,129 @@ def mixer_deck(corner, title, lo_amplitude, parts, control, supply_ac=False):
         "",
         *parts,
     ]
+
+
+def bench_instances(cells, parts=()):
+    """Every instance of a bench with these parts added, flattened, with the top-level names of its nets."""
+    cards = [line.strip().lower() for line in bench_lines(0, parts) if line.strip() and not line.startswith("*")]
+    try:
+        instances = spice_io.flatten(cells, spice_io.Subckt("bench", [], cards))
+    except ValueError as error:
+        raise BenchError(f"cannot flatten the bench: {error}") from None
+    for instance in instances:
+        if instance.leaf and instance.path.split(".")[-1].startswith("x") and \
+                not instance.model.startswith(KIT_PREFIX):
+            raise BenchError(f"{instance.path} calls {instance.model}, which is neither a cell nor a kit device")
+    return instances
+
+
+def core_ports(cells, instances):
+    """The path of the one culvert_core instance and {port: top-level net} of it."""
+    cores = [instance for instance in instances if instance.model == CORE and not instance.leaf]
+    if len(cores) != 1:
+        raise BenchError(f"the bench holds {len(cores)} instances of {CORE}, not 1")
+    return cores[0].path, dict(zip(cells[CORE].ports, cores[0].nets))
+
+
+class Switches:
+    """The switching pair, found by the nets its devices touch: the nfet_01v8_lvt fingers in culvert_core
+    between the tail x and if_p or if_n, each listed with its drain on the IF side."""
+
+    def __init__(self, cells):
+        instances = bench_instances(cells)
+        core, ports = core_ports(cells, instances)
+        for port in ("if_p", "if_n", "x"):
+            if port not in ports:
+                raise BenchError(f"{CORE} has no port {port}")
+        self.drain = [ports["if_p"], ports["if_n"]]
+        self.tail = ports["x"]
+
+        # dummies have every terminal on one net
+        self.sides = [[], []]
+        for finger in instances:
+            if not (finger.leaf and finger.model == SWITCH_MODEL and finger.path.startswith(core + ".")):
+                continue
+            if len(finger.nets) != 4:
+                raise BenchError(f"{finger.path} has {len(finger.nets)} terminals, not 4")
+            drain, gate, source, body = finger.nets
+            if len(set(finger.nets)) == 1 or not {drain, source} & set(self.drain):
+                continue
+            if drain not in self.drain or source in self.drain:
+                drain, source = source, drain
+            if source != self.tail:
+                raise BenchError(f"the switch finger {finger.path} joins {drain} to {source}, "
+                                 f"not to the tail {self.tail}")
+            parameters = finger.parameters
+            if drain != finger.nets[0]:
+                parameters = {SWAPPED.get(key, key): value for key, value in parameters.items()}
+            self.sides[self.drain.index(drain)].append(finger._replace(nets=(drain, gate, source, body),
+                                                                       parameters=parameters))
+
+        self.gate = []
+        for drain, side in zip(self.drain, self.sides):
+            if not side:
+                raise BenchError(f"no {SWITCH_MODEL} finger in {CORE} joins the tail {self.tail} to {drain}")
+            gates = sorted({finger.nets[1] for finger in side})
+            if len(gates) != 1:
+                raise BenchError(f"the switch fingers between the tail and {drain} have their gates on "
+                                 f"{len(gates)} nets ({', '.join(gates)}), not 1")
+            self.gate += gates
+        if self.gate[0] == self.gate[1]:
+            raise BenchError(f"both switch sides have their gates on {self.gate[0]}")
+        bodies = sorted({finger.nets[3] for side in self.sides for finger in side})
+        if len(bodies) != 1:
+            raise BenchError(f"the switch fingers sit on {len(bodies)} body nets ({', '.join(bodies)}), not 1")
+        self.body = bodies[0]
+        self.paths = {finger.path for side in self.sides for finger in side}
+
+
+def device_terms(cells, switches, parts=()):
+    """{path: term} of every leaf device of a bench with these parts added, from the nets it touches."""
+    instances = bench_instances(cells, parts)
+    core, ports = core_ports(cells, instances)
+    gate_nets = {*switches.gate, ports["lo_p"], ports["lo_n"]}
+    terms = {}
+    for device in instances:
+        if not device.leaf:
+            continue
+        nets = set(device.nets)
+        if device.path in switches.paths:
+            term = "switch"
+        elif device.path.split(".")[0] == IF_LOAD:
+            term = "if_model"
+        elif device.path == SOURCE_RESISTOR:
+            term = "source"
+        elif nets & gate_nets:
+            term = "gate"
+        elif device.path.startswith(core + ".") and ports["vdd"] in nets and nets & set(switches.drain):
+            term = "loads"
+        else:
+            term = "transconductor"
+        terms[device.path] = term
+    return terms
+
+
+def generator_device(generator, paths):
+    """The device of a noise generator. ngspice names one onoise.m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8_lvt
+    or onoise_r.xrf.rsrc below the top level, and onoise_rsel0 at it."""
+    name = re.sub(r"^onoise[._]", "", generator)
+    if re.match(r"[a-z]\.", name):
+        name = name[2:]
+    words = name.split(".")
+    for end in range(len(words), 0, -1):
+        if ".".join(words[:end]) in paths:
+            return ".".join(words[:end])
+    raise BenchError(f"the noise generator {generator} belongs to no device of the bench")
+
+
+def voltage(node):
+    return "0" if node in GROUND else f"v({node})"
+
+
+def mixer_deck(corner, title, lo_amplitude, parts, control, supply_ac=False):
+    include = [corner.header, corner.netlist, hand_levels(corner), BENCH_PARTS]
+    lines = [f'.include "{path}"' for path in include]
+    lines += ["", *bench_lines(lo_amplitude, parts, supply_ac)]
     return deck(title, lines, control)
 
 
@@ -212,9 +319,10 @@ def switching(corner, switches):
 
 def device_lines(side, drain, gate, source, body):
     lines = []
-    for name, _, model, parameters in side:
-        values = " ".join(f"{key}={value}" for key, value in parameters.items())
-        lines.append(f"x{name}_{drain} {drain} {gate} {source} {body} {model} {values}")
+    for finger in side:
+        values = " ".join(f"{key}={value}" for key, value in finger.parameters.items())
+        name = finger.path.replace(".", "_")
+        lines.append(f"x{name}_{drain} {drain} {gate} {source} {body} {finger.model} {values}")
     return lines
 
 
@@ -299,24 +407,8 @@ def contributions(values):
     return {name: values[name] for name in names if not is_part(name)}
 
 
-def group(name, switch_cell):
-    """The term that a noise generator belongs to."""
-    device = re.sub(r"^onoise[._][a-z]+\.", "", name)
-    if device.startswith(switch_cell):
-        return "switch" if name.startswith("onoise.m.") else "gate"
-    if device.startswith("xlo."):
-        return "gate"
-    if device.startswith("xdut.xcore.xload."):
-        return "loads"
-    if device.startswith("xif."):
-        return "if_model"
-    if device == "xrf.rsrc":
-        return "source"
-    return "transconductor"
-
-
-def noise_tables(corner, name, title, parts, runs):
-    """.noise for each (output, vector, band) of runs. Returns {(output, group): (frequencies, densities)}."""
+def noise_tables(corner, cells, switches, name, title, parts, runs):
+    """.noise for each (output, vector, band) of runs. Returns {(output, term): (frequencies, densities)}."""
     bands = {"upper": (ORDERS + 1, F_IF, F_IF + ORDERS * F_LO),
              "lower": (ORDERS, F_LO - F_IF, ORDERS * F_LO - F_IF),
              "if": (2, F_IF, 2 * F_IF)}
@@ -332,7 +424,7 @@ def noise_tables(corner, name, title, parts, runs):
     quiescent = spice_io.read_values(corner.folder / f"{name}_op.txt")
     check_bias(quiescent["iref"] * 1e6, quiescent["nominal"], f"the operating point of {name}.sp")
 
-    switch_cell = ".".join(instance for instance, _ in SWITCH_PATH) + "."
+    terms = device_terms(cells, switches, parts)
     tables = {}
     for output, _, band in runs:
         _, frequency, values = spice_io.read_wrdata_named(corner.folder / f"noise_{output}_{band}.txt")
@@ -341,7 +433,7 @@ def noise_tables(corner, name, title, parts, runs):
             raise BenchError(f"the generators in noise_{output}_{band}.txt do not add up to onoise_spectrum")
         by_group = {}
         for generator, density in found.items():
-            key = (output, group(generator, switch_cell))
+            key = (output, terms[generator_device(generator, terms)])
             by_group[key] = by_group.get(key, 0) + density
         for key, density in by_group.items():
             earlier = tables.get(key, (np.empty(0), np.empty(0)))
@@ -355,28 +447,33 @@ def table(tables, output, name):
     return tables[(output, name)]
 
 
-def densities(corner, switches):
+def tail_parts(switches):
     # the gates are ac-grounded here, so that gate noise does not enter the tail's short
-    tail_parts = [
+    return [
         "* ac shorts at the tail, the gates and each output, the tail and outputs sensed by 0 V sources",
         f"cxs {switches.tail} xs 1",
         "vxs xs 0 dc 0",
         "hx tail_current 0 vxs 1",
         f"cgp {switches.gate[0]} 0 1",
         f"cgn {switches.gate[1]} 0 1",
-        "cps if_p ps 1",
+        f"cps {switches.drain[0]} ps 1",
         "vps ps 0 dc 0",
-        "cns if_n ns 1",
+        f"cns {switches.drain[1]} ns 1",
         "vns ns 0 dc 0",
         "hifp if_current mid vps 1",
         "hifn mid 0 vns -1",
     ]
-    tail = noise_tables(corner, "tail_noise", ".noise into an ac short at the tail, lo at its common mode",
-                        tail_parts, [("tail", "v(tail_current)", "upper"), ("tail", "v(tail_current)", "lower"),
-                                     ("output", "v(if_current)", "if")])
+
+
+def densities(corner, cells, switches):
+    tail_runs = [("tail", "v(tail_current)", "upper"), ("tail", "v(tail_current)", "lower"),
+                 ("output", "v(if_current)", "if")]
+    tail = noise_tables(corner, cells, switches, "tail_noise",
+                        ".noise into an ac short at the tail, lo at its common mode", tail_parts(switches),
+                        tail_runs)
     gate_vector = f"v({switches.gate[0]})"
-    gate = noise_tables(corner, "gate_noise", ".noise at one switch gate, lo at its common mode", [],
-                        [("gate", gate_vector, "upper"), ("gate", gate_vector, "lower")])
+    gate = noise_tables(corner, cells, switches, "gate_noise", ".noise at one switch gate, lo at its common mode",
+                        [], [("gate", gate_vector, "upper"), ("gate", gate_vector, "lower")])
 
     # poly resistors must show their noise
     gate_frequency, gate_density = table(gate, "gate", "gate")
@@ -396,10 +493,7 @@ def densities(corner, switches):
 
 def main():
     corner = Corner()
-    cells = spice_io.read_subckts([corner.netlist, *SPICE])
-    for cell in ("culvert_mixer", "culvert_core"):
-        if cell not in cells:
-            raise BenchError(f"{cell} is not defined in spice/")
+    cells = read_cells(corner.netlist)
     switches = Switches(cells)
 
     bias, iref_ua, nominal_ua = switching(corner, switches)
@@ -417,7 +511,7 @@ def main():
         raise BenchError(f"a known {CP_CHECK * 1e15:g} fF at the tail moved the Cp reading "
                          f"by {moved * 1e15:.2f} fF")
 
-    s_trans, s_src, s_gate, s_load = densities(corner, switches)
+    s_trans, s_src, s_gate, s_load = densities(corner, cells, switches)
     result = lptv.estimate(gm1, gm2, cp, F_LO, F_IF, s_trans, s_src, s_gate, s_switch, v_flicker, s_load,
                            orders=ORDERS)
     figures = {

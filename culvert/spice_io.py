@@ -3,6 +3,7 @@
 import math
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -281,3 +282,78 @@ def read_subckts(paths):
         if not any(card.lower().startswith(".subckt") for _, card in cards):
             raise SpiceFileError(path, 0, "holds no subcircuit")
     return found
+
+
+# terminals of each primitive element, by its first letter
+_TERMINALS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "f": 2, "h": 2, "w": 2,
+              "e": 4, "g": 4, "s": 4, "m": 4, "q": 3, "j": 3, "z": 3, "k": 0}
+GROUND = {"0", "gnd"}
+
+
+class Instance(NamedTuple):
+    """One card of a flattened netlist. path is the card's name behind the names of the subcircuit instances
+    above it (xdut.xcore.xm1), as ngspice names it; nets are the top-level names of its terminals."""
+    path: str
+    model: str
+    nets: tuple
+    parameters: dict
+    leaf: bool
+
+
+def card_terminals(card):
+    """(name, terminals, model, parameters) of one card. A subcircuit call lists all its nodes; a primitive the
+    number its letter takes, and its first value after them as the model."""
+    words = split_card(card)
+    name = words[0]
+    positional = [word for word in words if "=" not in word]
+    parameters = dict(word.split("=", 1) for word in words if "=" in word)
+    if name[0] == "x":
+        if len(positional) < 3:
+            raise ValueError(f"cannot read the card {card!r}")
+        return name, positional[1:-1], positional[-1], parameters
+    if name[0] not in _TERMINALS:
+        raise ValueError(f"no known element letter in the card {card!r}")
+    count = _TERMINALS[name[0]]
+    if len(words) < count + 1:
+        raise ValueError(f"the card {card!r} has fewer than {count} terminals")
+    model = words[count + 1] if len(words) > count + 1 else ""
+    return name, words[1:count + 1], model, {}
+
+
+def flatten(cells, top, depth_limit=20):
+    """Every card below the cards of top (a Subckt), subcircuit calls included, as Instances in netlist order.
+    A call of a subcircuit that cells does not hold (a kit device) is a leaf."""
+    found = []
+
+    def expand(cell, prefix, nets, chain):
+        if len(chain) > depth_limit:
+            raise ValueError(f"subcircuits nest deeper than {depth_limit}: {' > '.join(chain)}")
+        for card in cell.cards:
+            if card.startswith("."):
+                continue
+            name, terminals, model, parameters = card_terminals(card)
+            path = prefix + name
+            mapped = tuple(net_name(node, prefix, nets) for node in terminals)
+            inner = cells.get(model) if name[0] == "x" else None
+            found.append(Instance(path, model, mapped, parameters, inner is None))
+            if inner is None:
+                continue
+            if len(terminals) != len(inner.ports):
+                raise ValueError(f"{path} connects {len(terminals)} nodes to the {len(inner.ports)} ports of "
+                                 f"{inner.name}")
+            expand(inner, path + ".", dict(zip(inner.ports, mapped)), chain + [inner.name])
+
+    expand(top, "", {}, [top.name])
+    paths = [instance.path for instance in found]
+    if len(set(paths)) != len(paths):
+        twice = sorted({path for path in paths if paths.count(path) > 1})
+        raise ValueError(f"instances named twice: {', '.join(twice)}")
+    return found
+
+
+def net_name(node, prefix, ports):
+    if node in GROUND:
+        return "0"
+    if node in ports:
+        return ports[node]
+    return prefix + node

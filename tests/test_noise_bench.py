@@ -1,0 +1,318 @@
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from culvert import spice_io
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "noise_bench"
+_spec = importlib.util.spec_from_file_location("noise_bench", ROOT / "benches" / "noise.py")
+noise_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(noise_bench)
+
+SCHEMATIC = ["schematic_core.spice", "standin_bias_mux.spice"]
+EXTRACTED = ["extracted_core.spice", "standin_bias_mux.spice"]
+
+
+def netlist(folder, names, edit=None):
+    """One netlist from case files, as $SIGNOFF_NETLIST holds every cell in one file."""
+    text = "\n".join((CASES / name).read_text() for name in names)
+    path = folder / "netlist.spice"
+    path.write_text(edit(text) if edit else text)
+    return path
+
+
+def reverse_fingers(text):
+    """Lists every switch finger of a flat case with source and drain the other way round."""
+    swapped = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) > 5 and words[5] == noise_bench.SWITCH_MODEL and len(set(words[1:5])) > 1:
+            words[1], words[3] = words[3], words[1]
+            words[6:] = [swapped.get(word.split("=")[0], word.split("=")[0]) + "=" + word.split("=")[1]
+                         for word in words[6:]]
+        lines.append(" ".join(words))
+    return "\n".join(lines)
+
+
+def switches_of(folder, names, edit=None):
+    cells = noise_bench.read_cells(netlist(folder, names, edit))
+    return cells, noise_bench.Switches(cells)
+
+
+# finding the pair
+
+def test_schematic_pair_resolves_to_hierarchical_names(tmp_path):
+    _, switches = switches_of(tmp_path, SCHEMATIC)
+    assert switches.gate == ["xdut.xcore.xsw.gp", "xdut.xcore.xsw.gn"]
+    assert switches.drain == ["if_p", "if_n"]
+    assert switches.tail == "xdut.x"
+    assert switches.body == "0"
+    assert [[finger.path for finger in side] for side in switches.sides] == [
+        ["xdut.xcore.xsw.xm1", "xdut.xcore.xsw.xm3"], ["xdut.xcore.xsw.xm2", "xdut.xcore.xsw.xm4"]]
+
+
+@pytest.mark.parametrize("edit", [None, reverse_fingers], ids=["as_extracted", "fingers_reversed"])
+def test_extracted_pair_resolves_to_flat_names(tmp_path, edit):
+    _, switches = switches_of(tmp_path, EXTRACTED, edit)
+    assert switches.gate == ["xdut.xcore.xsw_gp", "xdut.xcore.xsw_gn"]
+    assert switches.drain == ["if_p", "if_n"]
+    assert switches.tail == "xdut.x"
+    assert switches.body == "0"
+    assert [[finger.path for finger in side] for side in switches.sides] == [
+        ["xdut.xcore.x10", "xdut.xcore.x11"], ["xdut.xcore.x12", "xdut.xcore.x13"]]
+    assert "xdut.xcore.x0" not in switches.paths
+
+
+@pytest.mark.parametrize("edit", [None, reverse_fingers], ids=["as_extracted", "fingers_reversed"])
+def test_fingers_are_turned_drain_to_the_if_side(tmp_path, edit):
+    _, switches = switches_of(tmp_path, EXTRACTED, edit)
+    for drain, gate, side in zip(switches.drain, switches.gate, switches.sides):
+        for finger in side:
+            assert finger.nets == (drain, gate, "xdut.x", "0")
+            assert (finger.parameters["ad"], finger.parameters["as"]) == ("1.45", "2.9")
+            assert (finger.parameters["pd"], finger.parameters["ps"]) == ("10.58", "20.58")
+
+
+def test_device_lines_put_every_finger_drain_first(tmp_path):
+    _, switches = switches_of(tmp_path, EXTRACTED)
+    lines = noise_bench.device_lines(switches.sides[0], "d1", "g", "0", "b")
+    assert [line.split()[:6] for line in lines] == [
+        ["xxdut_xcore_x10_d1", "d1", "g", "0", "b", noise_bench.SWITCH_MODEL],
+        ["xxdut_xcore_x11_d1", "d1", "g", "0", "b", noise_bench.SWITCH_MODEL]]
+    assert all("ad=1.45" in line and "as=2.9" in line for line in lines)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("extracted_one_side.spice", "joins the tail xdut.x to if_n"),
+    ("extracted_two_gates.spice", "gates on 2 nets"),
+    ("extracted_off_tail.spice", "not to the tail"),
+])
+def test_garbled_pair_is_refused(tmp_path, case, message):
+    with pytest.raises(noise_bench.BenchError, match=message):
+        switches_of(tmp_path, [case, "standin_bias_mux.spice"])
+
+
+def test_pair_with_both_sides_on_one_gate_is_refused(tmp_path):
+    with pytest.raises(noise_bench.BenchError, match="both switch sides"):
+        switches_of(tmp_path, EXTRACTED, lambda text: text.replace("xsw_gn", "xsw_gp"))
+
+
+def test_missing_cell_is_refused(tmp_path):
+    with pytest.raises(noise_bench.BenchError, match="culvert_bias, which is neither a cell nor a kit device"):
+        switches_of(tmp_path, ["extracted_core.spice"])
+
+
+def test_unclosed_subcircuit_is_refused(tmp_path):
+    with pytest.raises(ValueError):
+        switches_of(tmp_path, ["switches_unclosed.spice"])
+
+
+def test_hand_levels_leave_out_an_extracted_core(tmp_path, monkeypatch):
+    for name, case, expected in (("schematic", SCHEMATIC, ["culvert_core", "culvert_mixer"]),
+                                 ("extracted", EXTRACTED, ["culvert_mixer"])):
+        folder = tmp_path / name
+        folder.mkdir()
+        levels = noise_bench.hand_levels(corner_on(folder, monkeypatch, netlist(folder, case)))
+        assert sorted(spice_io.read_subckts([levels])) == expected
+        assert ".include" not in levels.read_text()
+
+
+# grouping the noise generators
+
+EXPECTED_TERMS = {
+    "schematic": {
+        "xdut.xcore.xsw.xm1": "switch", "xdut.xcore.xsw.xm4": "switch",
+        "xdut.xcore.xsw.xrlop": "gate", "xdut.xcore.xsw.xccn": "gate",
+        "xdut.xcore.xload.xrlp": "loads", "xdut.xcore.xload.xrln": "loads",
+        "xdut.xcore.xgm.xm3": "transconductor", "xdut.xcore.xgm.xrg": "transconductor",
+    },
+    "extracted": {
+        "xdut.xcore.x10": "switch", "xdut.xcore.x11": "switch", "xdut.xcore.x12": "switch",
+        "xdut.xcore.x13": "switch",
+        "xdut.xcore.x8": "gate", "xdut.xcore.x9": "gate", "xdut.xcore.x6": "gate",
+        "xdut.xcore.x14": "loads", "xdut.xcore.x15": "loads",
+        "xdut.xcore.x3": "transconductor", "xdut.xcore.x2": "transconductor",
+        "xdut.xcore.x0": "transconductor", "xdut.xcore.c0": "transconductor",
+    },
+}
+BENCH_TERMS = {
+    "xlo.rlop": "gate", "xlo.rlon": "gate", "xif.rif": "if_model", "xrf.rsrc": "source",
+    "xrf.rcoil": "transconductor", "rsel0": "transconductor", "xnominal.xrsense": "transconductor",
+    "xdut.xmux.xmp1": "transconductor", "xdut.xmux.xmn2": "transconductor", "xdut.xbias.xmref": "transconductor",
+}
+
+
+@pytest.mark.parametrize("name, case, edit", [
+    ("schematic", SCHEMATIC, None),
+    ("extracted", EXTRACTED, None),
+    ("extracted", EXTRACTED, reverse_fingers),
+], ids=["schematic", "extracted", "extracted_fingers_reversed"])
+def test_devices_fall_into_their_terms_by_their_nets(tmp_path, name, case, edit):
+    cells, switches = switches_of(tmp_path, case, edit)
+    terms = noise_bench.device_terms(cells, switches, noise_bench.tail_parts(switches))
+    for path, term in {**EXPECTED_TERMS[name], **BENCH_TERMS}.items():
+        assert terms[path] == term, path
+    counts = {term: list(terms.values()).count(term) for term in set(terms.values())}
+    assert counts["switch"] == 4
+    assert counts["loads"] == 2
+    assert counts["if_model"] == 3
+    assert counts["source"] == 1
+
+
+@pytest.mark.parametrize("generator, device", [
+    ("onoise.m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8_lvt", "xdut.xcore.x1"),
+    ("onoise.m.xdut.xcore.x10.msky130_fd_pr__nfet_01v8_lvt", "xdut.xcore.x10"),
+    ("onoise_r.xdut.xcore.x9.rbody", "xdut.xcore.x9"),
+    ("onoise.m.xdut.xcore.xsw.xm1.msky130_fd_pr__nfet_01v8_lvt", "xdut.xcore.xsw.xm1"),
+    ("onoise_r.xrf.rsrc", "xrf.rsrc"),
+    ("onoise_rsel0", "rsel0"),
+])
+def test_generators_find_their_device(generator, device):
+    paths = {"xdut.xcore.x1", "xdut.xcore.x10", "xdut.xcore.x9", "xdut.xcore.xsw.xm1", "xrf.rsrc", "rsel0",
+             "rsel1"}
+    assert noise_bench.generator_device(generator, paths) == device
+
+
+@pytest.mark.parametrize("generator", ["onoise.m.xdut.xcore.x7.msky130_fd_pr__nfet_01v8", "onoise_rsel9"])
+def test_generator_of_no_device_is_refused(generator):
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.generator_device(generator, {"xdut.xcore.x1", "rsel0"})
+
+
+def test_noise_generators_are_counted_once_each():
+    values = {
+        "frequency": np.array([1e6]),
+        "inoise_spectrum": np.array([9.0]),
+        "onoise_spectrum": np.array([6.0]),
+        "onoise.m.xdut.xcore.xsw.xm1.msky130_fd_pr__nfet_01v8_lvt": np.array([3.0]),
+        "onoise.m.xdut.xcore.xsw.xm1.msky130_fd_pr__nfet_01v8_lvt.id": np.array([2.0]),
+        "onoise.m.xdut.xcore.xsw.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf": np.array([1.0]),
+        "onoise_r.xrf.rsrc": np.array([1.0]),
+        "onoise_r.xdut.xcore.xload.xrlp.rbody": np.array([2.0]),
+        "onoise_r.xdut.xcore.xload.xrlp.rbody_thermal": np.array([2.0]),
+    }
+    found = noise_bench.contributions(values)
+    assert sorted(found) == ["onoise.m.xdut.xcore.xsw.xm1.msky130_fd_pr__nfet_01v8_lvt",
+                             "onoise_r.xdut.xcore.xload.xrlp.rbody", "onoise_r.xrf.rsrc"]
+    assert sum(found.values())[0] == values["onoise_spectrum"][0]
+
+
+# bias window
+
+@pytest.mark.parametrize("iref_ua, nominal_ua", [(10.0, 10.0), (12.9, 10.0), (7.1, 10.0), (13.74, 13.44)])
+def test_bias_within_its_window_passes(iref_ua, nominal_ua):
+    noise_bench.check_bias(iref_ua, nominal_ua, "a test")
+
+
+@pytest.mark.parametrize("iref_ua, nominal_ua", [(13.1, 10.0), (6.9, 10.0), (0.0, 10.0), (math.nan, 10.0),
+                                                  (10.0, 0.0)])
+def test_bias_outside_its_window_fails(iref_ua, nominal_ua):
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.check_bias(iref_ua, nominal_ua, "a test")
+
+
+# simulations at tt
+
+def typical_header(folder, models=("models_fet", "models_resistors", "models_capacitors")):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    combined = kit / "libs.tech" / "combined"
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    lines += [f".include {combined}/continuous/{name}.spice" for name in
+              ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", *models)]
+    lines += [".temp 27", ".param vdd=1.8"]
+    header = folder / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return header
+
+
+def corner_on(folder, monkeypatch, path):
+    settings = {"HEADER": typical_header(folder), "NETLIST": path, "DIR": folder / "run", "CORNER": "tt",
+                "VDD": "1.8", "TEMP": "27"}
+    for name, value in settings.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    return noise_bench.Corner()
+
+
+@pytest.fixture
+def standin_corner(tmp_path, monkeypatch):
+    return corner_on(tmp_path, monkeypatch, CASES / "cells.spice")
+
+
+def standin_tail():
+    cells = noise_bench.read_cells(CASES / "cells.spice")
+    return noise_bench.core_ports(cells, noise_bench.bench_instances(cells))[1]["x"]
+
+
+def test_tail_probe_reads_the_standin_capacitance(standin_corner):
+    assert standin_tail() == "xdut.x"
+    assert noise_bench.tail_capacitance(standin_corner, standin_tail()) == pytest.approx(100e-15, abs=0.5e-15)
+
+
+def test_known_50_ff_at_the_tail_raises_the_reading_by_50_ff(standin_corner):
+    plain = noise_bench.tail_capacitance(standin_corner, standin_tail())
+    added = noise_bench.tail_capacitance(standin_corner, standin_tail(), 50e-15)
+    assert added - plain == pytest.approx(50e-15, abs=2e-15)
+    assert (standin_corner.folder / "cp_check.sp").read_text().count("cknown") == 1
+
+
+def tail_tables(folder, monkeypatch, case):
+    folder.mkdir()
+    corner = corner_on(folder, monkeypatch, netlist(folder, case))
+    cells = noise_bench.read_cells(corner.netlist)
+    switches = noise_bench.Switches(cells)
+    runs = [("tail", "v(tail_current)", "lower"), ("output", "v(if_current)", "if")]
+    return noise_bench.noise_tables(corner, cells, switches, "tail_noise", "a test", noise_bench.tail_parts(switches),
+                                    runs)
+
+
+def test_flat_and_hierarchical_core_give_the_same_terms(tmp_path, monkeypatch):
+    schematic = tail_tables(tmp_path / "schematic", monkeypatch, SCHEMATIC)
+    extracted = tail_tables(tmp_path / "extracted", monkeypatch, EXTRACTED)
+    terms = {"transconductor", "switch", "gate", "loads", "if_model", "source"}
+    assert {term for _, term in schematic} == terms
+    assert sorted(extracted) == sorted(schematic)
+    for key, (frequency, density) in schematic.items():
+        assert np.array_equal(extracted[key][0], frequency)
+        assert extracted[key][1] == pytest.approx(density, rel=1e-3, abs=0), key
+    assert np.all(schematic[("tail", "switch")][1] > 0)
+    assert np.all(schematic[("output", "loads")][1] > 0)
+
+
+def run_bench(tmp_path, **settings):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.update({f"SIGNOFF_{name}": str(value) for name, value in settings.items()})
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_bench_without_its_settings_exits_non_zero(tmp_path):
+    done = run_bench(tmp_path, DIR=tmp_path, CORNER="tt", VDD="1.8", TEMP="27")
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr
+    assert done.stdout == ""
+
+
+def test_bench_exits_non_zero_when_ngspice_fails(tmp_path):
+    header = typical_header(tmp_path, models=("models_resistors", "models_capacitors"))
+    done = run_bench(tmp_path, HEADER=header, NETLIST=netlist(tmp_path, EXTRACTED), DIR=tmp_path / "run",
+                     CORNER="tt", VDD="1.8", TEMP="27")
+    assert done.returncode != 0
+    assert "ngspice failed" in done.stderr
+    assert "nf_ssb_db" not in done.stdout
+
+
+def test_bench_on_a_garbled_pair_exits_non_zero_before_simulating(tmp_path):
+    done = run_bench(tmp_path, HEADER=typical_header(tmp_path),
+                     NETLIST=netlist(tmp_path, ["extracted_two_gates.spice", "standin_bias_mux.spice"]),
+                     DIR=tmp_path / "run", CORNER="tt", VDD="1.8", TEMP="27")
+    assert done.returncode != 0
+    assert "gates on 2 nets" in done.stderr
+    assert not list((tmp_path / "run").glob("*.sp"))
