@@ -67,9 +67,16 @@ if not (fast_error < 0.3) | not (slow_error < 0.3)
   let iref_error = 1
 end
 if iref_error < 0.3
+  * a current already settled when the supply reaches 90 % counts as 0
   let settle_us = (tset_fast - t90_fast)*1e6
+  if settle_us < 0
+    let settle_us = 0
+  end
   print settle_us
   let settle_us = (tset_slow - t90_slow)*1e6
+  if settle_us < 0
+    let settle_us = 0
+  end
   print settle_us
   if e_full_max < 0.02
     let settle_us = 0
