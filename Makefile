@@ -7,12 +7,12 @@ LEAF_CELLS := culvert_transconductor culvert_switches culvert_loads culvert_bias
 NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 CORE_LEAVES := culvert_transconductor culvert_switches culvert_loads
 
-.PHONY: all setup netlists conversion pytest signoff test crossings clean
+.PHONY: all setup netlists conversion pytest signoff test crossings plots clean
 
-all: netlists
+all: netlists layout
 
 setup:
-	@for tool in ngspice xschem signoff; do \
+	@for tool in ngspice xschem magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
@@ -30,24 +30,42 @@ build/core/culvert_core.spice: spice/culvert_core.spice $(CORE_LEAVES:%=build/xs
 	@mkdir -p build/core
 	cat $^ >$@
 
+# culvert_core drawn from the kit's device generators; the GDS holds the whole hierarchy
+.PHONY: layout
+layout: build/layout/culvert_core.gds
+
+build/layout/culvert_core.gds: layout/culvert_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc layout/culvert_core.tcl \
+	  >build/layout/culvert_core.log 2>&1 </dev/null
+	@test -s $@ || (cat build/layout/culvert_core.log; exit 1)
+
 # main job: the whole mixer's conversion gain and power at tt
-conversion: setup netlists
+conversion: setup netlists layout
 	signoff sim signoff/culvert.toml conversion --corner tt
 
 pytest: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists
-	signoff run signoff/culvert.toml
+# every configuration whole: the mixer's rows, then the drawn core alone
+CONFIGS := signoff/culvert.toml signoff/core.toml
+
+signoff: setup netlists layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # what CI runs; the pending list is printed whatever the verdict
-test: pytest
-	status=0; signoff run signoff/culvert.toml || status=$$?; \
+test: pytest layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+# the layout picture, from the built GDS (needs the klayout module)
+plots: layout
+	$${PYTHON_EXE:-$(PYTHON)} doc/plots/plot_layout.py
 
 # crossings of the specification's ranges, outside CI
 CROSSINGS := ss_hot_low_res ff_hot_low_vdd ss_low_passives ff_high_passives
-crossings: setup netlists
+crossings: setup netlists layout
 	for corner in $(CROSSINGS) tt_cold tt_hot; do \
 	  signoff sim benches/crossings.toml conversion --corner $$corner; done
 	for corner in $(CROSSINGS); do \

@@ -27,10 +27,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -240 0 0 {name=CFN model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l9 lab=if_n}
 C {devices/lab_pin.sym} 600 -210 0 0 {name=l10 lab=vss}
 T {1.9 pF a side, pole near 10 MHz against the LO feedthrough} 440 -160 0 0 0.2 0.2 {}
-T {estimated wire loads} 760 -340 0 0 0.3 0.3 {}
-C {devices/capa.sym} 800 -240 0 0 {name=CWP m=1 value=10f}
-C {devices/lab_pin.sym} 800 -270 0 0 {name=l11 lab=if_p}
-C {devices/lab_pin.sym} 800 -210 0 0 {name=l12 lab=vss}
-C {devices/capa.sym} 900 -240 0 0 {name=CWN m=1 value=10f}
-C {devices/lab_pin.sym} 900 -270 0 0 {name=l13 lab=if_n}
-C {devices/lab_pin.sym} 900 -210 0 0 {name=l14 lab=vss}

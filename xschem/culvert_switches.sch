@@ -29,25 +29,26 @@ C {devices/lab_pin.sym} 500 -210 0 0 {name=l9 lab=gn}
 C {devices/lab_pin.sym} 480 -240 0 0 {name=l10 lab=vss}
 T {3 kohm at most, its noise moves the switching instants} 340 -160 0 0 0.2 0.2 {}
 T {switching pair} 660 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -240 0 0 {name=M1 W=20 L=0.2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -240 0 0 {name=M1A W=10 L=0.2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l11 lab=if_p}
 C {devices/lab_pin.sym} 680 -240 0 0 {name=l12 lab=gp}
 C {devices/lab_pin.sym} 720 -210 0 1 {name=l13 lab=x}
 C {devices/lab_pin.sym} 720 -240 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -240 0 0 {name=M2 W=20 L=0.2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 -270 0 1 {name=l15 lab=if_n}
-C {devices/lab_pin.sym} 880 -240 0 0 {name=l16 lab=gn}
-C {devices/lab_pin.sym} 920 -210 0 1 {name=l17 lab=x}
-C {devices/lab_pin.sym} 920 -240 0 1 {name=l18 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -240 0 0 {name=M1B W=10 L=0.2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -270 0 1 {name=l15 lab=if_p}
+C {devices/lab_pin.sym} 780 -240 0 0 {name=l16 lab=gp}
+C {devices/lab_pin.sym} 820 -210 0 1 {name=l17 lab=x}
+C {devices/lab_pin.sym} 820 -240 0 1 {name=l18 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -240 0 0 {name=M2A W=10 L=0.2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 -270 0 1 {name=l19 lab=if_n}
+C {devices/lab_pin.sym} 880 -240 0 0 {name=l20 lab=gn}
+C {devices/lab_pin.sym} 920 -210 0 1 {name=l21 lab=x}
+C {devices/lab_pin.sym} 920 -240 0 1 {name=l22 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -240 0 0 {name=M2B W=10 L=0.2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -270 0 1 {name=l23 lab=if_n}
+C {devices/lab_pin.sym} 980 -240 0 0 {name=l24 lab=gn}
+C {devices/lab_pin.sym} 1020 -210 0 1 {name=l25 lab=x}
+C {devices/lab_pin.sym} 1020 -240 0 1 {name=l26 lab=vss}
 T {60 uA each in moderate inversion for a window under 0.15 V,
-W L of 4 um2 for offset, short L keeps Cp low} 640 -160 0 0 0.2 0.2 {}
-T {estimated wire loads} 1060 -340 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1100 -240 0 0 {name=CWGP m=1 value=5f}
-C {devices/lab_pin.sym} 1100 -270 0 0 {name=l19 lab=gp}
-C {devices/lab_pin.sym} 1100 -210 0 0 {name=l20 lab=vss}
-C {devices/capa.sym} 1200 -240 0 0 {name=CWGN m=1 value=5f}
-C {devices/lab_pin.sym} 1200 -270 0 0 {name=l21 lab=gn}
-C {devices/lab_pin.sym} 1200 -210 0 0 {name=l22 lab=vss}
-C {devices/capa.sym} 1300 -240 0 0 {name=CWX m=1 value=5f}
-C {devices/lab_pin.sym} 1300 -270 0 0 {name=l23 lab=x}
-C {devices/lab_pin.sym} 1300 -210 0 0 {name=l24 lab=vss}
+W L of 4 um2 for offset, short L keeps Cp low,
+each switch in two halves for the common-centroid row} 640 -160 0 0 0.2 0.2 {}

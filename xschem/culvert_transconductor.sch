@@ -13,10 +13,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -300 0 0 {name=CMATCH model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 100 -330 0 0 {name=l1 lab=rf_in}
 C {devices/lab_pin.sym} 100 -270 0 0 {name=l2 lab=vss}
 T {1.7 pF sets the match near 200 ohm} 40 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=CIN model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=CINA model=cap_mim_m3_1 W=21.9 L=21.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -330 0 0 {name=l3 lab=rf_in}
 C {devices/lab_pin.sym} 300 -270 0 0 {name=l4 lab=g}
-T {2 pF, ten times the gate, kin near 0.96} 240 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CINB model=cap_mim_m3_1 W=21.9 L=21.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -330 0 0 {name=l24 lab=rf_in}
+C {devices/lab_pin.sym} 400 -270 0 0 {name=l25 lab=g}
+T {2 pF in two halves, ten times the gate, kin near 0.96} 240 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 -300 0 0 {name=RG W=1.41 L=85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -330 0 0 {name=l5 lab=vgm}
 C {devices/lab_pin.sym} 500 -270 0 0 {name=l6 lab=g}
@@ -39,13 +42,3 @@ C {devices/lab_pin.sym} 1000 -70 0 0 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l17 lab=vss}
 T {two 660 ohm in parallel give Rs near 330 ohm,
 (gm + gmb) Rs near 0.85} 860 -40 0 0 0.2 0.2 {}
-T {estimated wire loads} 1160 -420 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1200 -300 0 0 {name=CWX m=1 value=5f}
-C {devices/lab_pin.sym} 1200 -330 0 0 {name=l18 lab=x}
-C {devices/lab_pin.sym} 1200 -270 0 0 {name=l19 lab=vss}
-C {devices/capa.sym} 1300 -300 0 0 {name=CWG m=1 value=5f}
-C {devices/lab_pin.sym} 1300 -330 0 0 {name=l20 lab=g}
-C {devices/lab_pin.sym} 1300 -270 0 0 {name=l21 lab=vss}
-C {devices/capa.sym} 1400 -300 0 0 {name=CWS m=1 value=5f}
-C {devices/lab_pin.sym} 1400 -330 0 0 {name=l22 lab=s}
-C {devices/lab_pin.sym} 1400 -270 0 0 {name=l23 lab=vss}

@@ -1,0 +1,57 @@
+"""Picture of culvert_core as drawn, from the GDS that `make layout` writes.
+
+Run with a Python that has the klayout module ($PYTHON_EXE).
+"""
+import os
+import struct
+import sys
+import zlib
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parents[2]
+GDS = ROOT / "build" / "layout" / "culvert_core.gds"
+PNG = Path(__file__).resolve().parent / "culvert_core_layout.png"
+LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+WIDTH = 1000
+
+
+def tag_png(path, text):
+    # a tEXt chunk after IHDR names the script that drew the picture
+    data = path.read_bytes()
+    body = b"Software\0" + text.encode()
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
+    end_of_header = 8 + 4 + 4 + 13 + 4
+    path.write_bytes(data[:end_of_header] + chunk + data[end_of_header:])
+
+
+def main():
+    if not GDS.is_file():
+        sys.exit(f"{GDS} is missing: run make layout")
+    layout = db.Layout()
+    layout.read(str(GDS))
+    top = layout.cell("culvert_core")
+    if top is None:
+        sys.exit(f"{GDS} holds no culvert_core cell")
+    box = top.dbbox()
+    height = round(WIDTH * box.height() / box.width())
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(str(GDS), True)
+    if LAYER_PROPERTIES.is_file():
+        view.load_layer_props(str(LAYER_PROPERTIES))
+    view.cellview(0).cell = view.cellview(0).layout().cell("culvert_core")
+    view.max_hier()
+    view.zoom_box(box.enlarged(1.0, 1.0))
+    view.save_image(str(PNG), WIDTH, height)
+    tag_png(PNG, "doc/plots/plot_layout.py")
+    print(f"wrote {PNG.relative_to(ROOT)}, {box.width():.1f} x {box.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()
