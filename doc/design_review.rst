@@ -80,3 +80,59 @@ The last column names the bench, test or recorded run that covers the finding to
      - medium
      - A res_high_po between x and its transmission gate takes the ripple.
      - ``test_mux`` bench case with the LO running, x selected and the pin preset near its final value.
+
+Review of the built design
+--------------------------
+
+A later review read the built schematic, its benches and the first layout trials, and gave the findings L1 to L8.
+Figures in the last column name the run that made them; "not built yet" means that the part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The bias reference current spread with mismatch: sigma 7.9 % over 30 fixed-seed samples at tt, so the gain moved by about 0.5 dB and the power by 12 % a sample, and no bench followed bias mismatch into the gain.
+     - medium
+     - MP1 to MP5, MREF and MK made larger for matching, RB lengthened to keep the nominal current (design note on bias current mismatch). Sigma 2.0 % at tt and 2.3 % at ss_cold after the change.
+     - Row ``conversion_gain_mismatch`` of ``signoff/culvert.toml``: 30 fixed-seed samples at ss_cold, each at least 10 dB, on the extracted core.
+   * - L2
+     - The start-up bench held the 1 us and 100 us ramps only against their own final current, so a loop left dead at a steady current read 0 us and passed.
+     - medium
+     - Each ramped mixer's final reference current must lie within 30 % of nominal, as the full-supply one must, or the bench prints no settling time (design note on the start-up bench).
+     - ``startup`` bench at the three corners; fault ``startup_injection_removed`` (the start-up device left out of culvert_bias), caught by row bias_startup.
+   * - L3
+     - The noise bench found the switches by parsing the culvert_switches subcircuit, which a flat extracted core does not have.
+     - high
+     - The pair is found by the nets its lvt devices touch, in either source and drain order; devices with all terminals on one net are dropped as dummies; noise is grouped by the nets each device touches.
+     - ``noise`` bench at the three corners on the extracted core; ``tests/test_noise_bench.py`` on flat netlists written the way Magic extracts, and on a garbled and a missing pair, which fail.
+   * - L4
+     - The gain formula read 0.5 to 0.8 dB above the transistors, because the frozen-time transfer functions drop the tail node's Cp dv/dt current at the LO harmonics.
+     - high
+     - A periodic solution of the tail node for the model and the noise bench.
+     - Not built yet: the model and its solver (``model``, ``culvert:spec:model_gain_agreement`` in ``signoff/pending``).
+   * - L5
+     - A circuit fault patched into a core leaf schematic changes nothing once the core is simulated from its layout.
+     - medium
+     - Circuit faults are planted where the schematic is still simulated; the core's fault is planted in the layout script.
+     - Fault ``startup_injection_removed`` in culvert_bias (``signoff/culvert.toml``); fault ``switch_drain_on_wrong_if`` in ``layout/culvert_core.tcl`` (``signoff/core.toml``), caught by LVS. The second circuit fault comes with the model (``fault_circuit`` in ``signoff/pending``).
+   * - L6
+     - A test-mode bench on transistors stepping all four channels takes about 90 s of analysis a corner, and a floating tie input gave no ngspice error.
+     - medium
+     - One channel change on transistors, the whole sequence in Icarus, the gate netlist with the flow's tie cells.
+     - Not built yet: the sequencer and culvert_top (``sequencer``, ``sequencer_flow`` in ``signoff/pending``).
+   * - L7
+     - A two-tone IIP3 fit at too high a level reads 2.9 dB optimistic at ss_cold, and a model of M3 alone is up to 3.8 dB optimistic.
+     - medium
+     - Fit where the slopes are 1 and 3 within 0.05; the model includes the switching pair's part.
+     - Not built yet: the model (``culvert:spec:iip3`` in ``signoff/pending``).
+   * - L8
+     - Magic's ``save`` writes only the top cell, and a layout read back without its subcells showed zero DRC errors; a MIM side over 30 um is clamped with only a warning.
+     - medium
+     - ``layout/culvert_core.tcl`` writes the whole hierarchy as GDS into ``build/layout/``; the script stops on a MIM side over 30 um; Cin is drawn as two 21.9 um halves (design note on the MIM side limit).
+     - ``signoff/core.toml`` drc and lvs on the written GDS: zero errors in Magic's full rules and the KLayout deck, 19 devices and 10 ports matched.

@@ -150,11 +150,12 @@ rect metal2 [expr {[sw_strip 0] - 0.16}] [expr {$x_y - 0.3}] [expr {[m3_strip 7]
 # gate contacted at both ends, the two bars joined by a met3 strap that continues to g
 set g_x [expr {$mx - 2.7}]
 set g_route_y 15.5
+set g_y 13.9
 foreach y [list [expr {$my + 4.82}] [expr {$my - 4.82}]] {
     via1 $g_x $y
     via2 $g_x $y
 }
-rect metal3 [expr {$g_x - 0.25}] [expr {$my - 4.82}] [expr {$g_x + 0.25}] [expr {$g_route_y + 0.25}]
+rect metal3 [expr {$g_x - 0.25}] [expr {$my - 4.82}] [expr {$g_x + 0.25}] [expr {$g_y + 0.25}]
 
 # source degeneration RS1 RS2 beside M3
 set rx [expr {$mx + 6.515}]
@@ -177,7 +178,7 @@ foreach {x i} [list $rg_right 3  $rg_left 2  $rg_right 1  $rg_left 0] {
 }
 via1 $rg_left [rg_segment 4]
 via2 $rg_left [rg_segment 4]
-rect metal3 [expr {$rg_left - 0.25}] [rg_segment 4] [expr {$rg_left + 0.25}] [expr {$g_route_y + 0.25}]
+rect metal3 [expr {$rg_left - 0.25}] [rg_segment 4] [expr {$rg_left + 0.25}] [expr {$g_y + 0.25}]
 via1 $rg_right [rg_segment 0]
 pin vgm metal2 $rg_right [rg_segment 0]
 
@@ -213,8 +214,15 @@ via2 $rlo_right $rlon_y
 
 # g: from the M3 strap and RG along the top of the band into CINa
 set cin_a_x 74.1
-rect metal3 [expr {$g_x - 0.25}] [expr {$g_route_y - 0.25}] [expr {$cin_a_x - 11.38}] [expr {$g_route_y + 0.25}]
-rect metal3 [expr {$cin_a_x - 11.88}] [expr {$g_route_y - 0.25}] [expr {$cin_a_x - 11.38}] [expr {$row2_y + 0.5}]
+rect metal3 [expr {$g_x - 0.25}] [expr {$g_y - 0.25}] [expr {$cin_a_x - 11.38}] [expr {$g_y + 0.25}]
+rect metal3 [expr {$cin_a_x - 11.88}] [expr {$g_y - 0.25}] [expr {$cin_a_x - 11.38}] [expr {$row2_y + 0.5}]
+
+# vss shield between g and the gn plate of CCN: 2.2 fF from g to gn gave 3.4 mV of IF offset by LO self-mixing.
+# The shield runs up the gap between CCN and CINa into the CFN bottom plate, which is on vss
+set shield_x1 [expr {$cin_a_x - 13.85}]
+set shield_x2 [expr {$cin_a_x - 12.35}]
+rect metal3 [expr {$spine + 2.3}] [expr {$g_y + 0.8}] $shield_x2 [expr {$g_y + 1.3}]
+rect metal3 $shield_x1 [expr {$g_y + 0.8}] $shield_x2 [expr {$row1_y + 0.1}]
 
 # loads: D RLP RLN D, vdd at the top ends, if_p and if_n at the bottom ends
 set lx 4.5

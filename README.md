@@ -46,16 +46,16 @@ It runs from 1.62 to 1.98 V and from 0 to 85 C.
 
 | cell | source | contents |
 |---|---|---|
-| culvert_transconductor | `xschem/culvert_transconductor.sch` | M3, Rs, Rg, Cin, Cmatch |
-| culvert_switches | `xschem/culvert_switches.sch` | M1, M2, LO coupling capacitors and bias resistors |
+| culvert_transconductor | `xschem/culvert_transconductor.sch` | M3, Rs, Rg, Cin (two halves), Cmatch |
+| culvert_switches | `xschem/culvert_switches.sch` | M1 and M2, each in two halves for the common-centroid row, LO coupling capacitors and bias resistors |
 | culvert_loads | `xschem/culvert_loads.sch` | load resistors and IF filter capacitors |
 | culvert_bias | `xschem/culvert_bias.sch` | beta multiplier (K = 4), start-up, vgm, vlocm and vbias_test branches |
 | culvert_test_mux | `xschem/culvert_test_mux.sch` | four transmission gates with local inverters and select pull-downs |
-| culvert_core | `spice/culvert_core.spice` | hand-written SPICE: transconductor, switches, loads |
+| culvert_core | `spice/culvert_core.spice`, drawn by `layout/culvert_core.tcl` | hand-written SPICE: transconductor, switches, loads; its layout is drawn in Magic from the kit's device generators |
 | culvert_mixer | `spice/culvert_mixer.spice` | hand-written SPICE: core, bias, test mux |
 
-The xschem netlists are written to `build/xschem/` by the Makefile.
-Leaf schematics carry estimated wire loads and the kit symbols' junction areas.
+The xschem netlists are written to `build/xschem/` by the Makefile, and `make layout` runs the Magic script in batch and writes the whole hierarchy of culvert_core as GDS to `build/layout/culvert_core.gds`.
+culvert_bias and culvert_test_mux carry estimated wire loads and the kit symbols' junction areas; the three core leaves carry none, because every bench simulates the core from its extraction, which gives them.
 The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with its Q = 10 coil and pad capacitance, the two 50 ohm LO sources, the IF amplifier input model, the 100 pF test pin load, the select drive) are the only ideal elements, and none of them is part of the IP.
 
 ## Running
@@ -63,9 +63,10 @@ The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with i
 | command | what it does |
 |---|---|
 | `make conversion` | installs the Python packages, builds the netlists and runs the conversion bench at tt, printing gain, power and the bias reference current |
-| `make test` | the same set-up, then the Python tests and `signoff run signoff/culvert.toml` whole, and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make test` | the same set-up and the layout, then the Python tests, `signoff run` whole on `signoff/culvert.toml` and on `signoff/core.toml`, and prints `signoff/pending` (this is what `.ci/run` calls) |
 
-Both need ngspice, xschem, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff` on the path.
+Both need ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff` on the path.
+`make plots` draws the layout picture from the built GDS with `$PYTHON_EXE`, which has the klayout module.
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 While rows or parts are open its last line is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
 
