@@ -72,54 +72,69 @@ While rows or parts are open its last line is SIGNOFF OPEN, and `signoff/pending
 
 ## Results
 
-Every figure here comes from the schematic: each leaf cell is simulated as transistors from its xschem netlist, and no layout exists yet.
-The corner figures were made by the sign-off run of 2026-12-24 on commit d52312d (`signoff run signoff/culvert.toml`, recorded in `doc/runs/2026-12-24-signoff-run.md`).
+culvert_core is simulated from its Magic extraction (capacitance only) in every bench, and culvert_bias and culvert_test_mux from their xschem netlists, because they are not drawn yet.
+The sign-off tool marks such rows "met on the schematic", since part of the circuit has no layout.
+The figures below come from one run, `make signoff` in a clean clone of commit d5934bd on 2026-12-24, recorded in `doc/runs/2026-12-24-signoff-extracted.md`.
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
 
-| figure | limit | tt | ss_cold | ff_hot | from | run |
-|---|---|---|---|---|---|---|
-| conversion gain, RF pad to differential IF (dB) | at least 10 | 13.27 | 13.06 | 13.29 | schematic, transient (`conversion`) | signoff run 2026-12-24, d52312d |
-| SSB noise figure, estimate (dB) | at most 24; stretch 18 at tt | 12.39 | 12.62 | 13.13 | schematic, `.noise` and the LPTV estimate (`noise`) | signoff run 2026-12-24, d52312d |
-| supply power, LO running, test mode off (mW) | at most 0.9; stretch 0.6 and 0.5 | 0.306 | not a row | not a row | schematic, transient (`conversion`) | signoff run 2026-12-24, d52312d |
-| differential IF offset, mean and 3 sigma of 30 samples (mV) | within 40 | -13.1 to 12.1 | not a row | not a row | schematic, mismatch (`offset`) | signoff run 2026-12-24, d52312d |
-| test pin error, worst of every node and case (mV) | within 3 | -0.027 | -0.081 | -0.019 | schematic, transient (`test_mux`) | signoff run 2026-12-24, d52312d |
-| test pin settling, worst (us) | at most 20 | 11.0 | 12.9 | 9.7 | schematic, transient (`test_mux`) | signoff run 2026-12-24, d52312d |
-| gain change with the mux present but off (dB) | within 0.2 | not a row | not a row | -0.006 | schematic, transient (`mux_loading`) | signoff run 2026-12-24, d52312d |
-| bias start-up, worst of the 1 us and 100 us ramps (us) | at most 10 | 4.76 | 5.85 | 3.94 | schematic, transient (`startup`) | signoff run 2026-12-24, d52312d |
-| input IIP3 (dBm) | at least -18 at ss_cold and ff_hot | open | open | open | the model, not built yet | none |
-| model gain minus transistor gain (dB) | within 0.5 | open | open | open | the model, not built yet | none |
-| sequencer bench, reset test and flow | as locked | open | open | open | the sequencer, not built yet | none |
+| figure | limit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| conversion gain, RF pad to differential IF (dB) | at least 10 | 13.56 | 13.39 | 13.54 | extracted core, transient (`conversion`) |
+| conversion gain over 30 mismatch samples, lowest (dB) | at least 10 (the project's own row) | not a row | 13.05 | not a row | extracted core, transient (`conversion`) |
+| SSB noise figure, estimate (dB) | at most 24; stretch 18 at tt | 12.57 | 12.97 | 13.10 | extracted core, `.noise` and the LPTV estimate (`noise`) |
+| supply power, LO running, test mode off (mW) | at most 0.9; stretch 0.6 and 0.5 | 0.334 | not a row | not a row | extracted core, transient (`conversion`) |
+| differential IF offset, mean and 3 sigma of 30 samples (mV) | within 40 | -14.3 to 16.1 | not a row | not a row | extracted core, mismatch (`offset`) |
+| test pin error, worst of every node and case (mV) | within 3 | -0.031 | -0.097 | -0.021 | extracted core, transient (`test_mux`) |
+| test pin settling, worst (us) | at most 20 | 11.0 | 13.0 | 9.7 | extracted core, transient (`test_mux`) |
+| gain change with the mux present but off (dB) | within 0.2 | not a row | not a row | -0.005 | extracted core, transient (`mux_loading`) |
+| bias start-up, worst of the 1 us and 100 us ramps (us) | at most 10 | 1.77 | 3.94 | 0.30 | extracted core, transient (`startup`) |
+| core alone with the bias block, conversion gain (dB) | at least 12 (the project's own row) | 13.57 | 13.41 | 13.55 | extracted core, transient (`core_gain`, `signoff/core.toml`) |
+| input IIP3 (dBm) | at least -18 at ss_cold and ff_hot | open | open | open | the model, not built yet |
+| model gain minus transistor gain (dB) | within 0.5 | open | open | open | the model, not built yet |
+| sequencer bench, reset test and flow | as locked | open | open | open | the sequencer, not built yet |
 
-The conversion gain row is written for the extracted core. Until the core is drawn it is judged on the schematic, and the layout stands in `signoff/pending`.
+At ss_cold and ff_hot the power reads 0.237 and 0.508 mW in the same run; the power rows are set at tt only.
 The noise figure is an estimate from `.noise` at the quiescent point and the linear periodic time-varying method of "Periodic Time-Varying Noise in Current-Commutating CMOS Mixers" (Guo and Wen, 2011), Section 2, because ngspice has no periodic noise analysis.
-At tt the estimate reads c = 0.643, alpha = 0.879 and Cp = 116 fF, and the transconductor gives 76 % of the output noise.
+At tt the estimate reads c = 0.641, alpha = 0.876 and Cp = 122 fF, and the transconductor gives 75 % of the output noise.
+
+## Layout
+
+![culvert_core layout](doc/plots/culvert_core_layout.png)
+
+culvert_core measures 112.1 by 73.2 um (8202 um2), drawn by `layout/culvert_core.tcl` from the kit's Magic device generators.
+The switching pair is one row of eight fingers (M1A, M2A, M2B, M1B, two fingers each) with a dummy pair at each end and a substrate ring.
+The loads lie side by side between two dummies, M3 sits beside the pair so that the tail node x is one short metal2 bus, and Rs and Rg follow it in the device band.
+The MIM capacitors lie in two rows above, with Cin split into two halves of 21.9 um because the kit's generator clamps a side over 30 um.
+A metal3 shield on vss separates the gate of M3 from the gn plate, whose coupling gave 3.5 mV of IF offset (design note on LO coupling into the transconductor gate).
+`signoff/core.toml` holds the core to zero DRC errors in Magic's full rules and the KLayout deck and to an LVS match; antenna and density rules are not run by it.
+The picture is drawn by `doc/plots/plot_layout.py` from the built GDS.
 
 ![conversion gain by corner](doc/plots/gain_by_corner.png)
 ![IF output at tt](doc/plots/if_output_tt.png)
 
-The plots are drawn by `doc/plots/plot_results.py` from the same run.
+The two plots above are drawn by `doc/plots/plot_results.py` from the same run on commit d5934bd, with the core from its extraction.
 
 ## Crossings
 
-The conversion bench was run once at crossings of the specification's ranges that the locked corners do not reach, and the offset bench once at ff_hot with 300 samples.
-The runs are recorded in `doc/runs/2026-12-24-crossings.md` (commit d52312d, schematic) and are not part of CI.
+The mixer's shortest benches were run once at crossings of the specification's ranges that the locked corners do not reach.
+The runs on the extracted core are recorded in `doc/runs/2026-12-24-crossings-3.md` (`make crossings`, commit 8fcb68f), and are not part of CI.
+The earlier runs on the schematic are in `doc/runs/2026-12-24-crossings.md` and `doc/runs/2026-12-24-crossings-2.md`.
 
-| crossing | conversion gain (dB) | if_p, LO idle (V) | x, LO idle (V) | reference current (uA) |
-|---|---|---|---|---|
-| ss, 1.62 V, 85 C, low resistors and capacitors | 13.14 | 1.090 | 0.330 | 13.3 |
-| ff, 1.62 V, 85 C, low resistors and capacitors | 13.00 | 1.112 | 0.323 | 12.8 |
-| ss, 1.62 V, 0 C, low resistors and capacitors | 13.06 | 1.210 | 0.265 | 11.0 |
-| ff, 1.98 V, 85 C, high resistors and capacitors | 13.38 | 1.455 | 0.343 | 9.9 |
+| crossing | conversion gain (dB) | if_p, LO idle (V) | x, LO idle (V) | start-up, worst (us) | test pin error, worst (mV) | test pin settling, worst (us) |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, 85 C, low resistors and capacitors | 13.36 | 1.038 | 0.361 | 3.68 | -0.278 | 11.0 |
+| ff, 1.62 V, 85 C, low resistors and capacitors | 13.37 | 1.037 | 0.364 | 2.90 | -0.105 | 10.3 |
+| ss, 1.62 V, 0 C, low resistors and capacitors | 13.29 | 1.172 | 0.288 | 5.08 | -0.156 | 10.3 |
+| ff, 1.98 V, 85 C, high resistors and capacitors | 13.72 | 1.392 | 0.377 | 0.32 | 0.015 | 12.5 |
+| tt, 1.8 V, 0 C | 13.52 | 1.348 | 0.296 | not run | not run | not run |
+| tt, 1.8 V, 85 C | 13.60 | 1.216 | 0.368 | not run | not run | not run |
 
-| crossing | offset, mean minus and plus 3 sigma (mV) |
-|---|---|
-| ff_hot, 300 samples | -15.6 to 14.7 |
-
-Not run yet: tt at 0 C and 85 C, and the test mux and start-up benches at the crossings.
+The offset bench at ss_cold with 30 fixed-seed samples gave a mean and 3 sigma range of -12.7 to 14.7 mV, and an earlier schematic run at ff_hot with 300 samples gave -15.6 to 14.7 mV.
+Every crossing meets every row that its benches judge, so no crossing was added as a row.
 
 ## Status
 
-Built: the five leaf cells, culvert_core and culvert_mixer, the benches for every transistor row, and the noise estimate.
-Not built yet: the Python model, the test sequencer and its flow, the drawn core, the planted faults and the datasheet.
+Built: the five leaf cells, culvert_core with its layout, culvert_mixer, the benches for every transistor row, the noise estimate, and two planted faults (`startup_injection_removed` in culvert_bias, caught by the start-up row, and `switch_drain_on_wrong_if` in the layout script, caught by LVS).
+Not built yet: the Python model, the test sequencer with its flow and culvert_top, the second circuit fault, the logic fault and the datasheet.
 Each open row and part is listed in `signoff/pending` with its reason.
 The design review's findings and the test or run that covers each are in `doc/design_review.rst`, and each design failure met is described in `doc/notes/`.

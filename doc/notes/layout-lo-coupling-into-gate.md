@@ -1,7 +1,7 @@
 # LO coupling into the transconductor gate
 
-The first extraction of the drawn core gave a differential IF offset of 3.5 mV at tt with no mismatch, where the schematic gives none.
-The mean of the offset bench's 30 samples moved from about 0 to 3.4 mV, and its 3 sigma bound from 13.3 to 18.9 mV.
+The first extraction of the drawn core (commit 42529cc) gave a differential IF offset of 3.5 mV at tt with no mismatch, where the schematic gives none.
+In the whole sign-off run on that commit (`make signoff`) the mean of the offset bench's 30 samples at tt was 3.4 mV and its upper 3 sigma bound 18.9 mV, against 13.3 mV on the schematic.
 
 The cause was 2.17 fF from g (the gate of M3) to gn, against 0.02 fF to gp.
 The g route ran in metal3 along the lower edge of the CCN plate, whose bottom plate is gn, and the CINa bottom plate (g) faced the CCN bottom plate strip across a 2.5 um gap.
