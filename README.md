@@ -67,6 +67,7 @@ The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with i
 
 Both need ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff` on the path.
 `make plots` draws the layout picture from the built GDS with `$PYTHON_EXE`, which has the klayout module.
+`.ci/run` (`make clean` then `make test`) took 5 min 7 s on 8 cores in a clean clone of commit 8979c5d with an empty HOME and nothing beside the clone, and ended with exit status 0 (126 Python tests passed, `signoff/culvert.toml` OPEN on the listed pending rows, `signoff/core.toml` PASS).
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 While rows or parts are open its last line is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
 
