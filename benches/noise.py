@@ -4,7 +4,7 @@
 ngspice has no periodic noise analysis, so every figure printed here is an estimate. The densities come from
 .noise at the quiescent point and the switching from one LO period of a transient, combined by the method of
 "Periodic Time-Varying Noise in Current-Commutating CMOS Mixers" (B. Guo and G. Wen, Progress In
-Electromagnetics Research, 2011), Section 2.
+Electromagnetics Research, 2011), Section 2, with the tail node solved over the LO period with its capacitance.
 """
 
 import os
@@ -13,7 +13,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
+# one blas thread: signoff runs benches side by side, and a thread pool made the small tail solves a hundred
+# times slower on a loaded machine
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -32,6 +36,7 @@ IREF_VECTOR = "@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]"
 IREF_WINDOW = 0.3
 CP_CHECK = 50e-15
 CP_CHECK_TOLERANCE = 3e-15
+TRUNCATION_TOLERANCE = 1e-3
 T0_KELVIN = 290.0
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -267,6 +272,16 @@ def mixer_deck(corner, title, lo_amplitude, parts, control, supply_ac=False):
     lines = [f'.include "{path}"' for path in include]
     lines += ["", *bench_lines(lo_amplitude, parts, supply_ac)]
     return deck(title, lines, control)
+
+
+def check_truncation(gm1, gm2, cp, result):
+    """Twice the harmonics in the tail solution must leave c and beta_eff where they are."""
+    doubled = lptv.periodic(gm1, gm2, cp, F_LO, F_IF, ORDERS, 2 * lptv.HARMONICS)
+    for name in ("c", "beta_eff"):
+        change = getattr(doubled, name) / getattr(result, name) - 1
+        if not abs(change) <= TRUNCATION_TOLERANCE:
+            raise BenchError(f"{name} moves by {change:.2%} from {lptv.HARMONICS} to {2 * lptv.HARMONICS} "
+                             "harmonics in the tail solution")
 
 
 def check_bias(iref_ua, nominal_ua, where):
@@ -514,6 +529,7 @@ def main():
     s_trans, s_src, s_gate, s_load = densities(corner, cells, switches)
     result = lptv.estimate(gm1, gm2, cp, F_LO, F_IF, s_trans, s_src, s_gate, s_switch, v_flicker, s_load,
                            orders=ORDERS)
+    check_truncation(gm1, gm2, cp, result)
     figures = {
         "nf_ssb_db": result.nf_db,
         "c_gain": result.c,

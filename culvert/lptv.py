@@ -1,11 +1,13 @@
 """SSB noise figure estimate of the single-balanced current-commutating mixer.
 
-The method is the linear periodic time-varying analysis of "Periodic
-Time-Varying Noise in Current-Commutating CMOS Mixers" (B. Guo and G. Wen,
-Progress In Electromagnetics Research, 2011), Section 2 and Appendix A. Every
-figure it returns is an estimate: ngspice has no periodic noise analysis, so
-the densities come from .noise at the quiescent point and the switching from
-one LO period of a transient.
+The method is the linear periodic time-varying analysis of "Periodic Time-Varying Noise in Current-Commutating CMOS
+Mixers" (B. Guo and G. Wen, Progress In Electromagnetics Research, 2011), Section 2 and Appendix A. Every figure it
+returns is an estimate: ngspice has no periodic noise analysis, so the densities come from .noise at the quiescent
+point and the switching from one LO period of a transient.
+
+The paper's transfer functions freeze the tail node at each instant, which drops the current Cp dv/dt at the LO
+harmonics. periodic() solves the tail node over the LO period by harmonic balance instead, and frozen() keeps the
+paper's form as the check at Cp = 0.
 """
 
 from dataclasses import dataclass
@@ -15,6 +17,45 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 SAMPLES_PER_ORDER = 8
+HARMONICS = 40
+
+
+@dataclass(frozen=True)
+class Transfers:
+    """Harmonic transfer functions to the differential output current at f_if, one entry for each n of orders, whose
+    input lies at f_if - n f_lo: P_n from the transconductor's current at the tail (A/A), G_n and H_n from the gate
+    voltage of switch 1 and of switch 2 (A/V), G_eff,n from the white drain noise of switch 1 referred to its peak
+    (A/A)."""
+    orders: np.ndarray
+    p: np.ndarray
+    g: np.ndarray
+    h: np.ndarray
+    g_eff: np.ndarray
+    gm1_max: float
+
+    def at(self, name, order):
+        return complex(getattr(self, name)[int(np.flatnonzero(self.orders == order)[0])])
+
+    # factors, c by equation (4)
+    @property
+    def c(self):
+        return abs(self.at("p", -1))
+
+    @property
+    def alpha(self):
+        return float(np.sum(abs(self.p) ** 2))
+
+    @property
+    def beta(self):
+        return float(np.sum(abs(self.g) ** 2))
+
+    @property
+    def beta_eff(self):
+        return float(np.sum(abs(self.g_eff) ** 2))
+
+    @property
+    def g0(self):
+        return self.at("g", 0)
 
 
 @dataclass(frozen=True)
@@ -29,10 +70,81 @@ class Estimate:
     signal: float
     noise_factor: float
     nf_db: float
+    transfers: Transfers
 
     def shares(self):
         total = sum(self.terms.values())
         return {name: value / total for name, value in self.terms.items()}
+
+
+# tail node over the lo period
+
+def periodic(gm1, gm2, cp, f_lo, f_if, orders, harmonics=HARMONICS):
+    """Harmonic transfer functions of the tail node solved as a periodic circuit.
+
+    gm1, gm2: siemens at uniform samples of one LO period, the same start for both. cp: farads at the tail.
+    f_lo, f_if: hertz. orders: the transfer functions are returned for n from -orders to orders.
+    harmonics: the tail voltage is solved as harmonics V_k at f_if + k f_lo for k from -harmonics to harmonics.
+
+    Each switch is a common-gate device whose source conductance is its gm, so KCL at the tail reads
+    (Gm + j Omega Cp) V = U, with Gm the conversion matrix of gm1 + gm2, Omega the diagonal of the harmonics'
+    angular frequencies and U the current into the tail. The differential output current is u1 - (gm1 - gm2) v,
+    where u1 is the part of u that enters through switch 1 itself (gm1 times its gate voltage, or its drain noise).
+    The transconductor draws its current out of the tail, so P = (Gm1 - Gm2) Y^-1.
+    """
+    gm1, gm2 = _waveforms(gm1, gm2, orders)
+    cp = _nonnegative(cp, "Cp")
+    f_lo, f_if = _positive(f_lo, "f_lo"), _positive(f_if, "f_if")
+    if not isinstance(harmonics, int) or harmonics < orders:
+        raise ValueError(f"harmonics must be an integer of at least orders ({orders}), not {harmonics!r}")
+    if cp == 0 and np.any(gm1 + gm2 == 0):
+        raise ValueError("gm1 + gm2 is zero at some sample and Cp is zero; give the switches a conductance floor")
+    gm1_max = float(np.max(gm1))
+
+    k = np.arange(-harmonics, harmonics + 1)
+    omega_rad_s = 2 * np.pi * (f_if + k * f_lo)
+    at_if = (k == 0).astype(float)
+
+    # conversion matrices (S, and A/A for the noise scale)
+    tail_s = conversion(gm1 + gm2, harmonics) + 1j * np.diag(omega_rad_s) * cp
+    difference_s = conversion(gm1 - gm2, harmonics)
+    switch1_s = conversion(gm1, harmonics)
+    switch2_s = conversion(gm2, harmonics)
+    noise_scale = conversion(np.sqrt(gm1 / gm1_max), harmonics)
+
+    # if row of (Gm1 - Gm2) Y^-1, the output for each harmonic of current drawn from the tail
+    try:
+        steering = np.linalg.solve(tail_s.T, difference_s[harmonics])
+    except np.linalg.LinAlgError:
+        raise ValueError("the tail's conversion matrix is singular; give the switches a conductance floor") from None
+    if not np.all(np.isfinite(steering)):
+        raise ValueError("the tail solution is not finite")
+
+    # output current at the if, equations (1), (6) and (9), with H as G for the switches swapped
+    p = steering
+    g = (at_if - steering) @ switch1_s
+    h = (at_if + steering) @ switch2_s
+    g_eff = (at_if - steering) @ noise_scale
+
+    n = np.arange(-orders, orders + 1)
+    input_column = harmonics - n
+    return Transfers(n, p[input_column], g[input_column], h[input_column], g_eff[input_column], gm1_max)
+
+
+def conversion(samples, harmonics):
+    """Conversion matrix of a waveform sampled uniformly over one period: entry (k, l) is its Fourier coefficient
+    of order k - l, for k and l from -harmonics to harmonics."""
+    count = len(samples)
+    spectrum = np.fft.fft(samples) / count
+    m = np.arange(-2 * harmonics, 2 * harmonics + 1)
+
+    # orders beyond the sampled band are zero, so the matrix is that of the samples' trigonometric interpolant
+    coefficient = np.where(2 * abs(m) < count, spectrum[m % count], 0)
+    if count % 2 == 0:
+        coefficient = np.where(2 * abs(m) == count, spectrum[count // 2] / 2, coefficient)
+
+    k = np.arange(-harmonics, harmonics + 1)
+    return coefficient[k[:, None] - k[None, :] + 2 * harmonics]
 
 
 # transfer functions over one period, equations (1), (6) and (9)
@@ -56,7 +168,7 @@ def _tail(gm1, gm2, cp, omega):
     return tail
 
 
-def harmonics(transfers, orders, omega, omega_lo, samples, chunk=64):
+def frozen_harmonics(transfers, orders, omega, omega_lo, samples, chunk=64):
     """H_n(w) of equation (A4) for each n of orders and each named transfer function: the time average of
     H(t, w - n wLO) exp(-j n wLO t) over one uniformly sampled period. A transfer function takes a column of
     angular frequencies and returns a row of samples for each."""
@@ -71,7 +183,30 @@ def harmonics(transfers, orders, omega, omega_lo, samples, chunk=64):
     return result
 
 
-def estimate(gm1, gm2, cp, f_lo, f_if, s_trans, s_src, s_gate, s_switch, v_flicker, s_load, orders=25):
+def frozen(gm1, gm2, cp, f_lo, f_if, orders):
+    """Harmonic transfer functions of equation (A4) from the paper's transfer functions with the tail frozen at each
+    instant. Exact at Cp = 0 only. Arguments as for periodic()."""
+    gm1, gm2 = _waveforms(gm1, gm2, orders)
+    cp = _nonnegative(cp, "Cp")
+    f_lo, f_if = _positive(f_lo, "f_lo"), _positive(f_if, "f_if")
+    gm1_max = float(np.max(gm1))
+    omega, omega_lo = 2 * np.pi * f_if, 2 * np.pi * f_lo
+
+    n = np.arange(-orders, orders + 1)
+    found = frozen_harmonics({
+        "p": lambda w: transfer_p(gm1, gm2, cp, w),
+        "g": lambda w: transfer_g(gm1, gm2, cp, w),
+        "h": lambda w: transfer_g(gm2, gm1, cp, w),
+        "g_eff": lambda w: transfer_g_eff(gm1, gm2, cp, w, gm1_max),
+    }, n, omega, omega_lo, len(gm1))
+    return Transfers(n, found["p"], found["g"], found["h"], found["g_eff"], gm1_max)
+
+
+METHODS = ("periodic", "frozen")
+
+
+def estimate(gm1, gm2, cp, f_lo, f_if, s_trans, s_src, s_gate, s_switch, v_flicker, s_load, orders=25,
+             harmonics=HARMONICS, method="periodic"):
     """The noise estimate from the switch transconductances over one LO period.
 
     gm1, gm2: siemens at uniform samples of one period, the same start for both.
@@ -84,9 +219,15 @@ def estimate(gm1, gm2, cp, f_lo, f_if, s_trans, s_src, s_gate, s_switch, v_flick
     v_flicker: gate-referred flicker density of one switch at f_if (V^2/Hz).
     s_load: the loads' density at the differential output (A^2/Hz).
     orders: the harmonic sum runs over n from -orders to orders.
+    harmonics: the truncation of the periodic tail solution.
+    method: "periodic" solves the tail node over the LO period, "frozen" takes the paper's transfer functions.
     """
-    gm1, gm2 = _waveforms(gm1, gm2, orders)
-    cp = _nonnegative(cp, "Cp")
+    if method not in METHODS:
+        raise ValueError(f"method must be one of {', '.join(METHODS)}, not {method!r}")
+    if method == "periodic":
+        found = periodic(gm1, gm2, cp, f_lo, f_if, orders, harmonics)
+    else:
+        found = frozen(gm1, gm2, cp, f_lo, f_if, orders)
     f_lo, f_if = _positive(f_lo, "f_lo"), _positive(f_if, "f_if")
     s_switch = _nonnegative(s_switch, "switch white density")
     v_flicker = _nonnegative(v_flicker, "flicker density")
@@ -95,27 +236,8 @@ def estimate(gm1, gm2, cp, f_lo, f_if, s_trans, s_src, s_gate, s_switch, v_flick
     s_src = _density(s_src, "source density")
     s_gate = _density(s_gate, "gate density")
 
-    gm1_max = float(np.max(gm1))
-    samples = len(gm1)
-    omega, omega_lo = 2 * np.pi * f_if, 2 * np.pi * f_lo
-
-    # harmonic transfer functions, with H of equation (6) as G with the switches swapped
-    n = np.arange(-orders, orders + 1)
-    found = harmonics({
-        "p": lambda w: transfer_p(gm1, gm2, cp, w),
-        "g": lambda w: transfer_g(gm1, gm2, cp, w),
-        "h": lambda w: transfer_g(gm2, gm1, cp, w),
-        "g_eff": lambda w: transfer_g_eff(gm1, gm2, cp, w, gm1_max),
-    }, n, omega, omega_lo, samples)
-    p, g, h, g_eff = found["p"], found["g"], found["h"], found["g_eff"]
-    at = {order: index for index, order in enumerate(n)}
-
-    # factors, c by equation (4)
-    c = float(abs(p[at[-1]]))
-    alpha = float(np.sum(abs(p) ** 2))
-    beta = float(np.sum(abs(g) ** 2))
-    beta_eff = float(np.sum(abs(g_eff) ** 2))
-    g0 = complex(g[at[0]])
+    n, p, g, h = found.orders, found.p, found.g, found.h
+    c, beta_eff, g0 = found.c, found.beta_eff, found.g0
 
     # output current densities, equations (A11), (8), (11), (12) and (15)
     band = abs(f_if - n * f_lo)
@@ -126,13 +248,14 @@ def estimate(gm1, gm2, cp, f_lo, f_if, s_trans, s_src, s_gate, s_switch, v_flick
         "switch_flicker": 2 * abs(g0) ** 2 * v_flicker,
         "loads": s_load,
     }
-    signal = c ** 2 * s_src(band[at[-1]])
+    signal = c ** 2 * s_src(band[n == -1][0])
     if not signal > 0:
         raise ValueError("the signal term c^2 S_src is zero, so no noise figure can be formed")
     # equation (14)
     noise_factor = sum(terms.values()) / signal
     nf_db = 10 * math.log10(noise_factor)
-    return Estimate(c, alpha, beta, beta_eff, g0, gm1_max, terms, signal, noise_factor, nf_db)
+    return Estimate(c, found.alpha, found.beta, beta_eff, g0, found.gm1_max, terms, signal, noise_factor, nf_db,
+                    found)
 
 
 def _waveforms(gm1, gm2, orders):

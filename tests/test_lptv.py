@@ -23,11 +23,26 @@ def square(samples, floor=1e-12):
     return np.where(on, GM_ON, floor), np.where(on, floor, GM_ON)
 
 
-def soft(samples, sharpness=4.0, peak=2e-3):
+def soft(samples, sharpness=4.0, peak=2e-3, skew=0.0):
     """Strong-inversion pair: each gm goes as the square root of its share of a tanh-steered tail current."""
-    theta = 2 * np.pi * np.arange(samples) / samples
-    share = (1 + np.tanh(sharpness * np.cos(theta))) / 2
+    return soft_at(2 * np.pi * np.arange(samples) / samples, sharpness, peak, skew)
+
+
+def soft_at(theta, sharpness=4.0, peak=2e-3, skew=0.0):
+    share = (1 + np.tanh(sharpness * np.cos(theta) + skew)) / 2
     return peak * np.sqrt(share), peak * np.sqrt(1 - share)
+
+
+def uneven(samples):
+    """A pair whose switch 2 conducts longer and harder than switch 1."""
+    gm1, gm2 = soft(samples, skew=-0.4)
+    return gm1, 1.3 * gm2
+
+
+def lopsided_at(theta):
+    """The soft pair with its phase warped, so that one edge is faster than the other and the waveforms are not
+    even in time."""
+    return soft_at(theta + 0.6 * np.cos(theta))
 
 
 def run(gm1, gm2, cp=0.0, **changes):
@@ -52,11 +67,11 @@ def brute_force_p(order, cp, points=200001):
     return np.trapezoid(integrand, theta) / (2 * np.pi)
 
 
-# hand case
+# hand case, frozen tail
 
 def test_square_switching_gives_paper_factors():
     gm1, gm2 = square(8192)
-    result = run(gm1, gm2, orders=1000)
+    result = run(gm1, gm2, orders=1000, method="frozen")
     assert result.c == pytest.approx(2 / math.pi, abs=1e-3)
     assert result.alpha == pytest.approx(1.0, abs=1e-3)
     assert result.beta < 1e-6
@@ -66,7 +81,7 @@ def test_square_switching_gives_paper_factors():
 
 def test_square_switching_matches_closed_form_nf():
     gm1, gm2 = square(8192)
-    result = run(gm1, gm2, orders=1000)
+    result = run(gm1, gm2, orders=1000, method="frozen")
     signal = (4 / math.pi ** 2) * 4 * KT * RS * GM3 ** 2
     factor = (math.pi ** 2 / 4) * (1 + (RG + GAMMA / GM3) / RS) + (8 * KT / RL) / signal
     assert result.nf_db == pytest.approx(10 * math.log10(factor), abs=0.01)
@@ -75,11 +90,157 @@ def test_square_switching_matches_closed_form_nf():
 
 def test_square_switching_shares_add_up():
     gm1, gm2 = square(8192)
-    result = run(gm1, gm2, orders=1000)
+    result = run(gm1, gm2, orders=1000, method="frozen")
     shares = result.shares()
     assert sum(shares.values()) == pytest.approx(1.0)
     assert shares["transconductor"] > 0.85
     assert shares["loads"] == pytest.approx(2.97 / 30.6, rel=0.01)
+
+
+# hand case, periodic tail
+
+def test_square_switching_gives_paper_factors_periodic():
+    gm1, gm2 = square(8192)
+    result = lptv.periodic(gm1, gm2, 0.0, F_LO, F_IF, 500, 500)
+    assert result.c == pytest.approx(2 / math.pi, rel=1e-6)
+    assert result.alpha == pytest.approx(1.0, abs=1e-3)
+
+    # a step's harmonics fall as 1/n, so the truncated products leave beta_eff near 1/harmonics, not zero
+    assert result.beta_eff < 1e-3
+    assert result.beta < 1e-3 * GM_ON ** 2
+    assert abs(result.g0) < 1e-3 * GM_ON
+
+
+def test_square_switching_matches_closed_form_nf_periodic():
+    # the step leaves G near 4e-4 GM_ON instead of zero, which would lift the gate and flicker terms by 0.2 dB,
+    # so both are silent in this case
+    gm1, gm2 = square(8192)
+    result = run(gm1, gm2, orders=500, harmonics=500, s_gate=0.0, v_flicker=0.0)
+    assert result.nf_db == pytest.approx(14.858, abs=0.01)
+    assert result.shares()["loads"] == pytest.approx(2.97 / 30.6, rel=0.01)
+
+
+@pytest.mark.parametrize("waveform", [soft, uneven], ids=["soft", "uneven"])
+def test_both_solutions_agree_at_cp_zero(waveform):
+    gm1, gm2 = waveform(400)
+    tail_periodic = lptv.periodic(gm1, gm2, 0.0, F_LO, F_IF, 25)
+    tail_frozen = lptv.frozen(gm1, gm2, 0.0, F_LO, F_IF, 25)
+    for name, scale in (("p", 1.0), ("g", GM_ON), ("h", GM_ON), ("g_eff", 1.0)):
+        assert np.allclose(getattr(tail_periodic, name), getattr(tail_frozen, name), rtol=1e-9, atol=1e-12 * scale)
+    for name in ("c", "alpha", "beta", "beta_eff"):
+        assert getattr(tail_periodic, name) == pytest.approx(getattr(tail_frozen, name), rel=1e-9)
+    assert run(gm1, gm2).nf_db == pytest.approx(run(gm1, gm2, method="frozen").nf_db, abs=1e-6)
+
+
+# periodic tail with cp, steered pair of constant total conductance
+
+STEERED_S = 2e-3
+DEPTH = 0.8
+CP_STEERED = 300e-15
+
+
+def steered(samples):
+    theta = 2 * np.pi * np.arange(samples) / samples
+    return STEERED_S * (1 + DEPTH * np.cos(theta)) / 2, STEERED_S * (1 - DEPTH * np.cos(theta)) / 2
+
+
+def tail_admittance(order):
+    """G + j w Cp at the harmonic f_if + order f_lo, the only load a constant total conductance leaves."""
+    return STEERED_S + 2j * math.pi * (F_IF + order * F_LO) * CP_STEERED
+
+
+def test_steered_pair_matches_hand_transfers():
+    # gm1 - gm2 = G m cos, so current at the tail mixes by one lo harmonic and no more
+    result = lptv.periodic(*steered(64), CP_STEERED, F_LO, F_IF, 4)
+    difference = STEERED_S * DEPTH / 2
+    assert result.at("p", -1) == pytest.approx(difference / tail_admittance(1), rel=1e-9)
+    assert result.at("p", 1) == pytest.approx(difference / tail_admittance(-1), rel=1e-9)
+    assert abs(result.at("p", 0)) < 1e-12
+    assert abs(result.at("p", 2)) < 1e-12
+
+    # gate of switch 1: what gm1 v_g puts at the tail at f_if +- f_lo returns to the IF through gm1 - gm2
+    g0 = STEERED_S / 2 - (STEERED_S * DEPTH) ** 2 / 8 * (1 / tail_admittance(1) + 1 / tail_admittance(-1))
+    assert result.at("g", 0) == pytest.approx(g0, rel=1e-9)
+    g_upper = STEERED_S * DEPTH / 4 - difference * (STEERED_S / 2) / tail_admittance(1)
+    assert result.at("g", -1) == pytest.approx(g_upper, rel=1e-9)
+
+
+def test_steered_pair_shows_what_the_frozen_tail_leaves_out():
+    tail_periodic = lptv.periodic(*steered(64), CP_STEERED, F_LO, F_IF, 4)
+    tail_frozen = lptv.frozen(*steered(64), CP_STEERED, F_LO, F_IF, 4)
+    assert tail_frozen.c == pytest.approx(tail_periodic.c, rel=1e-9)
+    assert abs(tail_frozen.g0 / tail_periodic.g0 - 1) > 0.05
+
+
+# periodic tail with cp, against a time-stepped transient of the node
+
+STEP_LO = 400e6
+STEP_IF = 10e6
+STEPS_PER_PERIOD = 256
+
+
+def transient_if_amplitude(injection, through_switch1, cp, pair_at=soft_at):
+    """IF amplitude of the differential output current of the tail node, from rest, by RK4 with a fixed step over
+    two IF periods, the second one kept. injection(t, gm1) is the current into the tail (A). Injected through
+    switch 1 itself it also reaches the output directly."""
+    step = 1 / (STEP_LO * STEPS_PER_PERIOD)
+    count = 2 * int(round(STEP_LO / STEP_IF)) * STEPS_PER_PERIOD
+    time = step * np.arange(2 * count + 1) / 2
+    gm1, gm2 = pair_at(2 * np.pi * STEP_LO * time)
+    source = injection(time, gm1)
+    total = (gm1 + gm2).tolist()
+    current = source.tolist()
+
+    def slope(index, volts):
+        return (current[index] - total[index] * volts) / cp
+
+    volts = 0.0
+    node = np.empty(count)
+    for index in range(count):
+        node[index] = volts
+        k1 = slope(2 * index, volts)
+        k2 = slope(2 * index + 1, volts + step * k1 / 2)
+        k3 = slope(2 * index + 1, volts + step * k2 / 2)
+        k4 = slope(2 * index + 2, volts + step * k3)
+        volts += step * (k1 + 2 * k2 + 2 * k3 + k4) / 6
+
+    start = count // 2
+    at = slice(2 * start, 2 * count, 2)
+    output = (source[at] if through_switch1 else 0) - (gm1[at] - gm2[at]) * node[start:]
+    return 2 * abs(np.mean(output * np.exp(-2j * np.pi * STEP_IF * time[at])))
+
+
+@pytest.mark.parametrize("pair_at", [soft_at, lopsided_at], ids=["soft", "lopsided"])
+@pytest.mark.parametrize("name, order, through_switch1, scaled", [
+    ("p", -1, False, False),
+    ("p", 1, False, False),
+    ("g", 0, True, False),
+    ("g_eff", -1, True, True),
+], ids=["p_rf", "p_image", "g_if", "g_eff_rf"])
+def test_periodic_tail_matches_time_stepped_node(pair_at, name, order, through_switch1, scaled):
+    cp = 300e-15
+    frequency = STEP_IF - order * STEP_LO
+    gm1, gm2 = pair_at(2 * np.pi * np.arange(400) / 400)
+    peak = float(np.max(gm1))
+
+    def injection(time, gm1):
+        if name == "p":
+            amplitude = 1.0
+        elif scaled:
+            amplitude = np.sqrt(gm1 / peak)
+        else:
+            amplitude = gm1
+        return amplitude * np.cos(2 * np.pi * frequency * time)
+
+    expected = transient_if_amplitude(injection, through_switch1, cp, pair_at)
+    assert abs(lptv.periodic(gm1, gm2, cp, STEP_LO, STEP_IF, 4).at(name, order)) == pytest.approx(expected, rel=1e-4)
+
+
+def test_frozen_tail_misses_the_time_stepped_node():
+    cp = 300e-15
+    expected = transient_if_amplitude(lambda time, gm1: gm1 * np.cos(2 * np.pi * STEP_IF * time), True, cp)
+    gm1, gm2 = soft(400)
+    assert abs(lptv.frozen(gm1, gm2, cp, STEP_LO, STEP_IF, 4).g0) < 0.9 * expected
 
 
 # tail capacitance
@@ -87,30 +248,61 @@ def test_square_switching_shares_add_up():
 def test_c_matches_brute_force_integration():
     gm1, gm2 = soft(400)
     for cp in (0.0, 100e-15, 300e-15):
-        assert run(gm1, gm2, cp).c == pytest.approx(abs(brute_force_p(-1, cp)), rel=1e-4)
+        assert run(gm1, gm2, cp, method="frozen").c == pytest.approx(abs(brute_force_p(-1, cp)), rel=1e-4)
 
 
-def test_c_falls_as_cp_grows():
+@pytest.mark.parametrize("method", ["periodic", "frozen"])
+def test_c_falls_as_cp_grows(method):
     gm1, gm2 = soft(400)
-    readings = [run(gm1, gm2, cp).c for cp in (0.0, 100e-15, 300e-15, 1e-12)]
+    readings = [run(gm1, gm2, cp, method=method).c for cp in (0.0, 100e-15, 300e-15, 1e-12)]
     assert all(later < earlier for earlier, later in zip(readings, readings[1:]))
     assert readings[2] < 0.95 * readings[0]
     assert readings[3] < 0.75 * readings[0]
 
 
-def test_swapped_switches_give_the_same_c():
+def test_beta_eff_and_flicker_rise_with_cp_in_the_periodic_tail():
+    gm1, gm2 = soft(400)
+    plain, loaded = run(gm1, gm2, 0.0), run(gm1, gm2, 300e-15)
+    assert loaded.beta_eff > 1.1 * plain.beta_eff
+    assert abs(loaded.g0) > 1.1 * abs(plain.g0)
+    assert loaded.beta_eff > 1.1 * run(gm1, gm2, 300e-15, method="frozen").beta_eff
+
+
+@pytest.mark.parametrize("method", ["periodic", "frozen"])
+def test_swapped_switches_give_the_same_c(method):
     gm1, gm2 = soft(400)
     for cp in (0.0, 200e-15):
-        forward, swapped = run(gm1, gm2, cp), run(gm2, gm1, cp)
+        forward, swapped = run(gm1, gm2, cp, method=method), run(gm2, gm1, cp, method=method)
         assert forward.c == pytest.approx(swapped.c, rel=1e-12)
         assert forward.alpha == pytest.approx(swapped.alpha, rel=1e-12)
 
 
+@pytest.mark.parametrize("cp", [0.0, 200e-15])
+def test_swapped_uneven_switches_flip_p_and_trade_g_for_h(cp):
+    gm1, gm2 = uneven(400)
+    forward = lptv.periodic(gm1, gm2, cp, F_LO, F_IF, 25)
+    swapped = lptv.periodic(gm2, gm1, cp, F_LO, F_IF, 25)
+    assert swapped.c == pytest.approx(forward.c, rel=1e-9)
+    assert swapped.alpha == pytest.approx(forward.alpha, rel=1e-9)
+    assert np.allclose(swapped.p, -forward.p, rtol=1e-9, atol=1e-15)
+    assert np.allclose(swapped.g, forward.h, rtol=1e-9, atol=1e-15)
+    assert abs(forward.at("p", -1).real) > 0.1
+    assert forward.beta_eff != pytest.approx(swapped.beta_eff, rel=1e-3)
+
+
 def test_ideal_c_is_not_counted_twice():
     gm1, gm2 = square(8192)
-    result = run(gm1, gm2, orders=1000)
+    result = run(gm1, gm2, orders=1000, method="frozen")
     assert result.c > 0.6
     assert result.c * (2 / math.pi) < 0.45
+
+
+def test_truncation_at_the_default_holds_on_a_smooth_pair():
+    gm1, gm2 = soft(200)
+    chosen = lptv.periodic(gm1, gm2, 150e-15, F_LO, F_IF, 25)
+    doubled = lptv.periodic(gm1, gm2, 150e-15, F_LO, F_IF, 25, 2 * lptv.HARMONICS)
+    assert doubled.c == pytest.approx(chosen.c, rel=1e-3)
+    assert doubled.beta_eff == pytest.approx(chosen.beta_eff, rel=1e-3)
 
 
 # LO port and gate resistance
@@ -143,18 +335,21 @@ def test_gate_noise_at_if_acts_through_n_zero():
 
 # transconductor bands
 
-def test_transconductor_noise_is_weighted_by_its_own_band():
+@pytest.mark.parametrize("method", ["periodic", "frozen"])
+def test_transconductor_noise_is_weighted_by_its_own_band(method):
     gm1, gm2 = soft(400)
-    forward = run(gm1, gm2, 150e-15)
+    forward = run(gm1, gm2, 150e-15, method=method)
 
     def only_near(centre):
         return lambda frequency: 1e-22 if abs(frequency - centre) < 1e3 else 0.0
 
-    signal_band = run(gm1, gm2, 150e-15, s_trans=only_near(F_LO + F_IF))
-    image_band = run(gm1, gm2, 150e-15, s_trans=only_near(F_LO - F_IF))
+    signal_band = run(gm1, gm2, 150e-15, s_trans=only_near(F_LO + F_IF), method=method)
+    image_band = run(gm1, gm2, 150e-15, s_trans=only_near(F_LO - F_IF), method=method)
     assert signal_band.terms["transconductor"] == pytest.approx(forward.c ** 2 * 1e-22, rel=1e-9)
-    image = abs(brute_force_p(1, 150e-15)) ** 2 * 1e-22
-    assert image_band.terms["transconductor"] == pytest.approx(image, rel=1e-4)
+    image = abs(forward.transfers.at("p", 1)) ** 2 * 1e-22
+    assert image_band.terms["transconductor"] == pytest.approx(image, rel=1e-9)
+    if method == "frozen":
+        assert image == pytest.approx(abs(brute_force_p(1, 150e-15)) ** 2 * 1e-22, rel=1e-4)
 
 
 def test_signal_uses_the_source_density_at_rf():
@@ -205,6 +400,35 @@ def test_switch_white_term_uses_beta_eff():
 def test_garbled_input_raises(gm1, gm2, cp, orders):
     with pytest.raises(ValueError):
         lptv.estimate(gm1, gm2, cp, F_LO, F_IF, 1e-22, 1e-22, 1e-17, 1e-23, 1e-14, 1e-24, orders=orders)
+
+
+@pytest.mark.parametrize("gm1, gm2, cp, orders, harmonics", [
+    (np.full(400, 1e-3), np.full(399, 1e-3), 0.0, 25, 50),
+    (np.array([]), np.array([]), 0.0, 25, 50),
+    (np.r_[np.nan, np.full(399, 1e-3)], np.full(400, 1e-3), 0.0, 25, 50),
+    (np.full(400, 1e-3), np.full(400, 1e-3), -1e-15, 25, 50),
+    (np.full(400, 1e-3), np.full(400, 1e-3), math.inf, 25, 50),
+    (np.full(400, 1e-3), np.full(400, 1e-3), 0.0, 25, 24),
+    (np.full(400, 1e-3), np.full(400, 1e-3), 0.0, 25, 50.0),
+    (np.r_[0.0, np.full(399, 1e-3)], np.r_[0.0, np.full(399, 1e-3)], 0.0, 25, 50),
+], ids=["lengths", "empty", "nan", "negative_cp", "infinite_cp", "harmonics_under_orders", "harmonics_not_integer",
+        "zero_tail"])
+def test_periodic_refuses_garbled_input(gm1, gm2, cp, orders, harmonics):
+    with pytest.raises(ValueError):
+        lptv.periodic(gm1, gm2, cp, F_LO, F_IF, orders, harmonics)
+
+
+@pytest.mark.parametrize("f_lo, f_if", [(0.0, F_IF), (F_LO, -F_IF), (math.nan, F_IF)])
+def test_periodic_refuses_bad_frequencies(f_lo, f_if):
+    gm1, gm2 = soft(400)
+    with pytest.raises(ValueError):
+        lptv.periodic(gm1, gm2, 100e-15, f_lo, f_if, 25)
+
+
+def test_unknown_method_raises():
+    gm1, gm2 = soft(400)
+    with pytest.raises(ValueError):
+        run(gm1, gm2, method="quasi_static")
 
 
 def test_density_that_goes_nan_raises():

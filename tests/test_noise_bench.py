@@ -219,6 +219,25 @@ def test_bias_outside_its_window_fails(iref_ua, nominal_ua):
         noise_bench.check_bias(iref_ua, nominal_ua, "a test")
 
 
+# truncation of the tail solution
+
+def test_truncation_check_passes_a_smooth_pair():
+    theta = 2 * np.pi * np.arange(noise_bench.SAMPLES) / noise_bench.SAMPLES
+    share = (1 + np.tanh(4 * np.cos(theta))) / 2
+    gm1, gm2 = 2e-3 * np.sqrt(share), 2e-3 * np.sqrt(1 - share)
+    result = noise_bench.lptv.periodic(gm1, gm2, 120e-15, noise_bench.F_LO, noise_bench.F_IF, noise_bench.ORDERS)
+    noise_bench.check_truncation(gm1, gm2, 120e-15, result)
+
+
+def test_truncation_check_refuses_a_step():
+    # a step's harmonics fall as 1/n, so beta_eff still moves when the harmonics are doubled
+    on = np.arange(noise_bench.SAMPLES) < noise_bench.SAMPLES // 2
+    gm1, gm2 = np.where(on, 2e-3, 1e-9), np.where(on, 1e-9, 2e-3)
+    result = noise_bench.lptv.periodic(gm1, gm2, 0.0, noise_bench.F_LO, noise_bench.F_IF, noise_bench.ORDERS)
+    with pytest.raises(noise_bench.BenchError, match="beta_eff moves"):
+        noise_bench.check_truncation(gm1, gm2, 0.0, result)
+
+
 # simulations at tt
 
 def typical_header(folder, models=("models_fet", "models_resistors", "models_capacitors")):
