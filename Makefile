@@ -7,7 +7,7 @@ LEAF_CELLS := culvert_transconductor culvert_switches culvert_loads culvert_bias
 NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 CORE_LEAVES := culvert_transconductor culvert_switches culvert_loads
 
-.PHONY: all setup netlists conversion pytest signoff test crossings plots clean
+.PHONY: all setup netlists conversion pytest signoff test crossings two-tone plots clean
 
 all: netlists layout
 
@@ -72,6 +72,11 @@ crossings: setup netlists layout
 	  signoff sim benches/crossings.toml startup --corner $$corner; \
 	  signoff sim benches/crossings.toml test_mux --corner $$corner; done
 	signoff sim benches/crossings.toml offset --corner ss_cold
+
+# two-tone intermodulation of the whole mixer at the IIP3 corners, outside CI (about 20 minutes a corner)
+two-tone: setup netlists layout
+	signoff sim benches/two_tone.toml two_tone --corner ss_cold
+	signoff sim benches/two_tone.toml two_tone --corner ff_hot
 
 clean:
 	rm -rf build spec

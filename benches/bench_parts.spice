@@ -11,6 +11,16 @@ rcoil n2 rf_in {6.283185307*frf*lcoil/10}
 cpad rf_in vss 0.25p
 .ends bench_rf_source
 
+* two-tone rf source: equal tones of vtone peak each behind the same 50 ohm, coil and pad
+.subckt bench_rf_two_tone rf_in vss vtone=0 f1=403.25e6 f2=403.75e6 lcoil=73n fcoil=403.5e6
+vtone1 emf1 vss dc 0 sin(0 {vtone} {f1})
+vtone2 emf emf1 dc 0 sin(0 {vtone} {f2})
+rsrc emf n1 50
+lcoil n1 n2 {lcoil}
+rcoil n2 rf_in {6.283185307*fcoil*lcoil/10}
+cpad rf_in vss 0.25p
+.ends bench_rf_two_tone
+
 * lo drive: two 50 ohm sources in antiphase, 300 mV peak open-circuit each
 .subckt bench_lo_source lo_p lo_n vss vlo=0.3 flo=402.5e6
 vlop ep vss dc 0 sin(0 {vlo} {flo} 0 0 0)
