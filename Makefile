@@ -7,9 +7,9 @@ LEAF_CELLS := culvert_transconductor culvert_switches culvert_loads culvert_bias
 NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 CORE_LEAVES := culvert_transconductor culvert_switches culvert_loads
 
-.PHONY: all setup netlists conversion pytest signoff test crossings two-tone plots clean
+.PHONY: all setup netlists flow conversion pytest signoff test crossings two-tone plots clean
 
-all: netlists layout
+all: netlists layout flow
 
 setup:
 	@for tool in ngspice xschem magic signoff; do \
@@ -41,6 +41,13 @@ build/layout/culvert_core.gds: layout/culvert_core.tcl
 	  >build/layout/culvert_core.log 2>&1 </dev/null
 	@test -s $@ || (cat build/layout/culvert_core.log; exit 1)
 
+# the test sequencer through the kit's stock OpenROAD flow, and its routed gate netlist as SPICE for culvert_top
+FLOW_SOURCES := rtl/culvert_sequencer.sv $(wildcard flow/*)
+flow: build/flow/culvert_sequencer.spice
+
+build/flow/culvert_sequencer.spice: $(FLOW_SOURCES)
+	bash flow/run.sh build/flow
+
 # main job: the whole mixer's conversion gain and power at tt
 conversion: setup netlists layout
 	signoff sim signoff/culvert.toml conversion --corner tt
@@ -51,11 +58,11 @@ pytest: setup netlists
 # every configuration whole: the mixer's rows, then the drawn core alone
 CONFIGS := signoff/culvert.toml signoff/core.toml
 
-signoff: setup netlists layout
+signoff: setup netlists layout flow
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # what CI runs; the pending list is printed whatever the verdict
-test: pytest layout
+test: pytest layout flow
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
 

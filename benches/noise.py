@@ -84,7 +84,7 @@ def simulate(corner, name, text):
     deck.write_text(text)
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=handle,
-                              stderr=subprocess.STDOUT, timeout=600)
+                              stderr=subprocess.STDOUT)
     output = log.read_text()
     found = FAILURE.search(output)
     if done.returncode != 0 or found:

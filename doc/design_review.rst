@@ -114,8 +114,8 @@ Figures in the last column name the run that made them; "not built yet" means th
    * - L4
      - The gain formula read 0.5 to 0.8 dB above the transistors, because the frozen-time transfer functions drop the tail node's Cp dv/dt current at the LO harmonics.
      - high
-     - A periodic solution of the tail node for the model and the noise bench.
-     - Not built yet: the model and its solver (``model``, ``culvert:spec:model_gain_agreement`` in ``signoff/pending``).
+     - The tail node is solved over the LO period with its capacitance by conversion matrices (``lptv.periodic``), and the noise bench takes c, alpha, beta and beta_eff from that solution. The frozen form stays as the check at Cp = 0. With it the noise estimate rose by 0.33 to 0.65 dB and c fell by 0.21 to 0.67 dB over the three corners (design note on the periodic tail node).
+     - ``tests/test_lptv.py``: agreement with the frozen form at Cp = 0, a hand case with Cp of 300 fF, and a time-stepped solution of the node within the test. ``noise`` bench at the three corners. The model's gain agreement is not built yet (``model``, ``culvert:spec:model_gain_agreement`` in ``signoff/pending``).
    * - L5
      - A circuit fault patched into a core leaf schematic changes nothing once the core is simulated from its layout.
      - medium

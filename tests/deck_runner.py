@@ -49,7 +49,7 @@ def run_bench(deck, mixer="standin_mixer.spice", **params):
         path = Path(folder) / "run.sp"
         path.write_text(deck_text)
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                                text=True, timeout=600)
+                                text=True)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     figures = {}

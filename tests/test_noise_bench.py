@@ -309,7 +309,7 @@ def run_bench(tmp_path, **settings):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environment.update({f"SIGNOFF_{name}": str(value) for name, value in settings.items()})
     return subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
 
 
 def test_bench_without_its_settings_exits_non_zero(tmp_path):

@@ -1,0 +1,516 @@
+#!/usr/bin/env python3
+"""Model bench: conversion gain, IIP3 and IF offset of culvert_mixer from block simulations at one corner, and the
+whole-circuit conversion transient that the model's gain is held against."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+# one blas thread, as in the noise bench: a thread pool made the small tail solves slow on a loaded machine
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).absolute().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from culvert import lptv, model, spice_io  # noqa: E402
+import noise as noise_bench  # noqa: E402
+
+BenchError = noise_bench.BenchError
+voltage = noise_bench.voltage
+
+F_LO = noise_bench.F_LO
+F_IF = noise_bench.F_IF
+F_RF = noise_bench.F_RF
+LO_AMPLITUDE = noise_bench.LO_AMPLITUDE
+ORDERS = noise_bench.ORDERS
+SAMPLES = noise_bench.SAMPLES
+IREF_VECTOR = noise_bench.IREF_VECTOR
+SETTLE = 0.5e-6
+
+KIT_PREFIX = noise_bench.KIT_PREFIX
+GM_MODEL = KIT_PREFIX + "nfet_01v8"
+RESISTOR = re.compile(r"(sky130_fd_pr__res_\w+_po)(?:_(\d+)p(\d+))?$")
+SOURCE_OHMS = 50.0
+CP_CHECK = noise_bench.CP_CHECK
+CP_CHECK_TOLERANCE = noise_bench.CP_CHECK_TOLERANCE
+
+# transconductor sweep: gate span around its operating point, polynomial degree, emulated two-tone levels
+GATE_SPAN = 0.1
+GATE_STEP = 0.5e-3
+GATE_DEGREE = 9
+GATE_TONES = np.geomspace(1e-3, 40e-3, 12)
+
+# pair two-tone: tones 1.0 and 1.5 MHz above the lo, products at 0.5 and 2.0 MHz. The window is 2 us so that
+# the lo (805 periods) and every tone and product fall on whole periods. Steps of 25 ps, because at 50 ps the
+# products 70 dB down read 10 % off and the slopes miss 3 by more than 0.05.
+PAIR_IF = (1.0e6, 1.5e6)
+PAIR_PRODUCTS = (0.5e6, 2.0e6)
+PAIR_STEP = 25e-12
+PAIR_SETTLE = 0.4e-6
+PAIR_WINDOW = 2e-6
+PAIR_LEVELS = (1 / 48, 1 / 24, 1 / 12)
+
+# conversion transient, as benches/conversion.sp
+CONVERSION_STEP = 0.05e-9
+CONVERSION_SETTLE = 1e-6
+CONVERSION_WINDOW = 2e-6
+CONVERSION_RF = 1e-3
+
+
+simulate = noise_bench.simulate
+
+
+def deck(title, parts, control):
+    return "\n".join([f"* culvert-mixer model bench: {title}", *parts, "", ".control", "set num_threads=1",
+                      *control, ".endc", ".end", ""])
+
+
+def mixer_lines(rf_amplitude, lo_amplitude, parts):
+    return [
+        "vsup vdd 0 dc {vdd}",
+        "xdut " + " ".join(noise_bench.TOP_NODES) + " culvert_mixer",
+        f"xrf rf_in 0 bench_rf_source vrf={rf_amplitude:g} frf={F_RF:.6g}",
+        f"xlo lo_p lo_n 0 bench_lo_source vlo={lo_amplitude:g} flo={F_LO:.6g}",
+        "xif if_p if_n 0 bench_if_load",
+        "xpin test_out 0 bench_test_pin",
+        "xnominal inom 0 bench_iref_nominal",
+        "",
+        "* test mode off",
+        *(f"rsel{index} sel_{index} 0 1k" for index in range(4)),
+        "",
+        *parts,
+    ]
+
+
+def mixer_deck(corner, title, rf_amplitude, lo_amplitude, parts, control):
+    include = [corner.header, corner.netlist, noise_bench.hand_levels(corner), noise_bench.BENCH_PARTS]
+    lines = [f'.include "{path}"' for path in include]
+    return deck(title, lines + ["", *mixer_lines(rf_amplitude, lo_amplitude, parts)], control)
+
+
+def number(instance, key, default=None):
+    text = instance.parameters.get(key)
+    if text is None:
+        if default is None:
+            raise BenchError(f"{instance.path} gives no {key}")
+        return default
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"{instance.path} gives {key}={text}, which is not a number") from None
+
+
+def area(instance):
+    if number(instance, "m", 1.0) != 1:
+        raise BenchError(f"{instance.path} has m={instance.parameters['m']}, whose copies share one mismatch draw")
+    return number(instance, "w") * number(instance, "l") * number(instance, "mult", 1.0)
+
+
+# blocks found by the nets they touch
+
+class Transconductor:
+    """M3: the nfet_01v8 fingers in culvert_core with the tail x on their drain or source."""
+
+    def __init__(self, cells, switches):
+        instances = noise_bench.bench_instances(cells)
+        core, _ = noise_bench.core_ports(cells, instances)
+        tail = switches.tail
+        self.fingers, gates, sources = [], set(), set()
+        for finger in instances:
+            if not (finger.leaf and finger.model == GM_MODEL and finger.path.startswith(core + ".")):
+                continue
+            drain, gate, source, _ = finger.nets
+            if len(set(finger.nets)) == 1 or tail not in (drain, source):
+                continue
+            self.fingers.append(finger)
+            gates.add(gate)
+            sources.add(source if drain == tail else drain)
+        if not self.fingers:
+            raise BenchError(f"no {GM_MODEL} finger in {noise_bench.CORE} touches the tail {tail}")
+        if len(gates) != 1 or len(sources) != 1:
+            raise BenchError(f"the transconductor fingers sit on {len(gates)} gate and {len(sources)} source nets, "
+                             "not one of each")
+        self.gate, self.source = gates.pop(), sources.pop()
+
+
+class Loads:
+    """The devices of culvert_core that touch only vdd, ground and the IF nodes, and among them the two load
+    resistors from vdd to if_p and if_n."""
+
+    def __init__(self, cells):
+        instances = noise_bench.bench_instances(cells)
+        core, ports = noise_bench.core_ports(cells, instances)
+        supply, outputs = ports["vdd"], [ports["if_p"], ports["if_n"]]
+        allowed = {supply, "0", *outputs}
+        self.devices = [device for device in instances
+                        if device.leaf and device.path.startswith(core + ".") and set(device.nets) <= allowed
+                        and set(device.nets) & set(outputs) and len(set(device.nets)) > 1]
+        self.resistors = []
+        for output in outputs:
+            found = [device for device in self.devices if RESISTOR.match(device.model)
+                     and set(device.nets[:2]) == {supply, output}]
+            if len(found) != 1:
+                raise BenchError(f"{len(found)} poly resistors join vdd to {output} in {noise_bench.CORE}, not 1")
+            self.resistors.append(found[0])
+        self.supply, self.outputs = supply, outputs
+
+    def cards(self):
+        lines = []
+        for device in self.devices:
+            name = device.path.replace(".", "_")
+            nets = " ".join(device.nets)
+            if device.path.split(".")[-1].startswith("x"):
+                values = " ".join(f"{key}={value}" for key, value in device.parameters.items())
+                lines.append(f"x{name} {nets} {device.model} {values}")
+            else:
+                lines.append(f"{device.path.split('.')[-1][0]}{name} {nets} {device.model}")
+        return lines
+
+
+def resistor_size(instance):
+    """(kit device, w, l, mult) of a poly resistor, whose width may be in its model's name (_1p41)."""
+    match = RESISTOR.match(instance.model)
+    if not match:
+        raise BenchError(f"{instance.path} is a {instance.model}, not a poly resistor")
+    width = float(f"{match[2]}.{match[3]}") if match[2] else number(instance, "w")
+    return match[1], width, number(instance, "l"), number(instance, "mult", 1.0)
+
+
+# simulations
+
+class Operating(NamedTuple):
+    bias: list
+    x_v: float
+    gate_v: float
+    if_v: tuple
+    vdd_v: float
+    iref_ua: float
+    nominal_ua: float
+
+
+def operating(corner, switches, transconductor):
+    """Switch bias over one LO period and the mean node voltages, with the LO running and the RF idle."""
+    period = 1 / F_LO
+    nodes = [*switches.gate, *switches.drain, switches.tail, switches.body, transconductor.gate, "vdd"]
+    probes = list(dict.fromkeys(voltage(node) for node in nodes if node not in noise_bench.GROUND))
+    vectors = probes + [IREF_VECTOR, "v(inom)"]
+    stop = SETTLE + 2 * period
+    control = [
+        "save " + " ".join(vectors),
+        f"tran {period / SAMPLES:.6g} {stop:.9g} {SETTLE - 0.1 * period:.9g}",
+        "wrdata operating.txt " + " ".join(vectors),
+    ]
+    simulate(corner, "operating", mixer_deck(corner, "transient with the lo running", 0, LO_AMPLITUDE, [], control))
+    time, values = spice_io.read_wrdata(corner.folder / "operating.txt", vectors)
+    values["0"] = np.zeros_like(time)
+
+    def period_of(vector, back):
+        grid = stop - back * period + period * np.arange(SAMPLES) / SAMPLES
+        if grid[0] < time[0]:
+            raise BenchError("the transient saved less than two LO periods")
+        return np.interp(grid, time, values[vector])
+
+    for vector in probes:
+        drift = abs(np.mean(period_of(vector, 1)) - np.mean(period_of(vector, 2)))
+        if drift > noise_bench.SETTLED_VOLTS:
+            raise BenchError(f"{vector} moves {drift * 1e3:.2f} mV between the last two LO periods, "
+                             "so it has not settled")
+
+    tail = period_of(voltage(switches.tail), 1)
+    bias = [np.column_stack([period_of(voltage(switches.gate[side]), 1) - tail,
+                             period_of(voltage(switches.drain[side]), 1) - tail,
+                             period_of(voltage(switches.body), 1) - tail]) for side in (0, 1)]
+
+    def mean(node):
+        return float(np.mean(period_of(voltage(node), 1)))
+
+    return Operating(bias, mean(switches.tail), mean(transconductor.gate),
+                     (mean(switches.drain[0]), mean(switches.drain[1])), mean("vdd"),
+                     float(np.mean(period_of(IREF_VECTOR, 1))) * 1e6, float(np.mean(period_of("v(inom)", 1))))
+
+
+class SmallSignal(NamedTuple):
+    kin: float
+    match: float
+    gm: float
+
+
+def small_signal(corner, switches, transconductor, x_v):
+    """kin, the match gain and Gm at the RF, with the LO idle and x held at its mean in operation."""
+    gate = voltage(transconductor.gate)
+    vectors = ["v(rf_in)", gate, "i(vhold)", "v(xrf.emf)"]
+    parts = ["* x held at its mean with the lo running", f"vhold {switches.tail} 0 dc {x_v:.6g}"]
+    control = ["alter @v.xrf.vsrc[acmag] = 1", f"ac lin 1 {F_RF:.9g} {F_RF:.9g}",
+               "wrdata small_signal.txt " + " ".join(vectors)]
+    simulate(corner, "small_signal", mixer_deck(corner, "ac from the rf source, x held", 0, 0, parts, control))
+    _, values = spice_io.read_wrdata(corner.folder / "small_signal.txt", vectors, complex_values=True)
+    emf, pad, gate_v, current = (complex(values[name][0]) for name in ("v(xrf.emf)", "v(rf_in)", gate, "i(vhold)"))
+    if abs(emf - 1) > 1e-9:
+        raise BenchError(f"the rf source's emf reads {emf:.6g} V in the ac run, not 1 V")
+    return SmallSignal(kin=abs(gate_v / pad), match=abs(pad / emf), gm=abs(current / gate_v))
+
+
+def load_impedance(corner, loads, frequencies):
+    """Differential load at each frequency (ohm): the IF voltage per difference of the currents drawn from
+    if_p and if_n. The floating 1 A source draws 1 A from if_p and feeds 1 A into if_n, a difference of 2 A."""
+    positive, negative = loads.outputs
+    parts = [f'.include "{corner.header}"', f'.include "{noise_bench.BENCH_PARTS}"', "", *loads.cards(), "",
+             "vsup vdd 0 dc {vdd}", f"xif {positive} {negative} 0 bench_if_load",
+             f"iprobe {positive} {negative} dc 0 ac 1"]
+    control = []
+    for index, frequency in enumerate(frequencies):
+        control += [f"ac lin 1 {frequency:.9g} {frequency:.9g}",
+                    f"wrdata loads_{index}.txt {voltage(positive)} {voltage(negative)}"]
+    simulate(corner, "loads", deck("loads, if filter and if amplifier input", parts, control))
+    result = []
+    for index, frequency in enumerate(frequencies):
+        found, values = spice_io.read_wrdata(corner.folder / f"loads_{index}.txt",
+                                             [voltage(positive), voltage(negative)], complex_values=True)
+        if abs(found[0] - frequency) > 1e-6 * frequency:
+            raise BenchError(f"loads_{index}.txt is at {found[0]:g} Hz, not {frequency:g} Hz")
+        result.append(abs(values[voltage(positive)][0] - values[voltage(negative)][0]) / 2)
+    return result
+
+
+class Curve(NamedTuple):
+    gate_iip3_v: float
+    gm_dc: float
+
+
+def transconductor_curve(corner, switches, transconductor, x_v, gate_v):
+    """The current into x against the gate voltage, x held at its mean, fitted by a polynomial around the gate's
+    operating point. The two-tone products of that polynomial give the transconductor's gate-referred IIP3."""
+    points = int(round(2 * GATE_SPAN / GATE_STEP)) + 1
+    start = gate_v - GATE_SPAN
+    parts = ["* tight tolerances, because the third-order term is read from the swept current",
+             ".option reltol=1e-7 abstol=1e-15 vntol=1e-10",
+             f"vhold {switches.tail} 0 dc {x_v:.6g}", f"vgate {transconductor.gate} 0 dc {gate_v:.6g}"]
+    control = [f"dc vgate {start:.9g} {start + (points - 0.5) * GATE_STEP:.9g} {GATE_STEP:.9g}",
+               "wrdata transconductor.txt i(vhold)"]
+    simulate(corner, "transconductor", mixer_deck(corner, "gate swept, x held", 0, 0, parts, control))
+    sweep, values = spice_io.read_wrdata(corner.folder / "transconductor.txt", ["i(vhold)"])
+    if sweep.size != points or abs(sweep[0] - start) > 1e-9:
+        raise BenchError(f"transconductor.txt holds {sweep.size} points from {sweep[0]:g} V, not {points} "
+                         f"from {start:g} V")
+    polynomial = np.polynomial.Polynomial.fit(sweep - gate_v, values["i(vhold)"], GATE_DEGREE).convert()
+    origin = polynomial(0.0)
+    products = model.two_tone_products(lambda drive: polynomial(drive) - origin, GATE_TONES)
+    try:
+        iip3 = model.intercept(GATE_TONES, *products)
+    except ValueError as error:
+        raise BenchError(f"transconductor: {error}") from None
+    return Curve(iip3, abs(polynomial.deriv()(0.0)))
+
+
+class Kit(NamedTuple):
+    head_ohms: float
+    body_ohms: float
+    head_coefficient: float
+    body_coefficient: float
+    switch_coefficient: float
+    transconductor_coefficient: float
+
+
+def kit(corner, resistor, switch_model, transconductor_model):
+    """The kit's matching coefficients at this corner, as ngspice evaluates them, and the head and body resistance
+    of one load resistor, read at the node between its head and body with 1 mA through it."""
+    device, width, length, mult = resistor
+    names = {"head": "sw_mm_sky130_fd_pr__res_generic_po_head", "body": f"sw_mm_{device}",
+             "switch": f"sw_mm_vth0_{switch_model}", "transconductor": f"sw_mm_vth0_{transconductor_model}"}
+    parts = [f'.include "{corner.header}"', ""]
+    parts += [f"v{key} {key} 0 dc {{{name}*mismatch_factor}}" for key, name in names.items()]
+    parts += [f"xload r0 0 0 {device} w={width:g} l={length:g} mult={mult:g}", "iload 0 r0 dc 1m"]
+    control = ["op"]
+    for index, key in enumerate(names):
+        control += [f"let {key} = v({key})", f"print {key} {'>' if index == 0 else '>>'} kit.txt"]
+    control += ["let head_ohms = (v(r0) - v(xload.rb))/1m", "let body_ohms = v(xload.rb)/1m",
+                "print head_ohms >> kit.txt", "print body_ohms >> kit.txt"]
+    simulate(corner, "kit", deck("kit matching coefficients and one load resistor", parts, control))
+    values = spice_io.read_values(corner.folder / "kit.txt")
+    missing = {"head", "body", "switch", "transconductor", "head_ohms", "body_ohms"} - set(values)
+    if missing:
+        raise BenchError(f"kit.txt lacks {', '.join(sorted(missing))}")
+    return Kit(values["head_ohms"], values["body_ohms"], values["head"], values["body"], values["switch"],
+               values["transconductor"])
+
+
+def pair_two_tone(corner, switches, tail_current, zloads):
+    """Two tones of current into x with the LO running and the RF idle: the pair's own intercept, as a tail
+    current amplitude. zloads: the load at 0.5, 1.0, 1.5 and 2.0 MHz, by which each IF bin is divided."""
+    levels = [tail_current * share for share in PAIR_LEVELS]
+    frequencies = [F_LO + offset for offset in PAIR_IF]
+    vectors = ["v(if_p)", "v(if_n)", IREF_VECTOR, "v(inom)"]
+    parts = [".param itone=0",
+             f"itone1 0 {switches.tail} dc 0 sin(0 {{itone}} {frequencies[0]:.9g})",
+             f"itone2 0 {switches.tail} dc 0 sin(0 {{itone}} {frequencies[1]:.9g})"]
+    stop = PAIR_SETTLE + PAIR_WINDOW
+    # save goes after each reset, which drops the device vectors that an earlier save asked for
+    control = []
+    for index, level in enumerate(levels):
+        control += [f"alterparam itone = {level:.6g}", "reset", "save " + " ".join(vectors),
+                    f"tran {PAIR_STEP:.6g} {stop:.9g} 0 {PAIR_STEP:.6g}",
+                    "linearize " + " ".join(vectors), f"wrdata pair_{index}.txt " + " ".join(vectors), "destroy all"]
+    simulate(corner, "pair", mixer_deck(corner, "two tones of current into x, lo running", 0, LO_AMPLITUDE, parts,
+                                        control))
+
+    bins = sorted(PAIR_PRODUCTS + PAIR_IF)
+    load_at = dict(zip(bins, zloads))
+    readings = []
+    for index in range(len(levels)):
+        time, values = window(corner.folder / f"pair_{index}.txt", vectors, PAIR_STEP, PAIR_SETTLE, PAIR_WINDOW)
+        noise_bench.check_bias(np.mean(values[IREF_VECTOR]) * 1e6, np.mean(values["v(inom)"]),
+                               f"pair_{index} of pair.sp")
+        output = values["v(if_p)"] - values["v(if_n)"]
+        readings.append({frequency: abs(model.tone(time, output, frequency)) / load_at[frequency]
+                         for frequency in bins})
+    columns = [[reading[frequency] for reading in readings] for frequency in bins]
+    try:
+        iip3 = model.intercept(levels, *columns)
+    except ValueError as error:
+        raise BenchError(f"pair: {error}") from None
+
+    # the if current per tail current at the lowest level
+    c_pair = readings[0][PAIR_IF[0]] / levels[0]
+    return iip3, c_pair
+
+
+def window(path, vectors, step, start, length):
+    """Uniform samples from a linearized transient, over exactly length seconds from start."""
+    time, values = spice_io.read_wrdata(path, vectors)
+    first = int(round(start / step))
+    count = int(round(length / step))
+    if time.size < first + count or abs(time[first] - start) > 1e-3 * step:
+        raise BenchError(f"{path.name} does not hold {length * 1e6:g} us from {start * 1e6:g} us at {step:g} s steps")
+    span = slice(first, first + count)
+    return time[span], {name: vector[span] for name, vector in values.items()}
+
+
+def conversion(corner):
+    """The whole mixer's conversion gain from a transient, with the stimulus of benches/conversion.sp."""
+    vectors = ["v(rf_in)", "v(if_p)", "v(if_n)", IREF_VECTOR, "v(inom)"]
+    stop = CONVERSION_SETTLE + CONVERSION_WINDOW
+    control = ["save " + " ".join(vectors),
+               f"tran {CONVERSION_STEP:.6g} {stop:.9g} 0 {CONVERSION_STEP:.6g}",
+               "linearize " + " ".join(vectors), "wrdata conversion.txt " + " ".join(vectors)]
+    simulate(corner, "conversion", mixer_deck(corner, "conversion gain, whole mixer on transistors",
+                                              CONVERSION_RF, LO_AMPLITUDE, [], control))
+    time, values = window(corner.folder / "conversion.txt", vectors, CONVERSION_STEP, CONVERSION_SETTLE,
+                          CONVERSION_WINDOW)
+    iref_ua = float(np.mean(values[IREF_VECTOR])) * 1e6
+    nominal_ua = float(np.mean(values["v(inom)"]))
+    noise_bench.check_bias(iref_ua, nominal_ua, "conversion.sp")
+    output = abs(model.tone(time, values["v(if_p)"] - values["v(if_n)"], F_IF))
+    pad = abs(model.tone(time, values["v(rf_in)"], F_RF))
+    return model.db20(output / pad)
+
+
+def main():
+    corner = noise_bench.Corner()
+    cells = noise_bench.read_cells(corner.netlist)
+    switches = noise_bench.Switches(cells)
+    transconductor = Transconductor(cells, switches)
+    loads = Loads(cells)
+
+    # operating point with the lo running
+    state = operating(corner, switches, transconductor)
+    print(f"iref_ua = {state.iref_ua:.4g} model input from the transient")
+    print(f"iref_nominal_ua = {state.nominal_ua:.4g} model input from the bench copy of RB")
+    noise_bench.check_bias(state.iref_ua, state.nominal_ua, "operating.sp")
+
+    # switching pair
+    gm1, gm2 = noise_bench.gm_waveforms(corner, switches, state.bias)
+    cp = noise_bench.tail_capacitance(corner, switches.tail)
+    moved = noise_bench.tail_capacitance(corner, switches.tail, CP_CHECK) - cp
+    if abs(moved - CP_CHECK) > CP_CHECK_TOLERANCE:
+        raise BenchError(f"a known {CP_CHECK * 1e15:g} fF at the tail moved the Cp reading by {moved * 1e15:.2f} fF")
+    pair = model.switching(gm1, gm2, cp, F_LO, F_IF, ORDERS)
+    noise_bench.check_truncation(gm1, gm2, cp, pair.transfers)
+
+    # noise: the noise bench's densities through the same tail solver, so an estimate as that bench's is
+    peak = int(np.argmax(gm1))
+    s_switch, v_flicker = noise_bench.switch_noise(corner, switches, state.bias[0][peak], gm1[peak])
+    s_trans, s_src, s_gate, s_load = noise_bench.densities(corner, cells, switches)
+    noise = lptv.estimate(gm1, gm2, cp, F_LO, F_IF, s_trans, s_src, s_gate, s_switch, v_flicker, s_load,
+                          orders=ORDERS)
+
+    # transconductor, input and loads
+    signal = small_signal(corner, switches, transconductor, state.x_v)
+    curve = transconductor_curve(corner, switches, transconductor, state.x_v, state.gate_v)
+    bins = sorted(PAIR_PRODUCTS + PAIR_IF)
+    zloads = load_impedance(corner, loads, [1e3, F_IF, *bins])
+    zload_dc, zload = zloads[0], zloads[1]
+
+    # kit matching and the load resistor
+    resistor = resistor_size(loads.resistors[0])
+    if resistor_size(loads.resistors[1]) != resistor:
+        raise BenchError("the two load resistors differ in size")
+    constants = kit(corner, resistor, noise_bench.SWITCH_MODEL, GM_MODEL)
+    load_ohms = constants.head_ohms + constants.body_ohms
+    drops = [state.vdd_v - level for level in state.if_v]
+    tail_current = sum(drops) / load_ohms
+
+    # pair nonlinearity
+    # a pair whose products never reach slopes of 1 and 3 leaves IIP3 unmeasured; the other figures still print
+    try:
+        pair_iip3_a, c_pair = pair_two_tone(corner, switches, tail_current, zloads[2:])
+        pair_error = None
+    except BenchError as error:
+        pair_iip3_a = c_pair = None
+        pair_error = error
+
+    cg = model.conversion_gain(pair.c, signal.gm, zload, signal.kin)
+    iip3 = None if pair_error else model.iip3_dbm(curve.gate_iip3_v, signal.gm, pair_iip3_a, signal.match,
+                                                  signal.kin, SOURCE_OHMS)
+    load_sigma = model.resistor_sigma(constants.head_ohms, constants.body_ohms, resistor[1], resistor[2],
+                                      constants.head_coefficient, constants.body_coefficient, resistor[3])
+    sides = [model.vt_sigma(constants.switch_coefficient, [area(finger) for finger in side])
+             for side in switches.sides]
+    gm_sigma = model.vt_sigma(constants.transconductor_coefficient,
+                              [area(finger) for finger in transconductor.fingers])
+    offset = model.offset(float(np.mean(drops)), load_sigma, load_ohms, sides, (pair.g0, pair.h0), pair.p0,
+                          curve.gm_dc, gm_sigma, zload_dc)
+
+    # whole circuit on transistors
+    cg_transistor_db = conversion(corner)
+
+    figures = [
+        ("c_gain", pair.c, "model factor, LPTV of the switching pair with the tail solved over the lo period"),
+        ("cp_ff", cp * 1e15, "model input, ac probe at the tail"),
+        ("gm_ms", signal.gm * 1e3, "model factor, ac at the rf with x held"),
+        ("zload_kohm", zload / 1e3, "model factor, ac of the loads at the if"),
+        ("kin", signal.kin, "model factor, ac at the rf"),
+        ("match_gain", signal.match, "model input, ac at the rf"),
+        ("cg_model_db", model.db20(cg), "from the model"),
+        ("nf_ssb_db", noise.nf_db, "estimate from the model, .noise densities and the LPTV tail solution"),
+        *((f"nf_share_{name}_pct", share * 100, "estimate from the model, share of the output noise")
+          for name, share in noise.shares().items()),
+        ("c_pair", c_pair, "check on c_gain, pair alone, two-tone transient at the lowest level"),
+        ("gate_iip3_mv", curve.gate_iip3_v * 1e3, "model input, transconductor dc sweep"),
+        ("pair_iip3_ua", None if pair_error else pair_iip3_a * 1e6, "model input, pair two-tone transient"),
+        ("iip3_dbm", iip3, "from the model"),
+        ("offset_loads_mv", offset.loads_v * 1e3, "one sigma, from the model"),
+        ("offset_switches_mv", offset.switches_v * 1e3, "one sigma, from the model"),
+        ("offset_transconductor_mv", offset.transconductor_v * 1e3, "one sigma, from the model"),
+        ("offset_3sigma_mv", offset.three_sigma_v * 1e3, "from the model"),
+        ("cg_transistor_db", cg_transistor_db, "whole circuit on transistors, transient"),
+        ("cg_error_db", model.db20(cg) - cg_transistor_db, "model minus transistors"),
+    ]
+    for name, value, source in figures:
+        if value is not None:
+            print(f"{name} = {value:.4g} {source}")
+    if pair_error:
+        raise pair_error
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError, subprocess.SubprocessError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
