@@ -28,6 +28,10 @@ xclk test_clk vss tester_clock vdd={vdd} first={first_edge} period={period}
 xrst test_rst_n vss bench_logic_drive vdd={vdd} ton={release} toff=1
 xen test_en vss bench_logic_drive vdd={vdd} ton={enable} toff=1
 
+* the default relative tolerance lets a step through a clock edge reach 0.3 ns, longer than the
+* gate delays at ff 85 C, and the counter's flip-flops then take their own new state (doc/notes)
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save v(vdd) v(inom) v(test_out) v(xdut.xmixer.x) v(if_p) v(xdut.sel_0) v(xdut.sel_1) v(xdut.sel_2) v(xdut.sel_3)
