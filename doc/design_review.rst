@@ -19,7 +19,7 @@ The last column names the bench, test or recorded run that covers the finding to
      - Gain terms of the first plan gave about 10.1 to 10.6 dB at tt once the IF load, body effect and the input divider were counted, too little for 10 dB after extraction.
      - high
      - Gain written as c Gm Reff kin. M3 at 120 uA with Rs near 330 ohm, target of 13 dB at tt on the schematic.
-     - ``conversion`` bench, rows conversion_gain_typical and conversion_gain at tt, ss_cold and ff_hot. The model agreement row waits for the model.
+     - ``conversion`` bench, rows conversion_gain_typical and conversion_gain at tt, ss_cold and ff_hot; the ``model`` bench prints each factor and row model_gain_agreement holds the formula to the transistors.
    * - R2
      - The gain coefficient c was counted twice, which would read 3.9 dB low.
      - medium
@@ -39,7 +39,7 @@ The last column names the bench, test or recorded run that covers the finding to
      - A stopped test clock or a power-up without reset leaves a mux gate on and costs 3.8 to 11 dB.
      - high
      - Selects gated by test_en after the flip-flops, count held clear, synchronised reset release, pull-downs on the test inputs.
-     - The sequencer is not built yet (pending). Today: pull-downs on every select line of ``culvert_test_mux`` and the ``mux_loading`` bench at ff_hot.
+     - ``sequencer`` bench in Icarus (stopped clock, power-up without reset, test_en falling mid-channel) and its reset test; fault ``sequencer_selects_ungated``; ``mux_loading`` bench at ff_hot.
    * - R6
      - A dead bias loop is a valid ngspice operating point, so benches can read plausible figures from a dead circuit.
      - medium
@@ -59,7 +59,7 @@ The last column names the bench, test or recorded run that covers the finding to
      - A match tuned to a gain of 5.1 misses IIP3, and detuning it costs 8.8 dB of noise.
      - medium
      - Cmatch near 1.7 pF sets the resonant network near 200 ohm and a gain near 2.8.
-     - ``conversion`` bench prints the rf pad amplitude for 1 mV from the source. IIP3 waits for the model.
+     - ``conversion`` bench prints the rf pad amplitude for 1 mV from the source; row iip3 from the ``model`` bench, -15.38 dBm at ss_cold in the run on commit 389af68.
    * - R10
      - vbias_test at 4 uA cannot settle the 100 pF pin in 20 us.
      - medium
@@ -115,22 +115,22 @@ Figures in the last column name the run that made them; "not built yet" means th
      - The gain formula read 0.5 to 0.8 dB above the transistors, because the frozen-time transfer functions drop the tail node's Cp dv/dt current at the LO harmonics.
      - high
      - The tail node is solved over the LO period with its capacitance by conversion matrices (``lptv.periodic``), and the noise bench takes c, alpha, beta and beta_eff from that solution. The frozen form stays as the check at Cp = 0. With it the noise estimate rose by 0.33 to 0.65 dB and c fell by 0.21 to 0.67 dB over the three corners (design note on the periodic tail node).
-     - ``tests/test_lptv.py``: agreement with the frozen form at Cp = 0, a hand case with Cp of 300 fF, and a time-stepped solution of the node within the test. ``noise`` bench at the three corners. The model's gain agreement is not built yet (``model``, ``culvert:spec:model_gain_agreement`` in ``signoff/pending``).
+     - ``tests/test_lptv.py``: agreement with the frozen form at Cp = 0, a hand case with Cp of 300 fF, and a time-stepped solution of the node within the test. ``noise`` bench at the three corners. Row model_gain_agreement of the ``model`` bench, whose c, Gm at the RF with x held, Zload with the IF amplifier input and kin each come from a block simulation: +0.230, +0.127 and +0.398 dB at tt, ss_cold and ff_hot in the run on commit 389af68.
    * - L5
      - A circuit fault patched into a core leaf schematic changes nothing once the core is simulated from its layout.
      - medium
      - Circuit faults are planted where the schematic is still simulated; the core's fault is planted in the layout script.
-     - Fault ``startup_injection_removed`` in culvert_bias (``signoff/culvert.toml``); fault ``switch_drain_on_wrong_if`` in ``layout/culvert_core.tcl`` (``signoff/core.toml``), caught by LVS. The second circuit fault comes with the model (``fault_circuit`` in ``signoff/pending``).
+     - Faults ``startup_injection_removed`` and ``gm_replica_full_size`` in culvert_bias (``signoff/culvert.toml``), caught by bias_startup and conversion_gain; the second moves the model's Gm from 1.148 to 0.573 mS at tt (run record of the fault). Fault ``switch_drain_on_wrong_if`` in ``layout/culvert_core.tcl`` (``signoff/core.toml``), caught by LVS.
    * - L6
      - A test-mode bench on transistors stepping all four channels takes about 90 s of analysis a corner, and a floating tie input gave no ngspice error.
      - medium
      - One channel change on transistors, the whole sequence in Icarus, the gate netlist with the flow's tie cells.
-     - Not built yet: the sequencer and culvert_top (``sequencer``, ``sequencer_flow`` in ``signoff/pending``).
+     - ``test_mode`` bench on culvert_top at the three corners, about 43 us with one channel change and the break cycle, on the flow's gate netlist with its conb tie cell; rows test_mode_pin_error and test_mode_one_select. The whole sequence and the mode changes in the ``sequencer`` bench. At ff_hot the bench needed a tighter time-step tolerance (design note on the test-mode clock edge).
    * - L7
      - A two-tone IIP3 fit at too high a level reads 2.9 dB optimistic at ss_cold, and a model of M3 alone is up to 3.8 dB optimistic.
      - medium
      - Fit where the slopes are 1 and 3 within 0.05; the model includes the switching pair's part.
-     - Not built yet: the model (``culvert:spec:iip3`` in ``signoff/pending``).
+     - ``two_tone`` fit in ``culvert/two_tone.py`` with its tests; the ``model`` bench takes the pair's part from a two-tone transient of the pair and M3's from a dc sweep. Model -15.38 dBm against -13.30 dBm from ``make two-tone`` at ss_cold, 2.1 dB pessimistic (run record of the two-tone runs).
    * - L8
      - Magic's ``save`` writes only the top cell, and a layout read back without its subcells showed zero DRC errors; a MIM side over 30 um is clamped with only a warning.
      - medium

@@ -42,6 +42,8 @@ It runs from 1.62 to 1.98 V and from 0 to 85 C.
 | test_out | output | analog test pin, 100 pF tester load |
 | sel_0 to sel_3 | input | one-hot mux selects (x, if_p, if_n, vbias_test), pulled down on chip |
 
+In culvert_top the sequencer drives the selects from test_en, test_clk and test_rst_n; its pins are in the datasheet.
+
 ## Cells
 
 | cell | source | contents |
@@ -53,7 +55,10 @@ It runs from 1.62 to 1.98 V and from 0 to 85 C.
 | culvert_test_mux | `xschem/culvert_test_mux.sch` | four transmission gates with local inverters and select pull-downs |
 | culvert_core | `spice/culvert_core.spice`, drawn by `layout/culvert_core.tcl` | hand-written SPICE: transconductor, switches, loads; its layout is drawn in Magic from the kit's device generators |
 | culvert_mixer | `spice/culvert_mixer.spice` | hand-written SPICE: core, bias, test mux |
+| culvert_sequencer | `rtl/culvert_sequencer.sv` | SystemVerilog test sequencer, taken through the OpenROAD flow on sky130_fd_sc_hd by `flow/run.sh` |
+| culvert_top | `spice/culvert_top.spice` | hand-written SPICE: culvert_mixer, the sequencer's gate netlist and the pull-downs on test_en, test_clk and test_rst_n |
 
+`make flow` runs the flow and writes the routed gate netlist as SPICE to `build/flow/culvert_sequencer.spice` (`flow/verilog_to_spice.py` types it out with the kit's cells, the tie cells included).
 The xschem netlists are written to `build/xschem/` by the Makefile, and `make layout` runs the Magic script in batch and writes the whole hierarchy of culvert_core as GDS to `build/layout/culvert_core.gds`.
 culvert_bias and culvert_test_mux carry estimated wire loads and the kit symbols' junction areas; the three core leaves carry none, because every bench simulates the core from its extraction, which gives them.
 The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with its Q = 10 coil and pad capacitance, the two 50 ohm LO sources, the IF amplifier input model, the 100 pF test pin load, the select drive) are the only ideal elements, and none of them is part of the IP.
@@ -63,26 +68,30 @@ The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with i
 | command | what it does |
 |---|---|
 | `make conversion` | installs the Python packages, builds the netlists and runs the conversion bench at tt, printing gain, power and the bias reference current |
-| `make test` | the same set-up and the layout, then the Python tests, `signoff run` whole on `signoff/culvert.toml` and on `signoff/core.toml`, and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make test` | the same set-up, the layout and the flow, then the Python tests, `signoff run` whole on `signoff/culvert.toml` and on `signoff/core.toml`, and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make two-tone` | the two-tone transient of the whole mixer at ss_cold and ff_hot, outside CI (about 18 min a corner) |
+| `make crossings` | the shortest benches at the crossings of the specification's ranges, outside CI |
 
-Both need ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff` on the path.
+Both need ngspice, xschem, Magic, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff` on the path.
 `make plots` draws the layout picture from the built GDS with `$PYTHON_EXE`, which has the klayout module.
+`doc/plots/plot_results.py` and `doc/plots/plot_datasheet.py` draw the other plots from a finished `make signoff` and the two-tone record.
 `.ci/run` (`make clean` then `make test`) took 5 min 7 s on 8 cores in a clean clone of commit 8979c5d with an empty HOME and nothing beside the clone, and ended with exit status 0 (126 Python tests passed, `signoff/culvert.toml` OPEN on the listed pending rows, `signoff/core.toml` PASS).
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 While rows or parts are open its last line is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
 
 ## Results
 
-culvert_core is simulated from its Magic extraction (capacitance only) in every bench, and culvert_bias and culvert_test_mux from their xschem netlists, because they are not drawn yet.
+culvert_core is simulated from its Magic extraction (capacitance only) in every bench, and culvert_bias, culvert_test_mux and the sequencer's cells from their netlists, because they are not drawn.
 The sign-off tool marks such rows "met on the schematic", since part of the circuit has no layout.
-The figures below come from one run, `make signoff` in a clean clone of commit d5934bd on 2026-12-24, recorded in `doc/runs/2026-12-24-signoff-extracted.md`.
+The figures below come from one run, `make signoff` in a clean clone of commit 389af68 on 2026-12-25, recorded in `doc/runs/2026-12-25-signoff.md`; both configurations ended SIGNOFF PASS.
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
+The datasheet, `doc/datasheet.md`, gives the same figures as min, typ and max with the crossings, the tester procedure and the plots.
 
 | figure | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
 | conversion gain, RF pad to differential IF (dB) | at least 10 | 13.56 | 13.39 | 13.54 | extracted core, transient (`conversion`) |
 | conversion gain over 30 mismatch samples, lowest (dB) | at least 10 (the project's own row) | not a row | 13.05 | not a row | extracted core, transient (`conversion`) |
-| SSB noise figure, estimate (dB) | at most 24; stretch 18 at tt | 12.57 | 12.97 | 13.10 | extracted core, `.noise` and the LPTV estimate (`noise`) |
+| SSB noise figure, estimate (dB) | at most 24; stretch 18 at tt | 13.04 | 13.62 | 13.43 | extracted core, `.noise` and the LPTV estimate (`noise`) |
 | supply power, LO running, test mode off (mW) | at most 0.9; stretch 0.6 and 0.5 | 0.334 | not a row | not a row | extracted core, transient (`conversion`) |
 | differential IF offset, mean and 3 sigma of 30 samples (mV) | within 40 | -14.3 to 16.1 | not a row | not a row | extracted core, mismatch (`offset`) |
 | test pin error, worst of every node and case (mV) | within 3 | -0.031 | -0.097 | -0.021 | extracted core, transient (`test_mux`) |
@@ -90,13 +99,27 @@ Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capac
 | gain change with the mux present but off (dB) | within 0.2 | not a row | not a row | -0.005 | extracted core, transient (`mux_loading`) |
 | bias start-up, worst of the 1 us and 100 us ramps (us) | at most 10 | 1.77 | 3.94 | 0.30 | extracted core, transient (`startup`) |
 | core alone with the bias block, conversion gain (dB) | at least 12 (the project's own row) | 13.57 | 13.41 | 13.55 | extracted core, transient (`core_gain`, `signoff/core.toml`) |
-| input IIP3 (dBm) | at least -18 at ss_cold and ff_hot | open | open | open | the model, not built yet |
-| model gain minus transistor gain (dB) | within 0.5 | open | open | open | the model, not built yet |
-| sequencer bench, reset test and flow | as locked | open | open | open | the sequencer, not built yet |
+| input IIP3 (dBm) | at least -18 at ss_cold and ff_hot | -13.67 (not a row) | -15.38 | -10.67 | the model (`model`) |
+| input IIP3, two-tone transient (dBm) | none, a record | not run | -13.30 | see the record | extracted core, `make two-tone`, `doc/runs/2026-12-25-two-tone.md` |
+| model gain minus transistor gain (dB) | within 0.5 | +0.230 | +0.127 | +0.398 | the model against the `conversion` transient (`model`) |
+| model gain, c Gm Zload kin (dB) | none | 13.79 | 13.52 | 13.94 | the model (`model`) |
+| model offset, 3 sigma (mV) | none | 15.16 | 13.88 | 18.26 | the model (`model`) |
+| test pin minus the node the sequencer selected, x and if_p (mV) | within 3 (the project's own row) | 0.0025 | 0.0084 | 0.0006 | extracted core and the sequencer's gate netlist, transient (`test_mode`) |
+| selects on together while the sequencer steps | at most 1 (the project's own row) | 1 | 1 | 1 | same (`test_mode`) |
+| sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | Icarus (`sequencer`), no corner |
+| sequencer setup slack; hold slack (ns), 5 % derate | at least 0 | | 297.83; 0.82 (flow's slow corner) | 299.04; 0.12 (flow's fast corner) | OpenROAD flow (`sequencer_flow`), no violation after routing |
 
 At ss_cold and ff_hot the power reads 0.237 and 0.508 mW in the same run; the power rows are set at tt only.
+The flow's slow and fast corners are its own Liberty corners (ss 100 C 1.60 V and ff -40 C 1.95 V), not the mixer's.
+The faults `startup_injection_removed`, `gm_replica_full_size` and `sequencer_selects_ungated` were caught by the rows bias_startup, conversion_gain and sequencer_bench, and `switch_drain_on_wrong_if` by LVS.
+The second circuit fault moves the model too: with it, Gm falls from 1.148 to 0.573 mS and the model's gain from 13.79 to 6.93 dB against 6.89 dB on transistors (`doc/runs/2026-12-25-fault-gm-replica.md`).
+
 The noise figure is an estimate from `.noise` at the quiescent point and the linear periodic time-varying method of "Periodic Time-Varying Noise in Current-Commutating CMOS Mixers" (Guo and Wen, 2011), Section 2, because ngspice has no periodic noise analysis.
-At tt the estimate reads c = 0.641, alpha = 0.876 and Cp = 122 fF, and the transconductor gives 75 % of the output noise.
+The tail node is solved over the LO period with its capacitance (`culvert/lptv.py`), where the paper's transfer functions freeze it in time and so drop the current Cp dv/dt at the LO harmonics.
+With the solved tail the estimate rose by 0.47, 0.65 and 0.33 dB at tt, ss_cold and ff_hot against the frozen form in the run on commit d5934bd (12.57, 12.97 and 13.10 dB), because c fell (0.641 to 0.613 at tt, 0.39 dB less signal) and beta_eff (0.042 to 0.058 at tt) and the switches' flicker and LO port shares rose (design note on the noise estimate with the tail node solved over the LO period).
+At tt the estimate now reads c = 0.613, alpha = 0.804 and Cp = 122 fF, and the transconductor gives 67 % of the output noise.
+
+![noise by term](doc/plots/noise_by_term.png)
 
 ## Layout
 
@@ -113,7 +136,7 @@ The picture is drawn by `doc/plots/plot_layout.py` from the built GDS.
 ![conversion gain by corner](doc/plots/gain_by_corner.png)
 ![IF output at tt](doc/plots/if_output_tt.png)
 
-The two plots above are drawn by `doc/plots/plot_results.py` from the same run on commit d5934bd, with the core from its extraction.
+The two plots above are drawn by `doc/plots/plot_results.py` from the run on commit 389af68, with the core from its extraction, and the noise plot by `doc/plots/plot_datasheet.py` from the same run.
 
 ## Crossings
 
@@ -135,7 +158,6 @@ Every crossing meets every row that its benches judge, so no crossing was added 
 
 ## Status
 
-Built: the five leaf cells, culvert_core with its layout, culvert_mixer, the benches for every transistor row, the noise estimate, and two planted faults (`startup_injection_removed` in culvert_bias, caught by the start-up row, and `switch_drain_on_wrong_if` in the layout script, caught by LVS).
-Not built yet: the Python model, the test sequencer with its flow and culvert_top, the second circuit fault, the logic fault and the datasheet.
-Each open row and part is listed in `signoff/pending` with its reason.
+Every part of the specification is built: the five leaf cells, culvert_core with its layout, culvert_mixer, culvert_top with the sequencer through the OpenROAD flow, the benches for every transistor row, the noise estimate, the Python model with its bench, the datasheet, and four planted faults (two in culvert_bias, one in the layout script and one in the RTL).
+In the run on commit 389af68 every row was met and both configurations ended SIGNOFF PASS, with `signoff/pending` holding only the datasheet, which has no check; the list is empty now that the datasheet is written.
 The design review's findings and the test or run that covers each are in `doc/design_review.rst`, and each design failure met is described in `doc/notes/`.

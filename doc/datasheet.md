@@ -1,0 +1,178 @@
+# culvert-mixer datasheet
+
+culvert-mixer is the receive down-converter of a 402 to 405 MHz implant radio on SKY130 (sky130A).
+A degenerated NMOS common-source transconductor (M3) turns the RF pad voltage into a current, an nfet_01v8_lvt pair (M1, M2) commutates it at the 402.5 MHz LO, and res_high_po loads give a differential 1 MHz IF.
+A constant-gm beta multiplier sets the transconductance against a res_high_po resistor, so the conversion gain follows a ratio of res_high_po resistors over process and temperature.
+For production test a small sequencer steps a transmission-gate mux that puts four DC nodes, one at a time, onto one analog test pin.
+The circuit draws 0.33 mW at 1.8 V with the LO running and gives 13.6 dB of conversion gain at typical.
+
+## Block diagram
+
+```
+                          vdd
+                           |
+                    culvert_loads  (RL, RL, IF filter)
+                      |         |
+           if_p <-----+         +-----> if_n
+                      |         |
+ lo_p -> Cc -> gp -- M1         M2 -- gn <- Cc <- lo_n     culvert_switches
+               |        \      /        |
+              Rlo        \    /        Rlo
+               |          \  /          |
+             vlocm         x  (tail)          vlocm
+                           |
+ rf_in -> Cin -> g ------ M3                               culvert_transconductor
+           |     |         |
+        Cmatch  Rg         Rs
+           |     |         |
+          vss   vgm       vss
+
+ culvert_bias: beta multiplier with static start-up -> vgm, vlocm, vbias_test
+ culvert_test_mux: x, if_p, if_n, vbias_test -> test_out, selected by sel_0 to sel_3
+ culvert_sequencer: test_clk, test_rst_n, test_en -> sel_0 to sel_3
+```
+
+culvert_core holds the transconductor, the switches and the loads, and is the drawn part (112.1 by 73.2 um, 8202 um2).
+culvert_mixer adds the bias block and the test mux, and culvert_top adds the sequencer, whose gate netlist comes from the OpenROAD flow on sky130_fd_sc_hd.
+
+## Pins of culvert_top
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | one supply for the analog blocks and the sequencer |
+| rf_in | input | RF pad, 402 to 405 MHz, from 50 ohm through the off-chip series coil |
+| lo_p, lo_n | input | 402.5 MHz LO in antiphase, AC-coupled on chip; the common mode is set on chip |
+| if_p, if_n | output | differential 1 MHz IF, into the IF amplifier input |
+| test_out | output | analog test pin |
+| test_en | input | test mode enable, active high, pulled down on chip |
+| test_clk | input | tester clock, pulled down on chip |
+| test_rst_n | input | sequencer reset, active low, pulled down on chip |
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | 0 to 85 C |
+| RF source | 50 ohm through a 73 nH series coil of Q = 10, with 0.25 pF at the pad |
+| LO drive | 402.5 MHz sine, 300 mV peak open-circuit on each side from 50 ohm |
+| IF load | 0.5 pF from each output to vss and 200 kohm across, the IF amplifier input |
+| test pin load | 100 pF |
+| test_clk | 1 MHz nominal, at most 1.6 MHz |
+
+## Electrical characteristics
+
+Typical is tt, 1.8 V, 27 C.
+Min and max are taken over the three sign-off corners, tt, ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), and, where a crossing run was made, over the crossings of the ranges listed in the README.
+The source column says whether a figure comes from the extracted core (with culvert_bias, culvert_test_mux and the sequencer's cells from their netlists), from the model, or from a run outside the sign-off.
+Each figure names its run:
+
+- S: `make signoff` on commit 389af68, recorded in `doc/runs/2026-12-25-signoff.md`
+- X: `make crossings` on commit 8fcb68f, recorded in `doc/runs/2026-12-24-crossings-3.md`
+- T: `make two-tone` on commit 389af68, recorded in `doc/runs/2026-12-25-two-tone.md`
+
+| parameter | conditions | min | typ | max | unit | limit | source |
+|---|---|---|---|---|---|---|---|
+| conversion gain, RF pad voltage to differential IF | 1 mV at 403.5 MHz from the source | 13.39 | 13.56 | 13.56 | dB | at least 10 | extracted, transient, S |
+| conversion gain at the crossings | as above | 13.29 | | 13.72 | dB | at least 10 | extracted, transient, X |
+| conversion gain, 30 mismatch samples | ss_cold | 13.05 | | 13.64 | dB | at least 10 | extracted, transient, S |
+| SSB noise figure, estimate | 50 ohm source through the match, 1 MHz IF | | 13.04 | 13.62 | dB | at most 24 | extracted, .noise and LPTV estimate, S |
+| supply power | LO running, test mode off | 0.237 | 0.334 | 0.508 | mW | at most 0.9 at typical | extracted, transient, S |
+| input IIP3, model | available power of the 50 ohm source | -15.38 | -13.67 | -10.67 | dBm | at least -18 at ss_cold and ff_hot | model, S |
+| input IIP3, two-tone transient | ss_cold | | -13.30 | | dBm | | extracted, transient, T |
+| differential IF offset, mean and 3 sigma | LO running, 30 mismatch samples at tt | -14.29 | 0.90 | 16.09 | mV | within 40 | extracted, transient, S |
+| differential IF offset, 3 sigma, model | | 13.88 | 15.16 | 18.26 | mV | | model, S |
+| test pin minus routed node | RF and LO idle, 100 pF, every node, from either rail | -0.097 | | 0.013 | mV | within 3 | extracted, transient, S |
+| test pin minus routed node at the crossings | as above | -0.278 | | 0.015 | mV | within 3 | extracted, transient, X |
+| test pin settling to within 3 mV | from either rail | 1.44 | | 13.02 | us | at most 20 | extracted, transient, S |
+| test pin minus selected node, sequencer driving | 1.6 MHz test_clk, 19.8 us after selection | -0.000006 | | 0.0084 | mV | within 3 | extracted, transient, S |
+| gain change with the mux present but off | ff_hot | | -0.005 | | dB | within 0.2 | extracted, transient, S |
+| bias start-up | supply ramps of 1 us and 100 us | | 1.77 | 3.94 | us | at most 10 | extracted, transient, S |
+| bias start-up at the crossings | as above | | | 5.08 | us | at most 10 | extracted, transient, X |
+| model gain minus transistor gain | | 0.127 | 0.230 | 0.398 | dB | within 0.5 | model and extracted, S |
+
+The power row is set at typical only, and the min and max of the power are the ss_cold and ff_hot readings.
+The gain reads 13.39 dB at ss_cold and 13.54 dB at ff_hot, so tt gives both its typical and its max.
+
+## Characteristic curves
+
+![conversion gain by corner](plots/gain_by_corner.png)
+
+Conversion gain at the three corners, run S, extracted core.
+
+![noise by term](plots/noise_by_term.png)
+
+Shares of the output noise by source in the SSB noise estimate at each corner, run S, from the model bench's log.
+The transconductor gives about two thirds, the switches' white noise about a fifth, the loads 7 to 10 %, the LO port 5 to 7 % and the switches' flicker noise under 0.3 % at a 1 MHz IF.
+
+![two-tone lines](plots/two_tone.png)
+
+Tones and third-order products of the two-tone transient on transistors (points, run T) against the available power of each tone.
+The tone line has a slope of 1 through the lowest fitted level, the solid product line meets it at the model's IIP3 (run S), and the dotted one at the IIP3 fitted to the transistor points where the slopes are 1 and 3 within 0.05.
+
+![culvert_core layout](plots/culvert_core_layout.png)
+
+The drawn core from the GDS that `make layout` writes.
+
+## Model
+
+`culvert/model.py` gives the conversion gain as CG = c Gm Zload kin, with c from the switching pair's transfer functions solved with the tail capacitance over the LO period, Gm of M3 at the RF with x held, Zload of the loads, filter and IF amplifier input at 1 MHz, and kin from the match and Cin.
+Every factor comes from a block simulation at the corner (`benches/model.py`), and none is typed in.
+The model reads 0.13 to 0.40 dB above the whole-circuit transient.
+Its IIP3 combines the transconductor's gate-referred intercept from a dc sweep with the switching pair's from a two-tone transient of the pair, referred to the 50 ohm source through the match.
+At ss_cold it reads -15.38 dBm against -13.30 dBm from the two-tone transient of the whole circuit, so it is 2.1 dB pessimistic there.
+The offset model sums the loads', the switches' and M3's contributions from the kit's mismatch coefficients and the drawn sizes; at tt its 3 sigma of 15.16 mV meets the 15.19 mV of the offset bench's 30 samples.
+
+## Test mode
+
+With test_en low every select is low, whatever the flip-flops hold, and the count is held clear on each test_clk edge, so the mux adds no load and the sequencer no activity in normal operation.
+The pull-downs keep test_en low and test_rst_n asserted on an open pin.
+
+After reset the sequencer waits two test_clk rising edges for the synchronised release.
+The first rising edge at which test_en is high after that selects x.
+Each channel then stays selected for 32 cycles, followed by one cycle with every select off, and the channels follow in a fixed order that repeats every 132 cycles:
+
+| channel | select | node | expected DC, corners (V) | expected DC, crossings (V) |
+|---|---|---|---|---|
+| 0 | sel_0 | x, the transconductor drain | 0.279 to 0.388 | 0.288 to 0.377 |
+| 1 | sel_1 | if_p | 1.188 to 1.371 | 1.037 to 1.392 |
+| 2 | sel_2 | if_n | 1.188 to 1.371 | 1.037 to 1.392 |
+| 3 | sel_3 | vbias_test, the bias reference | 0.700 to 0.738 | not run |
+
+The ranges are DC values with the RF and LO idle and no mismatch: the corners from run S (conversion and test_mux benches), the crossings from run X (conversion bench).
+The crossing runs printed no separate vbias_test value.
+test_en falling turns every select off at once, and the count restarts from x when test_en rises again.
+The sequencer is timed at 1 MHz with test_en and test_rst_n moved near the falling edge of test_clk (run S: setup slack 297.8 ns, hold slack 0.12 ns at the fast corner with a 5 % derate).
+
+## Tester procedure
+
+1. Connect the 100 pF measurement load to test_out, terminate rf_in, lo_p and lo_n in 50 ohm with the sources off, and leave test_en, test_clk and test_rst_n low.
+2. Ramp vdd to the test supply and wait at least 10 us for the bias to start.
+3. Drive test_rst_n high, start test_clk at 1 MHz, and after two rising edges raise test_en between edges.
+4. Read test_out for each channel between 20 us after its selection and the end of its 32 cycles, that is from the 21st to the 32nd cycle at 1 MHz.
+5. Drive test_en low, stop test_clk and take test_rst_n low before the RF tests.
+
+The pin follows each node within 3 mV after 20 us into 100 pF at every corner, so the reading is the node's own value.
+At 1.6 MHz the dwell is exactly the 20 us settling time, which is the fastest clock that the procedure allows.
+
+Pass limits:
+
+| reading | pass |
+|---|---|
+| x | 0.259 to 0.408 V |
+| if_p, if_n | 1.017 to 1.412 V |
+| if_p minus if_n | within 40 mV |
+| vbias_test | 0.680 to 0.758 V |
+
+The node limits are the ranges over the corners and crossings above, widened by 20 mV for mismatch, which is about four times the 5.1 mV sigma of the IF offset over the offset bench's 30 samples at tt.
+No mismatch run of x or vbias_test alone was made, so their guard band rests on that same figure.
+The difference limit is the specification's offset limit, which the offset bench measures with the LO running; with the LO idle the difference has not been simulated over mismatch.
+
+## Known limitations
+
+- Every noise figure is an estimate, because ngspice has no periodic noise analysis. The densities come from `.noise` at the operating point with the LO at its common mode, so a change of the transconductor's, the loads' or the bias block's own noise over the LO period is not in it. The switches enter through the factors of "Periodic Time-Varying Noise in Current-Commutating CMOS Mixers" (Guo and Wen, 2011), Section 2 (beta_eff for their white noise, the n = 0 term for their flicker noise), with the tail node solved over the LO period.
+- culvert_bias and culvert_test_mux are simulated from their schematics with estimated wire loads, because they are not drawn.
+- The core's extraction carries capacitance only, no wire resistance.
+- The two-tone transient was run at ss_cold only as a record outside CI, and the ff_hot run is recorded only if it finished.
+- The sequencer's transistor run covers one channel change and the break cycle; the whole sequence and the mode changes are simulated in Icarus.
+- `signoff/pending` holds no open row at run S other than this datasheet, which the same commit as this document removes.
