@@ -130,7 +130,7 @@ Figures in the last column name the run that made them; "not built yet" means th
      - A two-tone IIP3 fit at too high a level reads 2.9 dB optimistic at ss_cold, and a model of M3 alone is up to 3.8 dB optimistic.
      - medium
      - Fit where the slopes are 1 and 3 within 0.05; the model includes the switching pair's part.
-     - ``two_tone`` fit in ``culvert/two_tone.py`` with its tests; the ``model`` bench takes the pair's part from a two-tone transient of the pair and M3's from a dc sweep. Model -15.38 dBm against -13.30 dBm from ``make two-tone`` at ss_cold, 2.1 dB pessimistic (run record of the two-tone runs).
+     - ``two_tone`` fit in ``culvert/two_tone.py`` with its tests; the ``model`` bench takes the pair's part from a two-tone transient of the pair and M3's from a dc sweep. Model -15.38 and -10.67 dBm against -13.30 and -9.39 dBm from ``make two-tone`` at ss_cold and ff_hot, 2.1 and 1.3 dB pessimistic (run record of the two-tone runs).
    * - L8
      - Magic's ``save`` writes only the top cell, and a layout read back without its subcells showed zero DRC errors; a MIM side over 30 um is clamped with only a warning.
      - medium

@@ -100,7 +100,7 @@ The datasheet, `doc/datasheet.md`, gives the same figures as min, typ and max wi
 | bias start-up, worst of the 1 us and 100 us ramps (us) | at most 10 | 1.77 | 3.94 | 0.30 | extracted core, transient (`startup`) |
 | core alone with the bias block, conversion gain (dB) | at least 12 (the project's own row) | 13.57 | 13.41 | 13.55 | extracted core, transient (`core_gain`, `signoff/core.toml`) |
 | input IIP3 (dBm) | at least -18 at ss_cold and ff_hot | -13.67 (not a row) | -15.38 | -10.67 | the model (`model`) |
-| input IIP3, two-tone transient (dBm) | none, a record | not run | -13.30 | see the record | extracted core, `make two-tone`, `doc/runs/2026-12-25-two-tone.md` |
+| input IIP3, two-tone transient (dBm) | none, a record | not run | -13.30 | -9.39 | extracted core, `make two-tone`, `doc/runs/2026-12-25-two-tone.md` |
 | model gain minus transistor gain (dB) | within 0.5 | +0.230 | +0.127 | +0.398 | the model against the `conversion` transient (`model`) |
 | model gain, c Gm Zload kin (dB) | none | 13.79 | 13.52 | 13.94 | the model (`model`) |
 | model offset, 3 sigma (mV) | none | 15.16 | 13.88 | 18.26 | the model (`model`) |

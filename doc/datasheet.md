@@ -79,7 +79,7 @@ Each figure names its run:
 | SSB noise figure, estimate | 50 ohm source through the match, 1 MHz IF | | 13.04 | 13.62 | dB | at most 24 | extracted, .noise and LPTV estimate, S |
 | supply power | LO running, test mode off | 0.237 | 0.334 | 0.508 | mW | at most 0.9 at typical | extracted, transient, S |
 | input IIP3, model | available power of the 50 ohm source | -15.38 | -13.67 | -10.67 | dBm | at least -18 at ss_cold and ff_hot | model, S |
-| input IIP3, two-tone transient | ss_cold | | -13.30 | | dBm | | extracted, transient, T |
+| input IIP3, two-tone transient | ss_cold and ff_hot | -13.30 | | -9.39 | dBm | | extracted, transient, T |
 | differential IF offset, mean and 3 sigma | LO running, 30 mismatch samples at tt | -14.29 | 0.90 | 16.09 | mV | within 40 | extracted, transient, S |
 | differential IF offset, 3 sigma, model | | 13.88 | 15.16 | 18.26 | mV | | model, S |
 | test pin minus routed node | RF and LO idle, 100 pF, every node, from either rail | -0.097 | | 0.013 | mV | within 3 | extracted, transient, S |
@@ -120,7 +120,7 @@ The drawn core from the GDS that `make layout` writes.
 Every factor comes from a block simulation at the corner (`benches/model.py`), and none is typed in.
 The model reads 0.13 to 0.40 dB above the whole-circuit transient.
 Its IIP3 combines the transconductor's gate-referred intercept from a dc sweep with the switching pair's from a two-tone transient of the pair, referred to the 50 ohm source through the match.
-At ss_cold it reads -15.38 dBm against -13.30 dBm from the two-tone transient of the whole circuit, so it is 2.1 dB pessimistic there.
+It reads -15.38 and -10.67 dBm at ss_cold and ff_hot against -13.30 and -9.39 dBm from the two-tone transient of the whole circuit, so it is 2.1 and 1.3 dB pessimistic.
 The offset model sums the loads', the switches' and M3's contributions from the kit's mismatch coefficients and the drawn sizes; at tt its 3 sigma of 15.16 mV meets the 15.19 mV of the offset bench's 30 samples.
 
 ## Test mode
@@ -173,6 +173,6 @@ The difference limit is the specification's offset limit, which the offset bench
 - Every noise figure is an estimate, because ngspice has no periodic noise analysis. The densities come from `.noise` at the operating point with the LO at its common mode, so a change of the transconductor's, the loads' or the bias block's own noise over the LO period is not in it. The switches enter through the factors of "Periodic Time-Varying Noise in Current-Commutating CMOS Mixers" (Guo and Wen, 2011), Section 2 (beta_eff for their white noise, the n = 0 term for their flicker noise), with the tail node solved over the LO period.
 - culvert_bias and culvert_test_mux are simulated from their schematics with estimated wire loads, because they are not drawn.
 - The core's extraction carries capacitance only, no wire resistance.
-- The two-tone transient was run at ss_cold only as a record outside CI, and the ff_hot run is recorded only if it finished.
+- The two-tone transient of the whole circuit is a record outside CI (about 20 min a corner); CI judges IIP3 on the model.
 - The sequencer's transistor run covers one channel change and the break cycle; the whole sequence and the mode changes are simulated in Icarus.
 - `signoff/pending` holds no open row at run S other than this datasheet, which the same commit as this document removes.

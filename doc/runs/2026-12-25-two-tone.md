@@ -4,7 +4,7 @@ Command: `make two-tone` in a clean clone of commit 389af68, which runs `signoff
 The deck drives two equal tones at 403.25 and 403.75 MHz from the 50 ohm source through the coil and the pad, with the LO at 402.5 MHz, and reads the tones at 0.75 and 1.25 MHz and the third-order products at 0.25 and 1.75 MHz on exact DFT bins of the IF.
 culvert_core was simulated from its extraction, culvert_bias and culvert_test_mux from their schematics.
 `benches/two_tone_fit.py` takes the intercept only between neighbouring levels whose tone slope is 1 and product slope 3 within 0.05.
-These runs are outside CI; each corner took about 18 min.
+These runs are outside CI; ss_cold took 23 min, with the sign-off run sharing the machine, and ff_hot 18 min.
 
 ## ss_cold
 
@@ -24,3 +24,27 @@ Slopes between neighbouring levels: tones 0.9998, 0.9995, 0.9983, 0.9945, 0.9824
 The pair from -60 to -55 dBm misses the product slope (2.90) because the products there are under 0.2 uV, and the pair from -40 to -35 dBm misses it (2.95) as compression begins.
 
 The model at ss_cold in the sign-off run on the same commit reads -15.38 dBm, 2.08 dB below the transistors, so it is pessimistic at this corner and the iip3 row, judged on the model, stands on the safe side.
+
+## ff_hot
+
+    two_tone_ff_hot -60 8.82448E-08 0.00837546 0.00835702 4.25582E-08
+    two_tone_ff_hot -55 4.07979E-07 0.0148931 0.0148604 3.99401E-07
+    two_tone_ff_hot -50 2.28509E-06 0.0264799 0.0264218 2.26695E-06
+    two_tone_ff_hot -45 1.28667E-05 0.047065 0.0469617 1.2756E-05
+    two_tone_ff_hot -40 7.25516E-05 0.0835614 0.083378 7.19238E-05
+    two_tone_ff_hot -35 0.00041169 0.147841 0.147517 0.000408149
+
+Fit: iip3_transistor_dbm = -9.392, iip3_spread_db = 0.088, five levels used from -55 to -35 dBm.
+Slopes between neighbouring levels: tones 0.9999, 0.9997, 0.9991, 0.9972, 0.9912; products 2.6598, 2.9931, 3.0023, 3.0047, 3.0157.
+The pair from -60 to -55 dBm misses the product slope (2.66), where the low product is 0.04 uV.
+
+The model at ff_hot reads -10.67 dBm, 1.28 dB below the transistors.
+
+## Model against the transistors
+
+| corner | model (dBm) | two-tone transient (dBm) | model minus transistors (dB) |
+|---|---|---|---|
+| ss_cold | -15.38 | -13.30 | -2.08 |
+| ff_hot | -10.67 | -9.39 | -1.28 |
+
+At both corners the model is pessimistic, so the iip3 row, which the specification sets on the model, does not rest on an optimistic figure.
