@@ -3,7 +3,8 @@
 culvert-mixer is the receive down-converter of a 402 to 405 MHz implant radio, built on SKY130 (sky130A) at transistor level.
 An NMOS common-source transconductor with resistive degeneration turns the RF pad voltage into a current, an nfet_01v8_lvt pair commutates it at the 402.5 MHz LO, and res_high_po loads give a differential 1 MHz IF.
 A constant-gm beta multiplier sets the transconductance against a res_high_po resistor, so the conversion gain is a ratio of res_high_po resistors and holds over process and temperature.
-A transmission-gate mux routes four DC nodes to one test pin for production test.
+A transmission-gate mux routes four DC nodes to one test pin for production test, stepped by a small test sequencer in standard cells.
+The datasheet with the tester procedure is `doc/datasheet.md`.
 It runs from 1.62 to 1.98 V and from 0 to 85 C.
 
 ## Block diagram
@@ -75,7 +76,7 @@ The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with i
 Both need ngspice, xschem, Magic, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff` on the path.
 `make plots` draws the layout picture from the built GDS with `$PYTHON_EXE`, which has the klayout module.
 `doc/plots/plot_results.py` and `doc/plots/plot_datasheet.py` draw the other plots from a finished `make signoff` and the two-tone record.
-`.ci/run` (`make clean` then `make test`) took 5 min 7 s on 8 cores in a clean clone of commit 8979c5d with an empty HOME and nothing beside the clone, and ended with exit status 0 (126 Python tests passed, `signoff/culvert.toml` OPEN on the listed pending rows, `signoff/core.toml` PASS).
+`.ci/run` (`make clean` then `make test`) took 9 min 30 s on 8 cores in a clean clone of commit 434e201 with an empty HOME and nothing beside the clone, and ended with exit status 0 (226 Python tests passed, `signoff/culvert.toml` and `signoff/core.toml` both SIGNOFF PASS, `signoff/pending` empty); its values equal those of the recorded sign-off run on commit 389af68.
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 While rows or parts are open its last line is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
 

@@ -141,7 +141,8 @@ Each channel then stays selected for 32 cycles, followed by one cycle with every
 
 The ranges are DC values with the RF and LO idle and no mismatch: the corners from run S (conversion and test_mux benches), the crossings from run X (conversion bench).
 The crossing runs printed no separate vbias_test value.
-test_en falling turns every select off at once, and the count restarts from x when test_en rises again.
+test_en falling turns every select off at once, and each test_clk edge with test_en low clears the count, so test_en rising again restarts from x.
+If test_clk is stopped while test_en is low, the count is not cleared and test_en rising again brings back the channel that was selected, which the Icarus bench checks.
 The sequencer is timed at 1 MHz with test_en and test_rst_n moved near the falling edge of test_clk (run S: setup slack 297.8 ns, hold slack 0.12 ns at the fast corner with a 5 % derate).
 
 ## Tester procedure
