@@ -107,8 +107,8 @@ The datasheet, `doc/datasheet.md`, gives the same figures as min, typ and max wi
 | model offset, 3 sigma (mV) | none | 15.16 | 13.88 | 18.26 | the model (`model`) |
 | test pin minus the node the sequencer selected, x and if_p (mV) | within 3 (the project's own row) | 0.0025 | 0.0084 | 0.0006 | extracted core and the sequencer's gate netlist, transient (`test_mode`) |
 | selects on together while the sequencer steps | at most 1 (the project's own row) | 1 | 1 | 1 | same (`test_mode`) |
-| sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | Icarus (`sequencer`), no corner |
-| sequencer setup slack; hold slack (ns), 5 % derate | at least 0 | | 297.83; 0.82 (flow's slow corner) | 299.04; 0.12 (flow's fast corner) | OpenROAD flow (`sequencer_flow`), no violation after routing |
+| sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | RTL in Icarus (`sequencer`), no corner |
+| sequencer setup slack; hold slack (ns), 5 % derate | at least 0 | | 297.83; 0.82 (flow's slow corner) | 299.04; 0.12 (flow's fast corner) | routed gate netlist, OpenROAD flow (`sequencer_flow`), no violation after routing |
 
 At ss_cold and ff_hot the power reads 0.237 and 0.508 mW in the same run; the power rows are set at tt only.
 The flow's slow and fast corners are its own Liberty corners (ss 100 C 1.60 V and ff -40 C 1.95 V), not the mixer's.
