@@ -82,8 +82,11 @@ class Corner:
 def simulate(corner, name, text):
     deck, log = corner.folder / f"{name}.sp", corner.folder / f"{name}.log"
     deck.write_text(text)
+    # HOME on the run folder: a start-up file in the caller's HOME would otherwise change the run
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("XDG_")}
+    environment["HOME"] = str(corner.folder)
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=handle,
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, env=environment, stdout=handle,
                               stderr=subprocess.STDOUT)
     output = log.read_text()
     found = FAILURE.search(output)
@@ -224,10 +227,23 @@ class Switches:
         self.paths = {finger.path for side in self.sides for finger in side}
 
 
+def bias_path(instances, core, ports):
+    """The path of the block that drives vlocm into the core, found by its nets."""
+    blocks = [instance.path for instance in instances
+              if not instance.leaf and ports["vlocm"] in instance.nets
+              and instance.path != core and not instance.path.startswith(core + ".")]
+    drivers = [path for path in blocks if not any(path.startswith(other + ".") for other in blocks)]
+    if len(drivers) != 1:
+        raise BenchError(f"{len(drivers)} blocks beside {CORE} reach vlocm, not 1")
+    return drivers[0]
+
+
 def device_terms(cells, switches, parts=()):
-    """{path: term} of every leaf device of a bench with these parts added, from the nets it touches."""
+    """{path: term} of every leaf device of a bench with these parts added, from the nets it touches. The bias
+    block that drives vlocm is a term of its own, because its noise reaches the switch gates through Rlo."""
     instances = bench_instances(cells, parts)
     core, ports = core_ports(cells, instances)
+    bias = bias_path(instances, core, ports)
     gate_nets = {*switches.gate, ports["lo_p"], ports["lo_n"]}
     terms = {}
     for device in instances:
@@ -244,10 +260,40 @@ def device_terms(cells, switches, parts=()):
             term = "gate"
         elif device.path.startswith(core + ".") and ports["vdd"] in nets and nets & set(switches.drain):
             term = "loads"
+        elif device.path.startswith(bias + "."):
+            term = "bias"
         else:
             term = "transconductor"
         terms[device.path] = term
     return terms
+
+
+def gate_resistors(cells, switches):
+    """{gate net: [paths]} of the core's resistors that touch each switch gate (Rlo); the LO sources' own
+    resistors lie outside the core and are left out."""
+    instances = bench_instances(cells)
+    core, _ = core_ports(cells, instances)
+    found = {gate: [] for gate in switches.gate}
+    for device in instances:
+        name = device.path.split(".")[-1]
+        resistor = device.model.startswith(KIT_PREFIX + "res_") or name.startswith("r")
+        if device.leaf and resistor and device.path.startswith(core + "."):
+            for gate in set(device.nets) & set(found):
+                found[gate].append(device.path)
+    for gate, paths in found.items():
+        if not paths:
+            raise BenchError(f"no resistor of {CORE} touches the switch gate {gate}")
+    return found
+
+
+def check_gate_resistors(resistors, devices, output="gate"):
+    """Each Rlo must make noise across the gates; devices holds {(output, path): (frequencies, density)}."""
+    for gate, paths in resistors.items():
+        for path in paths:
+            if (output, path) not in devices:
+                raise BenchError(f"the resistor {path} at the switch gate {gate} has no noise generator")
+            if not np.all(devices[(output, path)][1] > 0):
+                raise BenchError(f"the resistor {path} at the switch gate {gate} shows no noise in .noise")
 
 
 def generator_device(generator, paths):
@@ -422,8 +468,9 @@ def contributions(values):
     return {name: values[name] for name in names if not is_part(name)}
 
 
-def noise_tables(corner, cells, switches, name, title, parts, runs):
-    """.noise for each (output, vector, band) of runs. Returns {(output, term): (frequencies, densities)}."""
+def noise_tables(corner, cells, switches, name, title, parts, runs, devices=None):
+    """.noise for each (output, vector, band) of runs. Returns {(output, term): (frequencies, densities)}, and
+    fills devices, where given, with {(output, path): (frequencies, densities)} of each device."""
     bands = {"upper": (ORDERS + 1, F_IF, F_IF + ORDERS * F_LO),
              "lower": (ORDERS, F_LO - F_IF, ORDERS * F_LO - F_IF),
              "if": (2, F_IF, 2 * F_IF)}
@@ -448,8 +495,12 @@ def noise_tables(corner, cells, switches, name, title, parts, runs):
             raise BenchError(f"the generators in noise_{output}_{band}.txt do not add up to onoise_spectrum")
         by_group = {}
         for generator, density in found.items():
-            key = (output, terms[generator_device(generator, terms)])
+            device = generator_device(generator, terms)
+            key = (output, terms[device])
             by_group[key] = by_group.get(key, 0) + density
+            if devices is not None:
+                earlier = devices.get((output, device), (np.empty(0), np.empty(0)))
+                devices[(output, device)] = (np.r_[earlier[0], frequency], np.r_[earlier[1], density])
         for key, density in by_group.items():
             earlier = tables.get(key, (np.empty(0), np.empty(0)))
             tables[key] = (np.r_[earlier[0], frequency], np.r_[earlier[1], density])
@@ -486,19 +537,31 @@ def densities(corner, cells, switches):
     tail = noise_tables(corner, cells, switches, "tail_noise",
                         ".noise into an ac short at the tail, lo at its common mode", tail_parts(switches),
                         tail_runs)
-    gate_vector = f"v({switches.gate[0]})"
-    gate = noise_tables(corner, cells, switches, "gate_noise", ".noise at one switch gate, lo at its common mode",
-                        [], [("gate", gate_vector, "upper"), ("gate", gate_vector, "lower")])
-
-    # poly resistors must show their noise
+    # The switching instants move with the difference of the gate voltages, so the gate noise is taken across
+    # the pair and halved into one gate's share. vlocm's bias noise is common to both gates and only its
+    # difference between them is counted this way, where one gate alone would count all of it.
+    devices = {}
+    across = f"v({switches.gate[0]},{switches.gate[1]})"
+    gate = noise_tables(corner, cells, switches, "gate_noise", ".noise across the switch gates, lo at its common mode",
+                        [], [("gate", across, "upper"), ("gate", across, "lower")], devices)
+    check_gate_resistors(gate_resistors(cells, switches), devices)
     gate_frequency, gate_density = table(gate, "gate", "gate")
+    bias_frequency, bias_density = table(gate, "gate", "bias")
+    if not np.array_equal(gate_frequency, bias_frequency):
+        raise BenchError("the gate and the bias densities were not taken at the same frequencies")
+    gate_density = (gate_density + bias_density) / 2
+
     load_frequency, load_density = table(tail, "output", "loads")
-    if not (np.all(gate_density > 0) and np.all(load_density > 0)):
-        raise BenchError("Rlo or the loads show no noise in .noise")
+    if not np.all(load_density > 0):
+        raise BenchError("the loads show no noise in .noise")
 
     # the source is taken at 290 K, as the noise figure defines it, and the rest at the corner's temperature
     source_frequency, source = table(tail, "tail", "source")
     trans_frequency, trans = table(tail, "tail", "transconductor")
+    bias_frequency, bias = table(tail, "tail", "bias")
+    if not np.array_equal(trans_frequency, bias_frequency):
+        raise BenchError("the transconductor and the bias densities were not taken at the same frequencies")
+    trans = trans + bias
     if not np.array_equal(source_frequency, trans_frequency):
         raise BenchError("the source and the transconductor densities were not taken at the same frequencies")
     source = source * T0_KELVIN / corner.kelvin

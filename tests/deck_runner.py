@@ -34,6 +34,26 @@ DEFAULTS = {
 }
 
 
+# the settings of the sign-off tool's runs
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+def ngspice(deck):
+    """ngspice in batch on a deck, with its own start-up file beside the deck and HOME on that folder, so that
+    no start-up file of the caller's is read."""
+    folder = deck.parent
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("XDG_")}
+    environment["HOME"] = str(folder)
+    return subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True,
+                          text=True)
+
+
 def run_bench(deck, mixer="standin_mixer.spice", **params):
     """Run a bench deck on the stand-in mixer and return every figure it printed."""
     values = dict(DEFAULTS, **params)
@@ -48,8 +68,7 @@ def run_bench(deck, mixer="standin_mixer.spice", **params):
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "run.sp"
         path.write_text(deck_text)
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                                text=True)
+        result = ngspice(path)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     figures = {}

@@ -146,7 +146,7 @@ EXPECTED_TERMS = {
 BENCH_TERMS = {
     "xlo.rlop": "gate", "xlo.rlon": "gate", "xif.rif": "if_model", "xrf.rsrc": "source",
     "xrf.rcoil": "transconductor", "rsel0": "transconductor", "xnominal.xrsense": "transconductor",
-    "xdut.xmux.xmp1": "transconductor", "xdut.xmux.xmn2": "transconductor", "xdut.xbias.xmref": "transconductor",
+    "xdut.xmux.xmp1": "transconductor", "xdut.xmux.xmn2": "transconductor", "xdut.xbias.xmref": "bias",
 }
 
 
@@ -295,7 +295,7 @@ def tail_tables(folder, monkeypatch, case):
 def test_flat_and_hierarchical_core_give_the_same_terms(tmp_path, monkeypatch):
     schematic = tail_tables(tmp_path / "schematic", monkeypatch, SCHEMATIC)
     extracted = tail_tables(tmp_path / "extracted", monkeypatch, EXTRACTED)
-    terms = {"transconductor", "switch", "gate", "loads", "if_model", "source"}
+    terms = {"transconductor", "switch", "gate", "loads", "if_model", "source", "bias"}
     assert {term for _, term in schematic} == terms
     assert sorted(extracted) == sorted(schematic)
     for key, (frequency, density) in schematic.items():
@@ -335,3 +335,67 @@ def test_bench_on_a_garbled_pair_exits_non_zero_before_simulating(tmp_path):
     assert done.returncode != 0
     assert "gates on 2 nets" in done.stderr
     assert not list((tmp_path / "run").glob("*.sp"))
+
+
+# Rlo at the switch gates
+
+def silent_rlo(text):
+    """The case's Rlo at the positive gate as a resistor of the same value that makes no noise."""
+    line = "X8 xsw_gp vlocm vss sky130_fd_pr__res_high_po w=1.41 l=11.8"
+    assert line in text
+    return text.replace(line, "R8 xsw_gp vlocm 3.2k noisy=0")
+
+
+def gate_devices(folder, monkeypatch, edit=None):
+    folder.mkdir()
+    corner = corner_on(folder, monkeypatch, netlist(folder, EXTRACTED, edit))
+    cells = noise_bench.read_cells(corner.netlist)
+    switches = noise_bench.Switches(cells)
+    devices = {}
+    runs = [("gate", f"v({switches.gate[0]},{switches.gate[1]})", "upper")]
+    noise_bench.noise_tables(corner, cells, switches, "gate_noise", "a test", [], runs, devices)
+    return cells, switches, devices
+
+
+def test_each_gate_has_its_own_rlo_and_not_the_lo_source(tmp_path):
+    cells, switches = switches_of(tmp_path, EXTRACTED)
+    resistors = noise_bench.gate_resistors(cells, switches)
+    assert resistors == {"xdut.xcore.xsw_gp": ["xdut.xcore.x8"], "xdut.xcore.xsw_gn": ["xdut.xcore.x9"]}
+
+
+def test_rlo_that_makes_noise_passes(tmp_path, monkeypatch):
+    cells, switches, devices = gate_devices(tmp_path / "run", monkeypatch)
+    noise_bench.check_gate_resistors(noise_bench.gate_resistors(cells, switches), devices)
+    for path in ("xdut.xcore.x8", "xdut.xcore.x9", "xlo.rlop", "xlo.rlon"):
+        assert np.all(devices[("gate", path)][1] > 0), path
+
+
+def test_silent_rlo_fails_though_the_lo_source_makes_noise(tmp_path, monkeypatch):
+    cells, switches, devices = gate_devices(tmp_path / "run", monkeypatch, silent_rlo)
+    assert noise_bench.gate_resistors(cells, switches)["xdut.xcore.xsw_gp"] == ["xdut.xcore.r8"]
+    assert np.all(devices[("gate", "xlo.rlop")][1] > 0)
+    with pytest.raises(noise_bench.BenchError, match="r8 at the switch gate xdut.xcore.xsw_gp"):
+        noise_bench.check_gate_resistors(noise_bench.gate_resistors(cells, switches), devices)
+
+
+def test_silent_rlo_with_a_zero_density_fails():
+    resistors = {"gp": ["xrlo"]}
+    frequency = np.array([1e6, 2e6])
+    noise_bench.check_gate_resistors(resistors, {("gate", "xrlo"): (frequency, np.array([1e-18, 2e-18]))})
+    with pytest.raises(noise_bench.BenchError, match="shows no noise"):
+        noise_bench.check_gate_resistors(resistors, {("gate", "xrlo"): (frequency, np.array([1e-18, 0.0]))})
+
+
+def test_gate_with_no_resistor_is_refused(tmp_path):
+    cells, switches = switches_of(tmp_path, EXTRACTED, lambda text: text.replace(
+        "X9 xsw_gn vlocm vss sky130_fd_pr__res_high_po w=1.41 l=11.8", ""))
+    with pytest.raises(noise_bench.BenchError, match="touches the switch gate xdut.xcore.xsw_gn"):
+        noise_bench.gate_resistors(cells, switches)
+
+
+def test_bias_block_is_found_by_the_vlocm_net(tmp_path):
+    cells, switches = switches_of(tmp_path, SCHEMATIC)
+    terms = noise_bench.device_terms(cells, switches)
+    assert {path for path, term in terms.items() if term == "bias"} == {
+        path for path in terms if path.startswith("xdut.xbias.")}
+    assert terms["xdut.xbias.xmref"] == "bias"

@@ -1,7 +1,7 @@
 # Two-tone runs of 2026-12-25
 
 Command: `make two-tone` in a clean clone of commit 389af68, which runs `signoff sim benches/two_tone.toml two_tone` at ss_cold and then at ff_hot.
-The deck drives two equal tones at 403.25 and 403.75 MHz from the 50 ohm source through the coil and the pad, with the LO at 402.5 MHz, and reads the tones at 0.75 and 1.25 MHz and the third-order products at 0.25 and 1.75 MHz on exact DFT bins of the IF.
+The deck drives two equal tones at 403.5 and 403.75 MHz from the 50 ohm source through the coil and the pad, with the LO at 402.5 MHz, and reads the tones at 1.0 and 1.25 MHz and the third-order products at 0.75 and 1.5 MHz on exact DFT bins of the IF.
 culvert_core was simulated from its extraction, culvert_bias and culvert_test_mux from their schematics.
 `benches/two_tone_fit.py` takes the intercept only between neighbouring levels whose tone slope is 1 and product slope 3 within 0.05.
 These runs are outside CI; ss_cold took 23 min, with the sign-off run sharing the machine, and ff_hot 18 min.
