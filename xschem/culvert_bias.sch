@@ -65,19 +65,19 @@ C {devices/lab_pin.sym} 820 -270 0 1 {name=l30 lab=nb1}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l31 lab=vss}
 T {feeds nb1 while the loop is dead,
 not only on a supply edge} 760 -230 0 0 0.2 0.2 {}
-T {vgm replica, M3 and Rs at 1/8} 1060 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 0 {name=MP3 W=24 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {vgm replica, M3 and Rs at 1/16} 1060 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 0 {name=MP3 W=12 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -530 0 1 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 1080 -500 0 0 {name=l33 lab=pb}
 C {devices/lab_pin.sym} 1120 -470 0 1 {name=l34 lab=vgm}
 C {devices/lab_pin.sym} 1120 -500 0 1 {name=l35 lab=vdd}
-T {15 uA} 1140 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MRG W=9 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {7.5 uA} 1140 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MRG W=4.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -330 0 1 {name=l36 lab=vgm}
 C {devices/lab_pin.sym} 1080 -300 0 0 {name=l37 lab=vgm}
 C {devices/lab_pin.sym} 1120 -270 0 1 {name=l38 lab=nrg1}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=l39 lab=vss}
-T {one finger of M3} 1140 -250 0 0 0.2 0.2 {}
+T {half a finger of M3} 1140 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 -200 0 0 {name=RRG1 W=1.41 L=1.66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -230 0 0 {name=l40 lab=nrg1}
 C {devices/lab_pin.sym} 1300 -170 0 0 {name=l41 lab=nrg2}
@@ -92,31 +92,51 @@ C {devices/lab_pin.sym} 1500 -170 0 0 {name=l47 lab=nrg4}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l48 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1600 -200 0 0 {name=RRG4 W=1.41 L=1.66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -230 0 0 {name=l49 lab=nrg4}
-C {devices/lab_pin.sym} 1600 -170 0 0 {name=l50 lab=vss}
+C {devices/lab_pin.sym} 1600 -170 0 0 {name=l50 lab=nrg5}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l51 lab=vss}
-T {four Rs units in series, 8 Rs with the same heads} 1260 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RRG5 W=1.41 L=1.66 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 -30 0 0 {name=l95 lab=nrg5}
+C {devices/lab_pin.sym} 1300 30 0 0 {name=l96 lab=nrg6}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l97 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RRG6 W=1.41 L=1.66 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 -30 0 0 {name=l98 lab=nrg6}
+C {devices/lab_pin.sym} 1400 30 0 0 {name=l99 lab=nrg7}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l100 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=RRG7 W=1.41 L=1.66 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 -30 0 0 {name=l101 lab=nrg7}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l102 lab=nrg8}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l103 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RRG8 W=1.41 L=1.66 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 -30 0 0 {name=l104 lab=nrg8}
+C {devices/lab_pin.sym} 1600 30 0 0 {name=l105 lab=vss}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l106 lab=vss}
+T {eight Rs units in series, 16 Rs with the same heads} 1260 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -300 0 0 {name=CDGM model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -330 0 0 {name=l52 lab=vgm}
 C {devices/lab_pin.sym} 1800 -270 0 0 {name=l53 lab=vss}
 T {0.5 pF decoupling} 1760 -230 0 0 0.2 0.2 {}
 T {vlocm, switch replica on the x level} 60 -1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -1000 0 0 {name=MP4 W=24 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -1000 0 0 {name=MP4 W=12 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -1030 0 1 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 80 -1000 0 0 {name=l55 lab=pb}
 C {devices/lab_pin.sym} 120 -970 0 1 {name=l56 lab=vlocm}
 C {devices/lab_pin.sym} 120 -1000 0 1 {name=l57 lab=vdd}
-T {15 uA} 140 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -1000 0 0 {name=MRS W=5 L=0.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {7.5 uA} 140 -940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -1000 0 0 {name=MRS W=2.5 L=0.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -1030 0 1 {name=l58 lab=vlocm}
 C {devices/lab_pin.sym} 280 -1000 0 0 {name=l59 lab=vlocm}
 C {devices/lab_pin.sym} 320 -970 0 1 {name=l60 lab=xr}
 C {devices/lab_pin.sym} 320 -1000 0 1 {name=l61 lab=vss}
 T {a switch at its 60 uA balance density} 260 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 -1000 0 0 {name=RX W=1.41 L=85 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 -1000 0 0 {name=RX1 W=1.41 L=85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -1030 0 0 {name=l62 lab=xr}
-C {devices/lab_pin.sym} 500 -970 0 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 500 -970 0 0 {name=l63 lab=xr2}
 C {devices/lab_pin.sym} 480 -1000 0 0 {name=l64 lab=vss}
-T {20 kohm, x near 0.3 V at balance and PTAT like the drain need of M3} 440 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 -1000 0 0 {name=RX2 W=1.41 L=85 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -1030 0 0 {name=l84 lab=xr2}
+C {devices/lab_pin.sym} 600 -970 0 0 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 580 -1000 0 0 {name=l86 lab=vss}
+T {40 kohm in two, x near 0.3 V at balance and PTAT like the drain need of M3} 440 -900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -1000 0 0 {name=CDLO model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -1030 0 0 {name=l65 lab=vlocm}
 C {devices/lab_pin.sym} 800 -970 0 0 {name=l66 lab=vss}
