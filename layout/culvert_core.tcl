@@ -88,19 +88,18 @@ set band_y 7.5
 set row2_y 17.0
 set row1_y 41.9
 
-# switching pair: eight fingers A A B B B B A A (M1A M2A M2B M1B), a dummy pair at each end
+# switching pair: one diffusion of twelve fingers D D A A B B B B A A D D (M1A M2A M2B M1B with a dummy pair
+# at each end). The pair's gates are 0 to 7 on strips 0 to 8, and the dummy gates are -2, -1, 8 and 9.
 set sx $spine
 set sy $band_y
-device xsw sky130_fd_pr__nfet_01v8_lvt $sx $sy 0 w 5 l 0.2 nf 8 guard 0
-device xsw_dummy_left sky130_fd_pr__nfet_01v8_lvt [expr {$sx - 3.04}] $sy 0 w 5 l 0.2 nf 2 guard 0
-device xsw_dummy_right sky130_fd_pr__nfet_01v8_lvt [expr {$sx + 3.04}] $sy 0 w 5 l 0.2 nf 2 guard 0
+device xsw sky130_fd_pr__nfet_01v8_lvt $sx $sy 0 w 5 l 0.2 nf 12 guard 0
 
 proc sw_strip {k} { return [expr {$::sx - 1.96 + 0.49 * $k}] }
 proc sw_gate {j} { return [expr {$::sx - 1.715 + 0.49 * $j}] }
 
 # the generator contacts L = 0.2 gates at alternate ends: each finger pair is joined in poly
 # above the row and wired there, the lower contacts only get metal for the area rule
-for {set j 0} {$j < 8} {incr j 2} {
+for {set j -2} {$j < 10} {incr j 2} {
     rect poly [expr {[sw_gate $j] - 0.1}] [expr {$sy + 2.61}] [sw_gate [expr {$j + 1}]] [expr {$sy + 2.8}]
     rect metal1 [expr {[sw_gate $j] - 0.145}] [expr {$sy - 3.0}] [expr {[sw_gate $j] + 0.145}] [expr {$sy - 2.66}]
 }
@@ -124,15 +123,15 @@ foreach k {0 2 4 6 8} { via1 [sw_strip $k] $x_y }
 foreach k {1 7} { via1 [sw_strip $k] $ifp_y }
 foreach k {3 5} { via1 [sw_strip $k] $ifn_y }
 
-# dummies: every terminal on the ring
-foreach centre [list [expr {$sx - 3.04}] [expr {$sx + 3.04}]] {
-    rect metal1 [expr {$centre - 0.605}] [expr {$sy + 2.4}] [expr {$centre + 0.605}] [expr {$sy + 2.89}]
-    rect metal1 [expr {$centre - 0.605}] [expr {$sy - 2.89}] [expr {$centre + 0.605}] [expr {$sy - 2.4}]
+# dummies: gates and strips on x
+# The dummies are tied to x rather than vss because they share the row's end strips, which are x.
+# A dummy gate on vss would be a real device from x to vss, which LVS keeps and the schematic lacks.
+foreach j {-1 9} {
+    rect metal1 [expr {[sw_gate $j] - 0.145}] [expr {$sy + 2.66}] [expr {[sw_gate $j] + 0.145}] [expr {$sy + 3.0}]
 }
-foreach {x1 x2} [list [expr {$sx - 4.2}] [expr {$sx - 2.435}] [expr {$sx + 2.435}] [expr {$sx + 4.2}]] {
-    rect metal1 $x1 [expr {$sy + 2.4}] $x2 [expr {$sy + 2.89}]
-    rect metal1 $x1 [expr {$sy - 2.89}] $x2 [expr {$sy - 2.4}]
-}
+rect metal1 [expr {[sw_strip -2] - 0.16}] [expr {$sy - 3.0}] [expr {[sw_strip -1] + 0.16}] [expr {$sy - 2.3}]
+rect metal1 [expr {[sw_strip 8] - 0.16}] [expr {$sy - 3.0}] [expr {[sw_strip 10] + 0.16}] [expr {$sy - 2.3}]
+foreach k {-2 -1 9 10} { via1 [sw_strip $k] $x_y }
 guard_ring [expr {$sx - 4.2}] [expr {$sy - 3.4}] [expr {$sx + 4.2}] [expr {$sy + 4.1}]
 
 # transconductor M3 right of the pair, x kept to one short met2 bus
@@ -145,7 +144,7 @@ rect metal1 [expr {$mx - 2.995}] [expr {$my - 4.98}] [expr {$mx + 2.995}] [expr 
 set s_y [expr {$my + 1.5}]
 foreach k {1 3 5 7} { via1 [m3_strip $k] $x_y }
 foreach k {0 2 4 6 8} { via1 [m3_strip $k] $s_y }
-rect metal2 [expr {[sw_strip 0] - 0.16}] [expr {$x_y - 0.3}] [expr {[m3_strip 7] + 0.16}] [expr {$x_y + 0.3}]
+rect metal2 [expr {[sw_strip -2] - 0.16}] [expr {$x_y - 0.3}] [expr {[m3_strip 7] + 0.16}] [expr {$x_y + 0.3}]
 
 # gate contacted at both ends, the two bars joined by a met3 strap that continues to g
 set g_x [expr {$mx - 2.7}]

@@ -1,0 +1,303 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+db = pytest.importorskip("klayout.db")
+
+from culvert import finger_order  # noqa: E402
+
+ROOT = Path(__file__).absolute().parent.parent
+BENCH = ROOT / "benches" / "finger_order.py"
+BUILT = ROOT / "build" / "layout" / "culvert_core.gds"
+
+PITCH = 0.49
+GAP = 0.3
+LABELLED = ("if_p", "if_n", "x", "vss", "vdd")
+
+# strips and gates of the pair as planned: D D A A B B B B A A D D, dummies on x
+DUMMY_STRIPS = ["x", "x"]
+PAIR_STRIPS = ["x", "if_p", "x", "if_n", "x", "if_n", "x", "if_p", "x"]
+PAIR_GATES = ["gp", "gp", "gn", "gn", "gn", "gn", "gp", "gp"]
+LOADS = [("vss", "vss"), ("vdd", "if_p"), ("vdd", "if_n"), ("vss", "vss")]
+
+
+class Drawing:
+    """A small flat GDS: finger rows in a band, with every net on a met2 bus above and below it."""
+
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell("culvert_core")
+        self.nets = []
+        self.devices = []
+
+    def paint(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+
+    def square(self, layer, x, y, size=0.17):
+        self.paint(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def bus_y(self, net, side):
+        if net not in self.nets:
+            self.nets.append(net)
+        index = self.nets.index(net)
+        return 3.0 + 0.6 * index if side > 0 else -0.8 - 0.6 * index
+
+    def tie(self, net, x, y, side):
+        # contact at (x, y) up to met1, met1 to the net's bus on that side
+        self.square(finger_order.LICON, x, y)
+        self.square(finger_order.LI, x, y, 0.3)
+        self.square(finger_order.MCON, x, y)
+        bus = self.bus_y(net, side)
+        self.paint(finger_order.MET1, x - 0.07, min(y, bus) - 0.1, x + 0.07, max(y, bus) + 0.1)
+        self.square(finger_order.VIA1, x, bus, 0.15)
+
+    def mos(self, start, strips, gates):
+        """One diffusion island; returns where the next island may start."""
+        self.paint(finger_order.DIFF, start - 0.145, 0.0, start + PITCH * (len(strips) - 1) + 0.145, 2.0)
+        for index, net in enumerate(strips):
+            self.tie(net, start + PITCH * index, 1.0, -1)
+        for index, net in enumerate(gates):
+            x = start + PITCH * (index + 0.5)
+            self.devices.append(f"{strips[index]} {net} {strips[index + 1]} vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15")
+            self.paint(finger_order.POLY, x - 0.075, -0.2, x + 0.075, 2.6)
+            self.tie(net, x, 2.45, +1)
+        return start + PITCH * (len(strips) - 1) + 0.29 + GAP
+
+    def resistors(self, start, ends, pitch=1.0):
+        for index, (top, bottom) in enumerate(ends):
+            x = start + pitch * index
+            self.devices.append(f"{top} {bottom} vss sky130_fd_pr__res_high_po_1p41 l=1.4")
+            self.paint(finger_order.POLY, x - 0.25, -0.3, x + 0.25, 2.3)
+            self.paint(finger_order.POLY_RESISTOR, x - 0.25, 0.3, x + 0.25, 1.7)
+            self.tie(top, x, 2.0, +1)
+            self.tie(bottom, x, 0.0, -1)
+
+    def write(self, path):
+        # each net's two buses, joined in met3 left of the drawing, labelled on the lower one
+        for index, net in enumerate(self.nets):
+            column = -2.0 - 0.6 * index
+            low, high = self.bus_y(net, -1), self.bus_y(net, +1)
+            for y in (low, high):
+                self.paint(finger_order.MET2, column - 0.2, y - 0.2, 40.0, y + 0.2)
+                self.square(finger_order.VIA2, column, y, 0.2)
+            self.paint(finger_order.MET3, column - 0.2, low - 0.2, column + 0.2, high + 0.2)
+            if net in LABELLED:
+                label = db.DText(net, db.DTrans(db.DVector(column + 1.0, low)))
+                self.cell.shapes(self.layout.layer(69, 5)).insert(label)
+        self.layout.write(str(path))
+        return path
+
+    def netlist(self, path, skip=0):
+        lines = [".subckt culvert_core vdd vss if_p if_n x"]
+        lines += [f"X{index} {device}" for index, device in enumerate(self.devices[skip:])]
+        path.write_text("* extracted\n" + "\n".join(lines + [".ends", ""]))
+        return path
+
+
+def core(path, left=(DUMMY_STRIPS,), right=(DUMMY_STRIPS,), strips=PAIR_STRIPS, gates=PAIR_GATES, loads=LOADS,
+         left_gates=None, right_gates=None):
+    """left and right: the dummies' strips beyond the row's end strip, one list for each diffusion island,
+    nearest island first; an island after the first starts one GAP further out."""
+    drawing = Drawing()
+    left_gates = left_gates or [["x"] * len(island) for island in left]
+    right_gates = right_gates or [["x"] * len(island) for island in right]
+
+    # the row with the first island of dummies each side in its diffusion
+    near_left = list(left[0]) if left else []
+    near_right = list(right[0]) if right else []
+    row_strips = near_left + list(strips) + near_right
+    row_gates = (left_gates[0] if left else []) + list(gates) + (right_gates[0] if right else [])
+    start = 10.0
+    end = drawing.mos(start, row_strips, row_gates)
+
+    # further islands: each holds its strips around the shared net
+    for island, island_gates in zip(right[1:], right_gates[1:]):
+        end = drawing.mos(end, ["x"] + list(island), island_gates)
+    edge = start - 0.29 - GAP
+    for island, island_gates in zip(left[1:], left_gates[1:]):
+        width = PITCH * len(island)
+        drawing.mos(edge - width, list(island) + ["x"], island_gates)
+        edge -= width + 0.29 + GAP
+
+    if loads:
+        drawing.resistors(30.0, loads)
+    return drawing
+
+
+def figures(path):
+    return {name: value for result in finger_order.measure(path) for name, value in result.figures().items()}
+
+
+def orders(path):
+    return {result.plan.name: result.order for result in finger_order.measure(path)}
+
+
+def test_planned_rows_pass(tmp_path):
+    path = core(tmp_path).write(tmp_path / "core.gds")
+    assert set(figures(path).values()) == {0}
+    assert orders(path) == {"pair": "DDAABBBBAADD", "load": "DPND"}
+
+
+def test_alternating_pairs_are_out_of_order(tmp_path):
+    # M1A M2A M1B M2B: A A B B A A B B
+    strips = ["x", "if_p", "x", "if_n", "x", "if_p", "x", "if_n", "x"]
+    gates = ["gp", "gp", "gn", "gn", "gp", "gp", "gn", "gn"]
+    path = core(tmp_path, strips=strips, gates=gates).write(tmp_path / "core.gds")
+    result = figures(path)
+    assert result["pair_out_of_order"] == 4
+    assert result["pair_dummies_missing"] == 0
+    assert orders(path)["pair"] == "DDAABBAABBDD"
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_missing_end_dummy(tmp_path, side):
+    path = core(tmp_path, **{side: ()}).write(tmp_path / "core.gds")
+    result = figures(path)
+    assert result["pair_dummies_missing"] == 2
+    assert result["pair_dummies_apart"] == 0
+    assert result["pair_out_of_order"] == 0
+
+
+def test_one_dummy_short_at_one_end(tmp_path):
+    path = core(tmp_path, left=(["x"],)).write(tmp_path / "core.gds")
+    assert figures(path)["pair_dummies_missing"] == 1
+    assert orders(path)["pair"] == "DAABBBBAADD"
+
+
+@pytest.mark.parametrize("left, right, apart", [
+    (([], DUMMY_STRIPS), (DUMMY_STRIPS,), 2),
+    ((DUMMY_STRIPS,), ([], DUMMY_STRIPS), 2),
+    (([], DUMMY_STRIPS), ([], DUMMY_STRIPS), 4),
+])
+def test_dummy_on_its_own_island(tmp_path, left, right, apart):
+    result = figures(core(tmp_path, left=left, right=right).write(tmp_path / "core.gds"))
+    assert result["pair_dummies_apart"] == apart
+    assert result["pair_dummies_missing"] == 0
+
+
+def test_dummy_gate_on_another_net_is_no_dummy(tmp_path):
+    # the outer left dummy's gate on vss: a real device from x to vss
+    path = core(tmp_path, left_gates=[["vss", "x"]]).write(tmp_path / "core.gds")
+    assert figures(path)["pair_dummies_missing"] == 1
+    assert orders(path)["pair"] == "DAABBBBAADD"
+
+
+def test_loads_swapped_and_short_of_a_dummy(tmp_path):
+    swapped = core(tmp_path, loads=[LOADS[0], LOADS[2], LOADS[1], LOADS[3]]).write(tmp_path / "swapped.gds")
+    assert figures(swapped)["load_out_of_order"] == 2
+    assert orders(swapped)["load"] == "DNPD"
+    short = core(tmp_path, loads=LOADS[:3]).write(tmp_path / "short.gds")
+    result = figures(short)
+    assert result["load_dummies_missing"] == 1
+    assert result["load_out_of_order"] == 0
+
+
+def test_load_dummy_off_the_pitch(tmp_path):
+    drawing = core(tmp_path, loads=LOADS[:3])
+    drawing.resistors(30.0 + 3 * 1.0 + 0.5, [LOADS[3]])
+    result = figures(drawing.write(tmp_path / "core.gds"))
+    assert result["load_dummies_apart"] == 1
+    assert result["load_dummies_missing"] == 0
+
+
+def test_row_not_found(tmp_path):
+    path = core(tmp_path, loads=()).write(tmp_path / "core.gds")
+    with pytest.raises(finger_order.FingerOrderError, match="load row"):
+        finger_order.measure(path)
+
+
+def test_missing_and_garbled_gds(tmp_path):
+    with pytest.raises(finger_order.FingerOrderError, match="missing"):
+        finger_order.measure(tmp_path / "none.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(bytes(range(256)) * 4)
+    with pytest.raises(finger_order.FingerOrderError):
+        finger_order.measure(garbled)
+    good = core(tmp_path).write(tmp_path / "core.gds").read_bytes()
+    truncated = tmp_path / "truncated.gds"
+    truncated.write_bytes(good[:len(good) // 2])
+    with pytest.raises(finger_order.FingerOrderError):
+        finger_order.measure(truncated)
+
+
+def test_wrong_top_cell(tmp_path):
+    drawing = core(tmp_path)
+    drawing.cell.name = "other"
+    with pytest.raises(finger_order.FingerOrderError, match="culvert_core"):
+        finger_order.measure(drawing.write(tmp_path / "core.gds"))
+
+
+def run_bench(*paths):
+    return subprocess.run([sys.executable, str(BENCH), *map(str, paths)], capture_output=True, text=True, cwd=ROOT)
+
+
+def test_netlist_agrees_with_the_drawing(tmp_path):
+    drawing = core(tmp_path)
+    path = drawing.write(tmp_path / "core.gds")
+    assert len(finger_order.measure(path, drawing.netlist(tmp_path / "core.spice"))) == 2
+    # the netlist one dummy short: the GDS read is not this circuit's
+    with pytest.raises(finger_order.FingerOrderError, match="pair row holds"):
+        finger_order.measure(path, drawing.netlist(tmp_path / "short.spice", skip=1))
+    with pytest.raises(finger_order.FingerOrderError, match="missing"):
+        finger_order.measure(path, tmp_path / "none.spice")
+    (tmp_path / "other.spice").write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(finger_order.FingerOrderError, match="no subcircuit"):
+        finger_order.measure(path, tmp_path / "other.spice")
+
+
+def test_netlist_continuation_and_sizes():
+    text = """* extracted
+.subckt culvert_core vdd vss if_p if_n x
+X0 if_p gp x vss sky130_fd_pr__nfet_01v8_lvt
++ w=5 l=0.2
+X1 x x x vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2
+X2 x x x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.2
+X3 x gn if_n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2
+X4 s g x vss sky130_fd_pr__nfet_01v8 w=9 l=0.5
+.ends
+"""
+    lines = finger_order.read_subcircuit(text, "culvert_core")
+    assert finger_order.netlist_counts(lines, finger_order.PAIR) == {"A": 1, "B": 1, "D": 1}
+
+
+def test_bench_prints_figures_and_order(tmp_path):
+    drawing = core(tmp_path, right=())
+    run = run_bench(drawing.write(tmp_path / "core.gds"), drawing.netlist(tmp_path / "core.spice"))
+    assert run.returncode == 0, run.stderr
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
+    assert printed["pair_dummies_missing"] == "2"
+    assert len(printed) == 6
+    order_lines = [line for line in run.stdout.splitlines() if line.startswith("pair order")]
+    assert order_lines == ["pair order: D D A A B B B B A A (plan D D A A B B B B A A D D)"]
+    assert "=" not in order_lines[0]
+
+
+@pytest.mark.parametrize("name, content", [("none.gds", None), ("garbled.gds", b"not a stream file\n" * 40)])
+def test_bench_fails_without_a_readable_gds(tmp_path, name, content):
+    path = tmp_path / name
+    if content is not None:
+        path.write_bytes(content)
+    drawing = core(tmp_path)
+    run = run_bench(path, drawing.netlist(tmp_path / "core.spice"))
+    assert run.returncode != 0
+    assert " = " not in run.stdout
+
+
+def test_bench_fails_without_a_netlist(tmp_path):
+    path = core(tmp_path).write(tmp_path / "core.gds")
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_NETLIST"}
+    run = subprocess.run([sys.executable, str(BENCH), str(path)], capture_output=True, text=True, cwd=ROOT,
+                         env=environment)
+    assert run.returncode != 0
+    assert "netlist" in run.stderr
+
+
+@pytest.mark.skipif(not BUILT.is_file(), reason="build/layout/culvert_core.gds is not built")
+def test_built_core_follows_the_plan():
+    assert set(figures(BUILT).values()) == {0}
+    assert orders(BUILT) == {"pair": "DDAABBBBAADD", "load": "DPND"}
