@@ -7,7 +7,7 @@ LEAF_CELLS := culvert_transconductor culvert_switches culvert_loads culvert_bias
 NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 CORE_LEAVES := culvert_transconductor culvert_switches culvert_loads
 
-.PHONY: all setup netlists flow conversion pytest signoff test crossings two-tone plots clean
+.PHONY: all setup netlists flow conversion pytest signoff test crossings two-tone tester-limits plots clean
 
 all: netlists layout flow
 
@@ -61,10 +61,19 @@ CONFIGS := signoff/culvert.toml signoff/core.toml
 signoff: setup netlists layout flow
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# what CI runs; the pending list is printed whatever the verdict
+# what CI runs; the tester's limits at the sign-off corners are checked against the design's windows, and the
+# pending list is printed whatever the verdict
 test: pytest layout flow
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  $(PYTHON) -m culvert.tester_limits build/signoff/culvert/spec/values.csv || status=1; \
 	  echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+# tester pass limits: the dc_nodes bench with 30 mismatch samples at the sign-off corners and at every process
+# and passive corner of the test supply, written into the datasheet's tester procedure (outside CI)
+tester-limits: setup netlists layout
+	signoff sim benches/tester.toml dc_nodes --samples 30 --out build/tester
+	$(PYTHON) -m culvert.tester_limits build/tester/spec/values.csv --config benches/tester.toml \
+	  --datasheet doc/datasheet.md
 
 # the layout picture, from the built GDS (needs the klayout module)
 plots: layout

@@ -147,27 +147,58 @@ The sequencer is timed at 1 MHz with test_en and test_rst_n moved near the falli
 
 ## Tester procedure
 
-1. Connect the 100 pF measurement load to test_out, terminate rf_in, lo_p and lo_n in 50 ohm with the sources off, and leave test_en, test_clk and test_rst_n low.
-2. Ramp vdd to the test supply and wait at least 10 us for the bias to start.
-3. Drive test_rst_n high, start test_clk at 1 MHz, and after two rising edges raise test_en between edges.
-4. Read test_out for each channel between 20 us after its selection and the end of its 32 cycles, that is from the 21st to the 32nd cycle at 1 MHz.
-5. Drive test_en low, stop test_clk and take test_rst_n low before the RF tests.
+Production test runs at a supply of 1.80 V and 27 C, with the loads of the sign-off benches: 100 pF from test_out to vss, 200 kohm across if_p and if_n (the IF amplifier's input resistance, which sets the IF difference), and 50 ohm sources on rf_in, lo_p and lo_n.
+The LO, where it runs, is 402.5 MHz at 300 mV peak open-circuit on each side in antiphase.
 
-The pin follows each node within 3 mV after 20 us into 100 pF at every corner, so the reading is the node's own value.
-At 1.6 MHz the dwell is exactly the 20 us settling time, which is the fastest clock that the procedure allows.
+1. Connect the loads, leave the RF and LO sources at zero, and hold test_en, test_clk and test_rst_n low.
+2. Ramp vdd to 1.80 V, wait at least 10 us for the bias to start, and measure the supply current with the LO idle.
+3. Start the LO, wait at least 10 us, and measure the supply current and if_p minus if_n at the IF pins. Then set the LO sources back to zero and wait 10 us.
+4. Drive test_rst_n high, start test_clk at 1.0 MHz or slower, and raise test_en after two rising edges. test_en and test_rst_n must change between 0.3 and 0.7 of a period after a rising edge of test_clk, the window in which the sequencer is timed.
+5. Read test_out for each channel from 25 us after the rising edge that selects it until the channel's 32nd cycle ends. At 1.0 MHz that is the 26th to the 32nd cycle.
+6. Drive test_en low, stop test_clk and take test_rst_n low before the RF tests.
+
+The logic inputs drive sky130_fd_sc_hd cells from vdd (a clkbuf_8 at test_clk, a clkdlybuf4s15_1 at test_en and at test_rst_n) and each has a pull-down on chip.
+
+| input | low | high | current when high |
+|---|---|---|---|
+| test_en, test_clk, test_rst_n | at most 0.54 V | at least 1.26 V | under 7 uA |
+
+A DC sweep of the three input cells, outside the sign-off, put their thresholds between 0.73 V (ss_cold, 1.62 V) and 0.93 V (ff_hot, 1.98 V), and the pull-downs draw 5.7 uA at 1.8 V and 6.8 uA at ff_hot.
+
+The pin follows each node within 3 mV no later than 20 us after selection into 100 pF at every corner (13.0 us at worst in run S).
+Starting the reading at 25 us leaves 25 % margin over that limit.
+test_clk may be at most 1.0 MHz, the clock at which the sequencer is timed, so each channel is held for at least 32 us and the read window is at least 7 us.
+A 1.28 MHz clock would close the window.
 
 Pass limits:
 
-| reading | pass |
-|---|---|
-| x | 0.259 to 0.408 V |
-| if_p, if_n | 1.017 to 1.412 V |
-| if_p minus if_n | within 40 mV |
-| vbias_test | 0.680 to 0.758 V |
+<!-- tester limits: begin -->
+| reading | conditions | min | max | unit | design window | set by | largest sigma |
+|---|---|---|---|---|---|---|---|
+| x | test_out, channel 0, LO idle | 0.255 | 0.426 | V | 0.2 to 0.45 | ss_cold, ff_hot | 0.0078 (test_ss_high) |
+| if_p | test_out, channel 1, LO idle | 1.050 | 1.462 | V | at least 0.95 | ss_cold, ff_hot | 0.0264 (test_ss_high) |
+| if_n | test_out, channel 2, LO idle | 1.093 | 1.428 | V | at least 0.95 | ss_cold, ff_hot | 0.0166 (test_ss_high) |
+| vbias_test | test_out, channel 3, LO idle | 0.666 | 0.777 | V | 0.6 to 0.9 | test_sf_high, test_fs_low | 0.0030 (test_ss_low) |
+| supply current | LO idle, test mode off | 123 | 257 | uA | at most 500 | ss_cold, ff_hot | 5.3 (test_ss_low) |
+| supply current | LO running, test mode off | 125 | 260 | uA | at most 500 | ss_cold, ff_hot | 5.3 (test_ss_low) |
+| if_p minus if_n | at the IF pins, LO running | -24.0 | 23.9 | mV | -40 to 40 | ff_hot, ff_hot | 5.98 (ff_hot) |
+<!-- tester limits: end -->
 
-The node limits are the ranges over the corners and crossings above, widened by 20 mV for mismatch, which is about four times the 5.1 mV sigma of the IF offset over the offset bench's 30 samples at tt.
-No mismatch run of x or vbias_test alone was made, so their guard band rests on that same figure.
-The difference limit is the specification's offset limit, which the offset bench measures with the LO running; with the LO idle the difference has not been simulated over mismatch.
+Each limit is the mean minus and plus 4 sigma of 30 fixed-seed mismatch samples of the dc_nodes bench at each corner, with sigma the sample standard deviation, and the range is joined over the corners.
+The corners are the three sign-off corners and ten at the test supply and temperature (1.8 V, 27 C), where each of tt, ss, ff, sf and fs runs with low and with high resistors and capacitors (test_sf_high is sf with high passives).
+The "set by" column names the corners that give the low and the high limit.
+Each limit must lie inside the design window, the range within which the part works, and `make tester-limits` fails when one does not:
+
+- x at least 0.2 V keeps M3 saturated (its source plus its saturation voltage is at most 0.16 V), and x at most 0.45 V is the highest level at which the test pin was shown to settle through the x gate.
+- The IF nodes at 0.95 V or more keep the switches saturated at the LO peak (vlocm + 0.28 V - Vt reaches 0.75 V), and 0.95 V is the bottom of the IF gates' range. The PMOS-led gates only conduct better higher up, so the IF nodes have no upper bound.
+- vbias_test from 0.6 to 0.9 V is the range over which its gate stays under 3.8 kohm at ss_cold.
+- The supply current at most 500 uA is the specification's 0.9 mW at the 1.8 V test supply.
+- The IF difference within 40 mV is the specification's offset limit.
+
+The table is written by `make tester-limits`, which runs the bench over these corners and `culvert/tester_limits.py` on its values, on the commit of run S.
+The skewed corners set the vbias_test limits, with samples from 0.671 V at test_sf_high to 0.770 V at test_fs_low, outside the 0.687 to 0.750 V that the sign-off corners alone would give.
+With the LO idle the switching pair works as a DC differential pair, so if_p minus if_n spreads with a sigma near 27 mV and would fail about one good part in seven against 40 mV.
+The difference is therefore read at the IF pins with the LO running, where it is the specification's offset.
 
 ## Known limitations
 
