@@ -52,7 +52,7 @@ build/flow/culvert_sequencer.spice: $(FLOW_SOURCES)
 conversion: setup netlists layout
 	signoff sim signoff/culvert.toml conversion --corner tt
 
-pytest: setup netlists
+pytest: setup netlists layout
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole: the mixer's rows, then the drawn core alone

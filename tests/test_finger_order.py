@@ -4,11 +4,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-db = pytest.importorskip("klayout.db")
-
-from culvert import finger_order  # noqa: E402
+from culvert import finger_order
 
 ROOT = Path(__file__).absolute().parent.parent
 BENCH = ROOT / "benches" / "finger_order.py"
@@ -297,7 +296,7 @@ def test_bench_fails_without_a_netlist(tmp_path):
     assert "netlist" in run.stderr
 
 
-@pytest.mark.skipif(not BUILT.is_file(), reason="build/layout/culvert_core.gds is not built")
 def test_built_core_follows_the_plan():
+    # make builds the layout before the tests
     assert set(figures(BUILT).values()) == {0}
     assert orders(BUILT) == {"pair": "DDAABBBBAADD", "load": "DPND"}
