@@ -88,8 +88,8 @@ def mixer_lines(rf_amplitude, lo_amplitude, parts):
     ]
 
 
-def mixer_deck(corner, title, rf_amplitude, lo_amplitude, parts, control):
-    include = [corner.header, corner.netlist, noise_bench.hand_levels(corner), noise_bench.BENCH_PARTS]
+def mixer_deck(corner, title, rf_amplitude, lo_amplitude, parts, control, netlist=None):
+    include = [corner.header, netlist or corner.netlist, noise_bench.hand_levels(corner), noise_bench.BENCH_PARTS]
     lines = [f'.include "{path}"' for path in include]
     return deck(title, lines + ["", *mixer_lines(rf_amplitude, lo_amplitude, parts)], control)
 
@@ -173,6 +173,100 @@ class Loads:
         return lines
 
 
+# 0 v sources in series with the transconductor's drain and the switches' drains
+
+class Probe(NamedTuple):
+    cell: str
+    net: str
+    fingers: tuple
+    model: str
+    source: str
+    vector: str
+
+
+def probe(instances, cells, fingers, net, source):
+    """A 0 V source between the net and the terminals of these fingers on it, placed in the one cell that holds
+    them all. The vector is the current that the fingers draw from the net."""
+    by_path = {instance.path: instance for instance in instances}
+    parents = {finger.path.rsplit(".", 1)[0] for finger in fingers}
+    if len(parents) != 1:
+        raise BenchError(f"the fingers on {net} sit in {len(parents)} cells, so one probe cannot carry their current")
+    parent = parents.pop()
+    if parent not in by_path or by_path[parent].leaf:
+        raise BenchError(f"{parent} is not a subcircuit instance of the bench")
+    cell = by_path[parent].model
+    calls = [instance for instance in instances if instance.model == cell and not instance.leaf]
+    if len(calls) != 1:
+        raise BenchError(f"{cell} is called {len(calls)} times in the bench, so a probe in it is not one current")
+
+    cards = {name: nodes for name, nodes, _, _ in cells[cell].instances()}
+    local = set()
+    names = []
+    for finger in fingers:
+        name = finger.path.rsplit(".", 1)[1]
+        nodes = cards[name]
+        local |= {node for node, top in zip(nodes, by_path[finger.path].nets) if top == net}
+        names.append(name)
+    if len(local) != 1:
+        raise BenchError(f"the fingers reach {net} through {len(local)} nets of {cell}, not 1")
+    models = {finger.model for finger in fingers}
+    if len(models) != 1:
+        raise BenchError(f"the fingers on {net} are of {len(models)} device models, not 1")
+    return Probe(cell, local.pop(), tuple(names), models.pop(), source, f"i(v.{parent}.{source})")
+
+
+def insert_probes(text, probes):
+    """The netlist text with each probe's fingers moved from its net to a new one, and the probe's 0 V source
+    from the net to the new one. A finger's nodes must sit on its first line."""
+    result, cell, pending, moved = [], None, [], set()
+    for line in text.split("\n"):
+        words = line.split()
+        lowered = [word.lower() for word in words]
+        if pending and not line.lstrip().startswith("+"):
+            result += pending
+            pending = []
+        if lowered[:1] == [".subckt"] and len(words) > 1:
+            cell = lowered[1]
+            pending = [f"{item.source} {item.net} {item.net}_probe dc 0" for item in probes if item.cell == cell]
+        elif lowered[:1] == [".ends"]:
+            cell = None
+        elif cell and lowered:
+            for item in probes:
+                if item.cell != cell or lowered[0] not in item.fingers:
+                    continue
+                nodes = lowered.index(item.model) if item.model in lowered else 0
+                if item.net not in lowered[1:nodes]:
+                    raise BenchError(f"{words[0]} of {cell} does not show {item.net} among the nodes of its "
+                                     "first line")
+                words = [f"{item.net}_probe" if 0 < index < nodes and word.lower() == item.net else word
+                         for index, word in enumerate(words)]
+                moved.add((cell, lowered[0]))
+            line = " ".join(words) if (cell, lowered[0]) in moved else line
+        result.append(line)
+    result += pending
+
+    wanted = {(item.cell, name) for item in probes for name in item.fingers}
+    if moved != wanted:
+        missing = ", ".join(f"{name} in {cell}" for cell, name in sorted(wanted - moved))
+        raise BenchError(f"the netlist does not hold {missing}")
+    return "\n".join(result)
+
+
+def probes(corner, cells, switches, transconductor):
+    """The netlist with the three probes, and the probes: the tail current into M3, then each side's drains."""
+    instances = noise_bench.bench_instances(cells)
+    found = [probe(instances, cells, transconductor.fingers, switches.tail, "vprobe_tail")]
+    for index, side in enumerate(switches.sides):
+        found.append(probe(instances, cells, side, switches.drain[index], f"vprobe_drain{index + 1}"))
+    for item in found:
+        taken = {word for card in cells[item.cell].cards for word in spice_io.split_card(card)}
+        if f"{item.net}_probe" in taken:
+            raise BenchError(f"{item.cell} already has a net {item.net}_probe")
+    netlist = corner.folder / "probed.spice"
+    netlist.write_text(insert_probes(corner.netlist.read_text(), found))
+    return netlist, found
+
+
 def resistor_size(instance):
     """(kit device, w, l, mult) of a poly resistor, whose width may be in its model's name (_1p41)."""
     match = RESISTOR.match(instance.model)
@@ -180,6 +274,15 @@ def resistor_size(instance):
         raise BenchError(f"{instance.path} is a {instance.model}, not a poly resistor")
     width = float(f"{match[2]}.{match[3]}") if match[2] else number(instance, "w")
     return match[1], width, number(instance, "l"), number(instance, "mult", 1.0)
+
+
+def check_truncation(gm1, gm2, cp, tail, result):
+    """Twice the harmonics in the tail solution must leave c where it is."""
+    doubled = model.switching(gm1, gm2, cp, F_LO, F_IF, ORDERS, harmonics=2 * lptv.HARMONICS, **tail)
+    change = doubled.c / result.c - 1
+    if not abs(change) <= noise_bench.TRUNCATION_TOLERANCE:
+        raise BenchError(f"c moves by {change:.2%} from {lptv.HARMONICS} to {2 * lptv.HARMONICS} harmonics in the "
+                         "tail solution")
 
 
 # simulations
@@ -235,6 +338,80 @@ def operating(corner, switches, transconductor):
                      float(np.mean(period_of(IREF_VECTOR, 1))) * 1e6, float(np.mean(period_of("v(inom)", 1))))
 
 
+def tail_capacitance(corner, switches, harmonics):
+    """Cp at the frequency of each harmonic of the tail solution, |f_if + k f_lo| for |k| up to harmonics, as
+    Im(Y)/omega of an AC probe at the tail with the LO at its common mode. Returns Cp as a function of frequency,
+    exact at those frequencies."""
+    runs = [(1, F_IF, F_IF), (harmonics, F_LO + F_IF, harmonics * F_LO + F_IF),
+            (harmonics, F_LO - F_IF, harmonics * F_LO - F_IF)]
+    control = []
+    for index, (points, start, stop) in enumerate(runs):
+        control += [f"ac lin {points} {start:.9g} {stop:.9g}", f"wrdata tail_{index}.txt {voltage(switches.tail)}"]
+    simulate(corner, "tail", mixer_deck(corner, "ac probe at the tail over the harmonics, lo at its common mode", 0,
+                                        0, [f"iprobe 0 {switches.tail} dc 0 ac 1"], control))
+    frequencies, capacitances = [], []
+    for index, (points, start, stop) in enumerate(runs):
+        frequency, values = spice_io.read_wrdata(corner.folder / f"tail_{index}.txt", [voltage(switches.tail)],
+                                                 complex_values=True)
+        if frequency.size != points or not np.allclose(frequency, np.linspace(start, stop, points), rtol=1e-9):
+            raise BenchError(f"tail_{index}.txt does not hold the {points} frequencies asked for")
+        admittance = 1 / values[voltage(switches.tail)]
+        frequencies += list(frequency)
+        capacitances += list(admittance.imag / (2 * np.pi * frequency))
+    return lptv.tabulated(frequencies, capacitances)
+
+
+class Conductances(NamedTuple):
+    gm: list
+    gds: list
+    gmb: list
+
+
+def switch_conductances(corner, switches, bias):
+    """gm, gds and gmb of each switch side over the LO period, from DC tables of the same fingers at the corner.
+    The tables span the bias of both sides with one step to spare on every axis, so the central differences
+    hold at the edges of the bias."""
+    points = np.vstack(bias)
+    low, high = points.min(axis=0), points.max(axis=0)
+    axes = []
+    for dimension, (count, finest) in enumerate(((None, 2e-3), (8, 5e-3), (4, 0.02))):
+        step = finest if count is None else max(finest, float(high[dimension] - low[dimension]) / (count - 2))
+        first = float(np.floor(low[dimension] / step) - 1) * step
+        last = float(np.ceil(high[dimension] / step) + 1) * step
+        axes.append(first + step * np.arange(int(round((last - first) / step)) + 1))
+    vgs, vds, vbs = axes
+
+    parts = [f'.include "{corner.header}"', "vg g 0 dc 0", "vd d 0 dc 0", "vb b 0 dc 0",
+             "vm1 d d1 dc 0", "vm2 d d2 dc 0"]
+    parts += noise_bench.device_lines(switches.sides[0], "d1", "g", "0", "b")
+    parts += noise_bench.device_lines(switches.sides[1], "d2", "g", "0", "b")
+    vgs_step, vds_step = vgs[1] - vgs[0], vds[1] - vds[0]
+    sweep = (f"dc vg {vgs[0]:.9g} {vgs[-1] + vgs_step / 2:.9g} {vgs_step:.9g} "
+             f"vd {vds[0]:.9g} {vds[-1] + vds_step / 2:.9g} {vds_step:.9g}")
+    control = []
+    for index, level in enumerate(vbs):
+        control += [f"alter vb dc = {level:.9g}", sweep, f"wrdata conductance_{index}.txt i(vm1) i(vm2) v(d) v(b)"]
+    simulate(corner, "conductance", deck("switch current over vgs, vds and vbs", parts, control))
+
+    current = np.empty((2, vgs.size, vds.size, vbs.size))
+    for index in range(vbs.size):
+        scale, values = spice_io.read_wrdata(corner.folder / f"conductance_{index}.txt",
+                                             ["i(vm1)", "i(vm2)", "v(d)", "v(b)"])
+        asked = (np.tile(vgs, vds.size), np.repeat(vds, vgs.size), np.full(vgs.size * vds.size, vbs[index]))
+        found = (scale, values["v(d)"], values["v(b)"])
+        if scale.size != vgs.size * vds.size or not all(np.allclose(read, wanted, rtol=0, atol=1e-6)
+                                                        for read, wanted in zip(found, asked)):
+            raise BenchError(f"conductance_{index}.txt does not hold the {vgs.size} by {vds.size} points asked for")
+        for side, vector in enumerate(("i(vm1)", "i(vm2)")):
+            current[side, :, :, index] = values[vector].reshape(vds.size, vgs.size).T
+
+    waveforms = [[], [], []]
+    for side in (0, 1):
+        for found, table in zip(waveforms, np.gradient(current[side], vgs, vds, vbs)):
+            found.append(lptv.grid_lookup(axes, table, bias[side]))
+    return Conductances(*waveforms)
+
+
 class SmallSignal(NamedTuple):
     kin: float
     match: float
@@ -257,8 +434,9 @@ def small_signal(corner, switches, transconductor, x_v):
 
 
 def load_impedance(corner, loads, frequencies):
-    """Differential load at each frequency (ohm): the IF voltage per difference of the currents drawn from
-    if_p and if_n. The floating 1 A source draws 1 A from if_p and feeds 1 A into if_n, a difference of 2 A."""
+    """Differential load at each frequency (ohm, complex): the IF voltage per difference of the currents drawn
+    from if_p and if_n. The floating 1 A source draws 1 A from if_p and feeds 1 A into if_n, a difference of 2 A,
+    and pulls if_p below if_n."""
     positive, negative = loads.outputs
     parts = [f'.include "{corner.header}"', f'.include "{noise_bench.BENCH_PARTS}"', "", *loads.cards(), "",
              "vsup vdd 0 dc {vdd}", f"xif {positive} {negative} 0 bench_if_load",
@@ -274,7 +452,7 @@ def load_impedance(corner, loads, frequencies):
                                              [voltage(positive), voltage(negative)], complex_values=True)
         if abs(found[0] - frequency) > 1e-6 * frequency:
             raise BenchError(f"loads_{index}.txt is at {found[0]:g} Hz, not {frequency:g} Hz")
-        result.append(abs(values[voltage(positive)][0] - values[voltage(negative)][0]) / 2)
+        result.append(-complex(values[voltage(positive)][0] - values[voltage(negative)][0]) / 2)
     return result
 
 
@@ -391,15 +569,30 @@ def window(path, vectors, step, start, length):
     return time[span], {name: vector[span] for name, vector in values.items()}
 
 
-def conversion(corner):
-    """The whole mixer's conversion gain from a transient, with the stimulus of benches/conversion.sp."""
-    vectors = ["v(rf_in)", "v(if_p)", "v(if_n)", IREF_VECTOR, "v(inom)"]
+class Conversion(NamedTuple):
+    cg_db: float
+    c_pair: float
+    tail_per_pad: float
+
+
+def conversion(corner, netlist, found):
+    """The whole mixer's conversion gain from a transient, with the stimulus of benches/conversion.sp, and from
+    the same run the pair's c and M3's RF current per volt at the pad.
+
+    The pair's c is the difference of the currents that the two switch sides draw from if_p and if_n at the IF,
+    over the current that M3 draws from the tail at the RF. Both are read from the 0 V sources of the probed
+    netlist, which change no node voltage.
+    """
+    tail, *drains = (item.vector for item in found)
+    vectors = ["v(rf_in)", "v(if_p)", "v(if_n)", tail, *drains, IREF_VECTOR, "v(inom)"]
     stop = CONVERSION_SETTLE + CONVERSION_WINDOW
-    control = ["save " + " ".join(vectors),
+    # at the default reltol the time steps left the pair's c 0.6 % and the gain 0.05 dB high; 1e-5 and 1e-6
+    # agree to 0.03 %
+    control = ["option reltol=1e-5", "save " + " ".join(vectors),
                f"tran {CONVERSION_STEP:.6g} {stop:.9g} 0 {CONVERSION_STEP:.6g}",
                "linearize " + " ".join(vectors), "wrdata conversion.txt " + " ".join(vectors)]
     simulate(corner, "conversion", mixer_deck(corner, "conversion gain, whole mixer on transistors",
-                                              CONVERSION_RF, LO_AMPLITUDE, [], control))
+                                              CONVERSION_RF, LO_AMPLITUDE, [], control, netlist))
     time, values = window(corner.folder / "conversion.txt", vectors, CONVERSION_STEP, CONVERSION_SETTLE,
                           CONVERSION_WINDOW)
     iref_ua = float(np.mean(values[IREF_VECTOR])) * 1e6
@@ -407,7 +600,30 @@ def conversion(corner):
     noise_bench.check_bias(iref_ua, nominal_ua, "conversion.sp")
     output = abs(model.tone(time, values["v(if_p)"] - values["v(if_n)"], F_IF))
     pad = abs(model.tone(time, values["v(rf_in)"], F_RF))
-    return model.db20(output / pad)
+    c_pair = model.pair_gain(time, values[drains[0]], values[drains[1]], values[tail], F_IF, F_RF)
+    current = abs(model.tone(time, values[tail], F_RF))
+    return Conversion(model.db20(output / pad), c_pair, current / pad)
+
+
+def tail_admittance(corner, switches, netlist, found, x_v):
+    """M3's own admittance at the tail at the RF, with the LO idle and x held at its mean in operation: the AC
+    source in the tail probe drives M3's side alone."""
+    tail = found[0]
+    parts = ["* x held at its mean with the lo running", f"vhold {switches.tail} 0 dc {x_v:.6g}"]
+    source = tail.vector[2:-1]
+    control = [f"alter @{source}[acmag] = 1", f"ac lin 1 {F_RF:.9g} {F_RF:.9g}",
+               f"wrdata tail_admittance.txt {tail.vector}"]
+    simulate(corner, "tail_admittance", mixer_deck(corner, "ac into m3 at the tail, x held", 0, 0, parts, control,
+                                                   netlist))
+    frequency, values = spice_io.read_wrdata(corner.folder / "tail_admittance.txt", [tail.vector],
+                                             complex_values=True)
+    if abs(frequency[0] - F_RF) > 1e-6 * F_RF:
+        raise BenchError(f"tail_admittance.txt is at {frequency[0]:g} Hz, not {F_RF:g} Hz")
+    # the source's + side is the held tail, so M3's drain sits at -1 V
+    admittance = -complex(values[tail.vector][0])
+    if not admittance.real > 0:
+        raise BenchError(f"M3's admittance at the tail reads {admittance:.4g} S, with no positive conductance")
+    return admittance
 
 
 def main():
@@ -423,14 +639,16 @@ def main():
     print(f"iref_nominal_ua = {state.nominal_ua:.4g} model input from the bench copy of RB")
     noise_bench.check_bias(state.iref_ua, state.nominal_ua, "operating.sp")
 
+    # probes at m3's drain and the switch drains
+    netlist, found = probes(corner, cells, switches, transconductor)
+
     # switching pair
-    gm1, gm2 = noise_bench.gm_waveforms(corner, switches, state.bias)
+    conductances = switch_conductances(corner, switches, state.bias)
+    gm1, gm2 = conductances.gm
     cp = noise_bench.tail_capacitance(corner, switches.tail)
     moved = noise_bench.tail_capacitance(corner, switches.tail, CP_CHECK) - cp
     if abs(moved - CP_CHECK) > CP_CHECK_TOLERANCE:
         raise BenchError(f"a known {CP_CHECK * 1e15:g} fF at the tail moved the Cp reading by {moved * 1e15:.2f} fF")
-    pair = model.switching(gm1, gm2, cp, F_LO, F_IF, ORDERS)
-    noise_bench.check_truncation(gm1, gm2, cp, pair.transfers)
 
     # noise: the noise bench's densities through the same tail solver, so an estimate as that bench's is
     peak = int(np.argmax(gm1))
@@ -444,7 +662,16 @@ def main():
     curve = transconductor_curve(corner, switches, transconductor, state.x_v, state.gate_v)
     bins = sorted(PAIR_PRODUCTS + PAIR_IF)
     zloads = load_impedance(corner, loads, [1e3, F_IF, *bins])
-    zload_dc, zload = zloads[0], zloads[1]
+    zload_dc, zload = abs(zloads[0]), abs(zloads[1])
+    admittance = tail_admittance(corner, switches, netlist, found, state.x_v)
+
+    # the pair with gmb and gds of each switch, its drains on the if load, and m3's admittance at the tail
+    tail = dict(source=[sum(parts) for parts in zip(conductances.gm, conductances.gds, conductances.gmb)],
+                drain=conductances.gds, load=zloads[1], transconductor=admittance)
+    capacitance = tail_capacitance(corner, switches, 2 * lptv.HARMONICS)
+    pair = model.switching(gm1, gm2, capacitance, F_LO, F_IF, ORDERS, **tail)
+    check_truncation(gm1, gm2, capacitance, tail, pair)
+    noise_bench.check_truncation(gm1, gm2, cp, noise)
 
     # kit matching and the load resistor
     resistor = resistor_size(loads.resistors[0])
@@ -458,13 +685,14 @@ def main():
     # pair nonlinearity
     # a pair whose products never reach slopes of 1 and 3 leaves IIP3 unmeasured; the other figures still print
     try:
-        pair_iip3_a, c_pair = pair_two_tone(corner, switches, tail_current, zloads[2:])
+        pair_iip3_a, c_injected = pair_two_tone(corner, switches, tail_current, [abs(z) for z in zloads[2:]])
         pair_error = None
     except BenchError as error:
-        pair_iip3_a = c_pair = None
+        pair_iip3_a = c_injected = None
         pair_error = error
 
-    cg = model.conversion_gain(pair.c, signal.gm, zload, signal.kin)
+    gm_delivered = signal.gm * pair.delivered
+    cg = model.conversion_gain(pair.c, gm_delivered, zload, signal.kin)
     iip3 = None if pair_error else model.iip3_dbm(curve.gate_iip3_v, signal.gm, pair_iip3_a, signal.match,
                                                   signal.kin, SOURCE_OHMS)
     load_sigma = model.resistor_sigma(constants.head_ohms, constants.body_ohms, resistor[1], resistor[2],
@@ -477,20 +705,29 @@ def main():
                           curve.gm_dc, gm_sigma, zload_dc)
 
     # whole circuit on transistors
-    cg_transistor_db = conversion(corner)
+    transistors = conversion(corner, netlist, found)
+    cg_transistor_db = transistors.cg_db
 
     figures = [
-        ("c_gain", pair.c, "model factor, LPTV of the switching pair with the tail solved over the lo period"),
-        ("cp_ff", cp * 1e15, "model input, ac probe at the tail"),
+        ("c_gain", pair.c, "model factor, LPTV of the pair per current delivered to the tail"),
+        ("c_pair", transistors.c_pair, "whole circuit on transistors, transient, currents at the probes"),
+        ("c_error_db", model.db20(pair.c / transistors.c_pair), "model minus transistors"),
+        ("cp_ff", cp * 1e15, "model input, ac probe at the tail at the lo"),
+        ("cp_2lo_ff", capacitance(2 * F_LO + F_IF) * 1e15, "model input, ac probe at the tail at twice the lo"),
+        ("tail_admittance_us", abs(admittance) * 1e6, "model input, ac into m3 at the tail"),
+        ("pair_output_us", pair.transfers.output_conductance.real * 1e6, "from the model, pair at the if"),
         ("gm_ms", signal.gm * 1e3, "model factor, ac at the rf with x held"),
+        ("delivered", pair.delivered, "model factor, share of m3's short-circuit current that reaches the tail"),
         ("zload_kohm", zload / 1e3, "model factor, ac of the loads at the if"),
         ("kin", signal.kin, "model factor, ac at the rf"),
+        ("tail_per_pad_ms", gm_delivered * signal.kin * 1e3, "from the model, m3's rf current per pad volt"),
+        ("tail_per_pad_transistor_ms", transistors.tail_per_pad * 1e3, "whole circuit on transistors, transient"),
         ("match_gain", signal.match, "model input, ac at the rf"),
         ("cg_model_db", model.db20(cg), "from the model"),
         ("nf_ssb_db", noise.nf_db, "estimate from the model, .noise densities and the LPTV tail solution"),
         *((f"nf_share_{name}_pct", share * 100, "estimate from the model, share of the output noise")
           for name, share in noise.shares().items()),
-        ("c_pair", c_pair, "check on c_gain, pair alone, two-tone transient at the lowest level"),
+        ("c_injected", c_injected, "if current per current injected at the tail, two-tone transient"),
         ("gate_iip3_mv", curve.gate_iip3_v * 1e3, "model input, transconductor dc sweep"),
         ("pair_iip3_ua", None if pair_error else pair_iip3_a * 1e6, "model input, pair two-tone transient"),
         ("iip3_dbm", iip3, "from the model"),

@@ -25,13 +25,17 @@ class Transfers:
     """Harmonic transfer functions to the differential output current at f_if, one entry for each n of orders, whose
     input lies at f_if - n f_lo: P_n from the transconductor's current at the tail (A/A), G_n and H_n from the gate
     voltage of switch 1 and of switch 2 (A/V), G_eff,n from the white drain noise of switch 1 referred to its peak
-    (A/A)."""
+    (A/A). tail_impedance: the tail voltage per current drawn from it, at the input's own frequency (ohm).
+    output_conductance: the pair's own conductance at the IF seen by the load, as IF current per drain voltage
+    difference (S)."""
     orders: np.ndarray
     p: np.ndarray
     g: np.ndarray
     h: np.ndarray
     g_eff: np.ndarray
     gm1_max: float
+    tail_impedance: np.ndarray = None
+    output_conductance: complex = 0j
 
     def at(self, name, order):
         return complex(getattr(self, name)[int(np.flatnonzero(self.orders == order)[0])])
@@ -79,56 +83,83 @@ class Estimate:
 
 # tail node over the lo period
 
-def periodic(gm1, gm2, cp, f_lo, f_if, orders, harmonics=HARMONICS):
+def periodic(gm1, gm2, cp, f_lo, f_if, orders, harmonics=HARMONICS, source=None, drain=None, load=0.0,
+             shunt=0.0):
     """Harmonic transfer functions of the tail node solved as a periodic circuit.
 
-    gm1, gm2: siemens at uniform samples of one LO period, the same start for both. cp: farads at the tail.
+    gm1, gm2: siemens at uniform samples of one LO period, the same start for both. cp: farads at the tail, or a
+    function that gives them at a frequency in hertz, for a tail whose capacitance changes over the harmonics.
     f_lo, f_if: hertz. orders: the transfer functions are returned for n from -orders to orders.
     harmonics: the tail voltage is solved as harmonics V_k at f_if + k f_lo for k from -harmonics to harmonics.
+    source: (y1, y2), each switch's conductance at its source (gm + gmb + gds) at the same samples, gm1 and gm2
+    if not given. drain: (gds1, gds2) at the same samples, by which the drain voltages reach the switch currents.
+    load: the load between the drains at the IF, as drain voltage difference per IF current difference (ohm,
+    complex), zero for drains held. shunt: conductance from the tail to ground besides the switches (S).
 
-    Each switch is a common-gate device whose source conductance is its gm, so KCL at the tail reads
-    (Gm + j Omega Cp) V = U, with Gm the conversion matrix of gm1 + gm2, Omega the diagonal of the harmonics'
-    angular frequencies and U the current into the tail. The differential output current is u1 - (gm1 - gm2) v,
-    where u1 is the part of u that enters through switch 1 itself (gm1 times its gate voltage, or its drain noise).
-    The transconductor draws its current out of the tail, so P = (Gm1 - Gm2) Y^-1.
+    Each switch is a common-gate device, so KCL at the tail reads (Y + G + j Omega Cp) V = U + D Vd, with Y the
+    conversion matrix of y1 + y2, G the shunt, Omega the diagonal of the harmonics' angular frequencies, U the
+    current into the tail and D Vd the current that the drain voltages drive through gds. The differential output
+    current is u1 - (Y1 - Y2) v + (D1 vd1 - D2 vd2), where u1 is the part of u that enters through switch 1 itself
+    (gm1 times its gate voltage, or its drain noise). The transconductor draws its current out of the tail, so
+    with the drains held P = (Y1 - Y2) T^-1, T the tail's matrix. The drains move at the IF only, where the load
+    is, so a load divides every transfer function by 1 + load g_out / 2, g_out being the pair's own output
+    conductance.
     """
     gm1, gm2 = _waveforms(gm1, gm2, orders)
-    cp = _nonnegative(cp, "Cp")
+    y1, y2 = _companions(source, (gm1, gm2), "source")
+    drain1, drain2 = _companions(drain, (np.zeros_like(gm1), np.zeros_like(gm2)), "drain")
+    capacitance = _capacitance(cp)
+    shunt = _nonnegative(shunt, "shunt conductance")
+    load = complex(load)
+    if not (math.isfinite(load.real) and math.isfinite(load.imag)):
+        raise ValueError(f"the load must be finite, not {load}")
     f_lo, f_if = _positive(f_lo, "f_lo"), _positive(f_if, "f_if")
     if not isinstance(harmonics, int) or harmonics < orders:
         raise ValueError(f"harmonics must be an integer of at least orders ({orders}), not {harmonics!r}")
-    if cp == 0 and np.any(gm1 + gm2 == 0):
-        raise ValueError("gm1 + gm2 is zero at some sample and Cp is zero; give the switches a conductance floor")
+    k = np.arange(-harmonics, harmonics + 1)
+    frequency = f_if + k * f_lo
+    cp = np.array([capacitance(abs(value)) for value in frequency])
+    if shunt == 0 and np.any(cp == 0) and np.any(y1 + y2 == 0):
+        raise ValueError("y1 + y2 is zero at some sample and Cp is zero; give the switches a conductance floor")
     gm1_max = float(np.max(gm1))
 
-    k = np.arange(-harmonics, harmonics + 1)
-    omega_rad_s = 2 * np.pi * (f_if + k * f_lo)
+    omega_rad_s = 2 * np.pi * frequency
     at_if = (k == 0).astype(float)
 
     # conversion matrices (S, and A/A for the noise scale)
-    tail_s = conversion(gm1 + gm2, harmonics) + 1j * np.diag(omega_rad_s) * cp
-    difference_s = conversion(gm1 - gm2, harmonics)
+    tail_s = conversion(y1 + y2, harmonics) + np.diag(shunt + 1j * omega_rad_s * cp)
+    difference_s = conversion(y1 - y2, harmonics)
     switch1_s = conversion(gm1, harmonics)
     switch2_s = conversion(gm2, harmonics)
     noise_scale = conversion(np.sqrt(gm1 / gm1_max), harmonics)
 
-    # if row of (Gm1 - Gm2) Y^-1, the output for each harmonic of current drawn from the tail
+    # T^-1, and the if row of (Y1 - Y2) T^-1: the output for each harmonic of current drawn from the tail
     try:
-        steering = np.linalg.solve(tail_s.T, difference_s[harmonics])
+        inverse = np.linalg.inv(tail_s)
     except np.linalg.LinAlgError:
         raise ValueError("the tail's conversion matrix is singular; give the switches a conductance floor") from None
+    steering = difference_s[harmonics] @ inverse
     if not np.all(np.isfinite(steering)):
         raise ValueError("the tail solution is not finite")
 
+    # drains at the if: gds of each side against the drain voltages, part of it returned through the tail
+    drain_difference = conversion(drain1 - drain2, harmonics)[:, harmonics]
+    output_conductance = complex(np.mean(drain1 + drain2) - steering @ drain_difference)
+    divisor = 1 + load * output_conductance / 2
+
     # output current at the if, equations (1), (6) and (9), with H as G for the switches swapped
-    p = steering
-    g = (at_if - steering) @ switch1_s
-    h = (at_if + steering) @ switch2_s
-    g_eff = (at_if - steering) @ noise_scale
+    p = steering / divisor
+    g = (at_if - steering) @ switch1_s / divisor
+    h = (at_if + steering) @ switch2_s / divisor
+    g_eff = (at_if - steering) @ noise_scale / divisor
+
+    # tail voltage per current drawn, at the input's own harmonic, with the drains' share at the if
+    tail_impedance = np.diag(inverse) + (inverse @ drain_difference) * load * p / 2
 
     n = np.arange(-orders, orders + 1)
     input_column = harmonics - n
-    return Transfers(n, p[input_column], g[input_column], h[input_column], g_eff[input_column], gm1_max)
+    return Transfers(n, p[input_column], g[input_column], h[input_column], g_eff[input_column], gm1_max,
+                     tail_impedance[input_column], output_conductance)
 
 
 def conversion(samples, harmonics):
@@ -185,8 +216,10 @@ def frozen_harmonics(transfers, orders, omega, omega_lo, samples, chunk=64):
 
 def frozen(gm1, gm2, cp, f_lo, f_if, orders):
     """Harmonic transfer functions of equation (A4) from the paper's transfer functions with the tail frozen at each
-    instant. Exact at Cp = 0 only. Arguments as for periodic()."""
+    instant. Exact at Cp = 0 only. Arguments as for periodic(), with one Cp for every frequency."""
     gm1, gm2 = _waveforms(gm1, gm2, orders)
+    if callable(cp):
+        raise ValueError("the frozen form takes one Cp for every frequency")
     cp = _nonnegative(cp, "Cp")
     f_lo, f_if = _positive(f_lo, "f_lo"), _positive(f_if, "f_if")
     gm1_max = float(np.max(gm1))
@@ -278,6 +311,29 @@ def _waveforms(gm1, gm2, orders):
                          f"give at least {SAMPLES_PER_ORDER * orders}")
     if not np.max(arrays[0]) > 0:
         raise ValueError("gm1 is zero over the whole period")
+    return arrays
+
+
+def _capacitance(cp):
+    if callable(cp):
+        return lambda frequency: _nonnegative(cp(frequency), f"Cp at {frequency:g} Hz")
+    constant = _nonnegative(cp, "Cp")
+    return lambda frequency: constant
+
+
+def _companions(pair, default, name):
+    if pair is None:
+        return default
+    if len(pair) != 2:
+        raise ValueError(f"give {name} as two waveforms, one for each switch")
+    arrays = []
+    for index, values in enumerate(pair, 1):
+        values = np.asarray(values, dtype=float)
+        if values.shape != default[0].shape:
+            raise ValueError(f"{name} {index} has {values.size} samples, not the {default[0].size} of gm1 and gm2")
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise ValueError(f"{name} {index} holds NaN, infinity or a negative conductance")
+        arrays.append(values)
     return arrays
 
 

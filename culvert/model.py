@@ -31,18 +31,48 @@ def db20(ratio):
 @dataclass(frozen=True)
 class Switching:
     c: float
+    delivered: float
     p0: float
     g0: float
     h0: float
     transfers: lptv.Transfers
 
 
-def switching(gm1, gm2, cp, f_lo, f_if, orders=25):
-    """Harmonics of the pair's transfer functions at the IF: c = |P_-1| and |P_0| from the tail current to the IF
-    current, and |G_0| and |H_0| from the gate of switch 1 and of switch 2, which take a Vt offset to the output."""
-    transfers = lptv.periodic(gm1, gm2, cp, f_lo, f_if, orders)
-    return Switching(c=transfers.c, p0=abs(transfers.at("p", 0)), g0=abs(transfers.g0), h0=abs(transfers.at("h", 0)),
-                     transfers=transfers)
+def switching(gm1, gm2, cp, f_lo, f_if, orders=25, source=None, drain=None, load=0.0, transconductor=0j,
+              harmonics=lptv.HARMONICS):
+    """The pair's transfer functions at the IF with the tail solved over the LO period.
+
+    c = |P_-1| per current that the transconductor delivers to the tail, the pair's c as the transistors show it.
+    delivered: that current per short-circuit current of the transconductor (the current into a held tail), by
+    which a Gm measured with the tail held reaches the pair. |P_0| is from the tail current to the IF current,
+    |G_0| and |H_0| from the gate of switch 1 and of switch 2, which take a Vt offset to the output.
+
+    source, drain, load: as for lptv.periodic(). transconductor: the transconductor's own admittance at the tail
+    at the RF (S). Its real part loads the tail at every harmonic, and its capacitance is taken to be in cp
+    already, as the AC probe at the tail reads it.
+    """
+    transconductor = complex(transconductor)
+    if not (math.isfinite(transconductor.real) and math.isfinite(transconductor.imag)) or transconductor.real < 0:
+        raise ValueError(f"the transconductor's admittance must be finite with a conductance of at least zero, "
+                         f"not {transconductor}")
+    transfers = lptv.periodic(gm1, gm2, cp, f_lo, f_if, orders, harmonics, source=source, drain=drain, load=load,
+                              shunt=transconductor.real)
+    # the tail voltage that the signal leaves at the rf draws part of the current back into the transconductor
+    delivered = abs(1 - transconductor * transfers.at("tail_impedance", -1))
+    return Switching(c=transfers.c / delivered, delivered=delivered, p0=abs(transfers.at("p", 0)),
+                     g0=abs(transfers.g0), h0=abs(transfers.at("h", 0)), transfers=transfers)
+
+
+def pair_gain(time, drain1, drain2, tail, f_if, f_rf):
+    """c of a switching pair from its currents in a transient: the difference of the currents that the two
+    sides draw from their drains at f_if, over the current that the transconductor draws from the tail at f_rf.
+    The samples must be uniform and span whole periods of both."""
+    output = tone(time, np.asarray(drain1, dtype=float) - np.asarray(drain2, dtype=float), f_if)
+    found = tone(time, tail, f_rf)
+    # a tone under 1e-9 of the current is rounding, not a signal
+    if not abs(found) > 1e-9 * np.max(np.abs(tail)):
+        raise ValueError(f"the tail current holds nothing at {f_rf:g} Hz")
+    return abs(output) / abs(found)
 
 
 # tones on exact bins

@@ -444,6 +444,118 @@ def test_zero_tail_with_cp_zero_raises():
         run(gm1, gm2)
 
 
+# switches' own conductances, drains on the if load, shunt and cp over the harmonics
+
+def test_the_defaults_are_the_held_drain_solution():
+    gm1, gm2 = uneven(400)
+    plain = lptv.periodic(gm1, gm2, 200e-15, F_LO, F_IF, 25)
+    spelled = lptv.periodic(gm1, gm2, 200e-15, F_LO, F_IF, 25, source=(gm1, gm2), drain=(0 * gm1, 0 * gm2),
+                            load=0.0, shunt=0.0)
+    for name in ("p", "g", "h", "g_eff", "tail_impedance"):
+        assert np.array_equal(getattr(plain, name), getattr(spelled, name))
+    assert plain.output_conductance == 0
+
+
+def test_source_conductance_trades_against_cp_and_leaves_the_gate_gain_on_gm():
+    # doubling the conductance at each source is halving Cp for the steering, while a gate volt still moves gm
+    gm1, gm2 = uneven(400)
+    doubled = lptv.periodic(gm1, gm2, 300e-15, F_LO, F_IF, 25, source=(2 * gm1, 2 * gm2))
+    halved = lptv.periodic(gm1, gm2, 150e-15, F_LO, F_IF, 25)
+    assert np.allclose(doubled.p, halved.p, rtol=1e-9, atol=1e-15)
+    assert np.allclose(doubled.g, halved.g, rtol=1e-9, atol=1e-15 * GM_ON)
+    assert doubled.c > lptv.periodic(gm1, gm2, 300e-15, F_LO, F_IF, 25).c
+
+
+SHUNT_S = 10e-3
+DRAIN_S = 1e-3
+LOAD_OHMS = 10e3
+
+
+def square_with_drains(samples=8192):
+    gm1, gm2 = square(samples)
+    return gm1, gm2, DRAIN_S * (gm1 > GM_ON / 2), DRAIN_S * (gm2 > GM_ON / 2)
+
+
+@pytest.mark.parametrize("load", [LOAD_OHMS, LOAD_OHMS * (1 - 1j)], ids=["resistive", "complex"])
+def test_square_pair_with_a_shunt_divides_by_its_output_conductance(load):
+    # with a shunt Gs at the tail the on switch takes G / (G + Gs) of the current, and an IF volt at its drain
+    # moves gds Gs / (G + Gs) through it, so the load sees the pair as that conductance
+    gm1, gm2, drain1, drain2 = square_with_drains()
+    share = GM_ON / (GM_ON + SHUNT_S)
+    held = lptv.periodic(gm1, gm2, 0.0, F_LO, F_IF, 25, 500, shunt=SHUNT_S)
+    loaded = lptv.periodic(gm1, gm2, 0.0, F_LO, F_IF, 25, 500, drain=(drain1, drain2), load=load, shunt=SHUNT_S)
+    output = DRAIN_S * (1 - share)
+    assert held.c == pytest.approx(2 / math.pi * share, rel=1e-6)
+    assert np.allclose(held.tail_impedance, 1 / (GM_ON + SHUNT_S), rtol=1e-9)
+    assert loaded.output_conductance == pytest.approx(output, rel=2e-3)
+    assert loaded.c == pytest.approx(held.c / abs(1 + load * output / 2), rel=2e-3)
+    assert np.allclose(loaded.p, held.p / (1 + load * loaded.output_conductance / 2), rtol=1e-9, atol=1e-15)
+
+
+def test_a_pair_on_a_current_source_tail_has_no_output_conductance():
+    # with nothing but the switches at the tail, the drain current of the on switch cannot change; the step's
+    # truncated harmonics leave about 1e-3 of gds
+    gm1, gm2, drain1, drain2 = square_with_drains()
+    result = lptv.periodic(gm1, gm2, 0.0, F_LO, F_IF, 25, 500, drain=(drain1, drain2), load=LOAD_OHMS)
+    assert abs(result.output_conductance) < 2e-3 * DRAIN_S
+    assert result.c == pytest.approx(2 / math.pi, rel=1e-2)
+
+
+def test_uneven_drains_in_both_orders_give_the_same_c():
+    gm1, gm2 = uneven(400)
+    drain1, drain2 = 0.05 * gm1, 0.02 * gm2
+    forward = lptv.periodic(gm1, gm2, 200e-15, F_LO, F_IF, 25, drain=(drain1, drain2), load=LOAD_OHMS,
+                            shunt=1e-4)
+    swapped = lptv.periodic(gm2, gm1, 200e-15, F_LO, F_IF, 25, drain=(drain2, drain1), load=LOAD_OHMS,
+                            shunt=1e-4)
+    assert swapped.c == pytest.approx(forward.c, rel=1e-9)
+    assert swapped.output_conductance == pytest.approx(forward.output_conductance, rel=1e-9)
+    assert forward.output_conductance.real > 0
+
+
+def test_steered_pair_takes_cp_and_shunt_at_each_harmonic_frequency():
+    # Cp of 300 fF below 402 MHz and 100 fF above it: P_-1 sees the RF at 403.5 MHz, P_1 the image at 401.5 MHz
+    def capacitance(frequency):
+        return CP_STEERED if frequency < 402e6 else CP_STEERED / 3
+
+    result = lptv.periodic(*steered(64), capacitance, F_LO, F_IF, 4, shunt=1e-4)
+    difference = STEERED_S * DEPTH / 2
+    rf = STEERED_S + 1e-4 + 2j * math.pi * (F_IF + F_LO) * CP_STEERED / 3
+    image = STEERED_S + 1e-4 + 2j * math.pi * (F_IF - F_LO) * CP_STEERED
+    assert result.at("p", -1) == pytest.approx(difference / rf, rel=1e-9)
+    assert result.at("p", 1) == pytest.approx(difference / image, rel=1e-9)
+    assert result.at("tail_impedance", -1) == pytest.approx(1 / rf, rel=1e-9)
+    assert result.at("tail_impedance", 1) == pytest.approx(1 / image, rel=1e-9)
+
+
+def test_cp_as_a_constant_function_is_cp():
+    gm1, gm2 = uneven(400)
+    constant = lptv.periodic(gm1, gm2, 200e-15, F_LO, F_IF, 25)
+    called = lptv.periodic(gm1, gm2, lambda frequency: 200e-15, F_LO, F_IF, 25)
+    assert np.array_equal(constant.p, called.p)
+    with pytest.raises(ValueError):
+        lptv.frozen(gm1, gm2, lambda frequency: 200e-15, F_LO, F_IF, 25)
+
+
+@pytest.mark.parametrize("changes", [
+    dict(source=(np.full(399, 1e-3), np.full(400, 1e-3))),
+    dict(source=(np.full(400, 1e-3),)),
+    dict(source=(np.full(400, -1e-3), np.full(400, 1e-3))),
+    dict(drain=(np.full(400, 1e-4), np.r_[np.nan, np.full(399, 1e-4)])),
+    dict(load=complex(math.nan, 0)),
+    dict(load="garbled"),
+    dict(shunt=-1e-6),
+    dict(cp=lambda frequency: -1e-15),
+    dict(cp=lambda frequency: math.nan),
+], ids=["source_length", "one_source", "negative_source", "nan_drain", "nan_load", "garbled_load",
+        "negative_shunt", "negative_cp_at_a_frequency", "nan_cp_at_a_frequency"])
+def test_periodic_refuses_garbled_tail_parts(changes):
+    arguments = dict(cp=100e-15)
+    arguments.update(changes)
+    with pytest.raises(ValueError):
+        lptv.periodic(np.full(400, 1e-3), np.full(400, 1e-3), arguments.pop("cp"), F_LO, F_IF, 25, **arguments)
+
+
 # tables
 
 def test_grid_lookup_is_exact_for_a_linear_function():

@@ -1,11 +1,19 @@
 """The model's equations on inputs whose answer is known by hand."""
 
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from culvert import model
+from culvert import model, spice_io
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "noise_bench"
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_bench)
 
 
 # conversion gain
@@ -40,6 +48,125 @@ def test_square_switching_gives_two_over_pi():
     assert pair.c == pytest.approx(2 / math.pi, rel=2e-3)
     # a balanced pair puts no tail current at the IF
     assert pair.p0 < 1e-3
+
+
+def test_a_conductance_on_the_transconductor_side_costs_the_pair_nothing():
+    # M3's own conductance takes Gs / (G + Gs) of its current, and the pair turns the rest into 2/pi of it
+    samples, on_s, shunt_s = 8192, 10e-3, 2.5e-3
+    on = np.arange(samples) < samples // 2
+    gm1, gm2 = np.where(on, on_s, 1e-12), np.where(on, 1e-12, on_s)
+    pair = model.switching(gm1, gm2, 0.0, 402.5e6, 1e6, orders=25, transconductor=shunt_s)
+    assert pair.delivered == pytest.approx(on_s / (on_s + shunt_s), rel=1e-6)
+    assert pair.c == pytest.approx(2 / math.pi, rel=1e-6)
+    assert pair.transfers.c == pytest.approx(2 / math.pi * on_s / (on_s + shunt_s), rel=1e-6)
+
+
+@pytest.mark.parametrize("admittance", [-1e-6 + 1e-4j, complex(math.nan, 0), "garbled"])
+def test_a_transconductor_admittance_that_is_not_passive_fails(admittance):
+    gm1, gm2 = np.full(400, 1e-3), np.full(400, 2e-3)
+    with pytest.raises(ValueError):
+        model.switching(gm1, gm2, 1e-13, 402.5e6, 1e6, transconductor=admittance)
+
+
+# the pair's c from a transient
+
+def pair_currents(c, samples=8000, common=0.0):
+    """Drain and tail currents over 2 us: the RF at 403.5 MHz in the tail, c of it at 1 MHz split between the
+    drains, with DC, LO feedthrough and a second LO harmonic on top."""
+    time = np.arange(samples) * 2e-6 / samples
+    tail = 3e-6 * np.cos(2 * np.pi * 403.5e6 * time + 0.3) + 120e-6 + 20e-6 * np.cos(2 * np.pi * 805e6 * time)
+    output = c * 3e-6 * np.cos(2 * np.pi * 1e6 * time - 1.1)
+    feedthrough = 40e-6 * np.cos(2 * np.pi * 402.5e6 * time)
+    drain1 = 60e-6 + output / 2 + common * np.cos(2 * np.pi * 1e6 * time) + feedthrough
+    drain2 = 60e-6 - output / 2 + common * np.cos(2 * np.pi * 1e6 * time) - feedthrough
+    return time, drain1, drain2, tail
+
+
+def test_the_pair_gain_is_the_if_difference_over_the_rf_tail_current():
+    time, drain1, drain2, tail = pair_currents(0.6)
+    assert model.pair_gain(time, drain1, drain2, tail, 1e6, 403.5e6) == pytest.approx(0.6, rel=1e-6)
+    # the drains in the other order give the same c, and an IF current common to both gives none
+    assert model.pair_gain(time, drain2, drain1, tail, 1e6, 403.5e6) == pytest.approx(0.6, rel=1e-6)
+    time, drain1, drain2, tail = pair_currents(0.3, common=5e-6)
+    assert model.pair_gain(time, drain1, drain2, tail, 1e6, 403.5e6) == pytest.approx(0.3, rel=1e-6)
+
+
+def test_a_pair_gain_without_rf_or_with_garbled_currents_fails():
+    time, drain1, drain2, tail = pair_currents(0.6)
+    with pytest.raises(ValueError):
+        model.pair_gain(time, drain1, drain2, np.full_like(time, 120e-6), 1e6, 403.5e6)
+    garbled = drain1.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        model.pair_gain(time, garbled, drain2, tail, 1e6, 403.5e6)
+    with pytest.raises(ValueError):
+        model.pair_gain(time, drain1, drain2, tail, 1e6, 403.7e6)
+
+
+# probes in the netlist
+
+def bench_cells(folder, names):
+    netlist = folder / "netlist.spice"
+    netlist.write_text("\n".join((CASES / name).read_text() for name in names))
+    cells = model_bench.noise_bench.read_cells(netlist)
+    switches = model_bench.noise_bench.Switches(cells)
+    return netlist, cells, switches, model_bench.Transconductor(cells, switches)
+
+
+def probed(folder, names):
+    netlist, cells, switches, transconductor = bench_cells(folder, names)
+    instances = model_bench.noise_bench.bench_instances(cells)
+    found = [model_bench.probe(instances, cells, transconductor.fingers, switches.tail, "vprobe_tail")]
+    for index, side in enumerate(switches.sides):
+        found.append(model_bench.probe(instances, cells, side, switches.drain[index], f"vprobe_drain{index + 1}"))
+    text = model_bench.insert_probes(netlist.read_text(), found)
+    path = folder / "probed.spice"
+    path.write_text(text)
+    return found, spice_io.read_subckts([path])
+
+
+def cards(cell):
+    return {card.split()[0]: card.split() for card in cell.cards}
+
+
+def test_probes_in_a_flat_core_carry_m3_and_each_side(tmp_path):
+    found, cells = probed(tmp_path, ["extracted_core.spice", "standin_bias_mux.spice"])
+    assert [item.vector for item in found] == ["i(v.xdut.xcore.vprobe_tail)", "i(v.xdut.xcore.vprobe_drain1)",
+                                               "i(v.xdut.xcore.vprobe_drain2)"]
+    core = cards(cells["culvert_core"])
+    assert core["vprobe_tail"][1:3] == ["x", "x_probe"]
+    assert core["vprobe_drain1"][1:3] == ["if_p", "if_p_probe"]
+    assert core["vprobe_drain2"][1:3] == ["if_n", "if_n_probe"]
+    # m3 moves to the probe, the switches keep the tail, and each side's drains move whichever way it is listed
+    assert core["x3"][1:5] == ["x_probe", "xgm_g", "xgm_s", "vss"]
+    assert core["x10"][1:5] == ["if_p_probe", "xsw_gp", "x", "vss"]
+    assert core["x11"][1:5] == ["x", "xsw_gp", "if_p_probe", "vss"]
+    assert core["x12"][1:5] == ["x", "xsw_gn", "if_n_probe", "vss"]
+    # the dummy and the wiring stay where they were
+    assert core["x0"][1:5] == ["vss", "vss", "vss", "vss"]
+    assert core["c0"][1:3] == ["x", "vss"]
+
+
+def test_probes_in_a_hierarchical_core_sit_in_the_cells_of_the_fingers(tmp_path):
+    found, cells = probed(tmp_path, ["schematic_core.spice", "standin_bias_mux.spice"])
+    assert [item.vector for item in found] == ["i(v.xdut.xcore.xgm.vprobe_tail)",
+                                               "i(v.xdut.xcore.xsw.vprobe_drain1)",
+                                               "i(v.xdut.xcore.xsw.vprobe_drain2)"]
+    transconductor, switches = cards(cells["culvert_transconductor"]), cards(cells["culvert_switches"])
+    assert transconductor["xm3"][1:5] == ["x_probe", "g", "s", "vss"]
+    assert transconductor["cwx"][1:3] == ["x", "vss"]
+    assert switches["xm1"][1:4] == ["if_p_probe", "gp", "x"]
+    assert switches["xm4"][1:4] == ["if_n_probe", "gn", "x"]
+
+
+def test_a_probe_whose_finger_is_missing_from_the_netlist_fails(tmp_path):
+    netlist, cells, switches, transconductor = bench_cells(tmp_path, ["extracted_core.spice",
+                                                                      "standin_bias_mux.spice"])
+    instances = model_bench.noise_bench.bench_instances(cells)
+    found = [model_bench.probe(instances, cells, transconductor.fingers, switches.tail, "vprobe_tail")]
+    text = netlist.read_text().replace("X3 x xgm_g", "X33 x xgm_g")
+    with pytest.raises(model_bench.BenchError, match="x3"):
+        model_bench.insert_probes(text, found)
 
 
 # tones on exact bins

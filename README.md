@@ -157,6 +157,16 @@ The earlier runs on the schematic are in `doc/runs/2026-12-24-crossings.md` and 
 The offset bench at ss_cold with 30 fixed-seed samples gave a mean and 3 sigma range of -12.7 to 14.7 mV, and an earlier schematic run at ff_hot with 300 samples gave -15.6 to 14.7 mV.
 Every crossing meets every row that its benches judge, so no crossing was added as a row.
 
+## What the checks leave out
+
+- LVS drops shorted dummies and compares device totals, so a missing dummy or a wrong finger order still matches, and DRC cannot see finger order either. The `finger_order` bench of `signoff/core.toml` stands in: it reads the built GDS and holds the switching pair's and the loads' fingers out of order, dummies missing and dummies on their own diffusion at zero.
+- The extraction is capacitance only, so no wire resistance or inductance is simulated. Magic also writes the whole diffusion of x on the source of one shorted dummy of the switching pair while the other devices keep their share, which counts about 25 fF of junction at the tail twice (design note on the pair's dummies); the figures err on the pessimistic side by that amount.
+- The noise figure is an estimate from `.noise` and the periodic time-varying method, since ngspice has no periodic noise analysis.
+- culvert_bias and culvert_test_mux are simulated from their schematics with estimated wire loads, because they are not drawn yet, so signoff marks every row of `signoff/culvert.toml` "met on the schematic".
+- Antenna and density rules are not run on the core.
+- The two-tone IIP3 transient and the tester limits over the skewed process corners run outside CI (`make two-tone`, `make tester-limits`); CI checks the tester limits at the three sign-off corners only.
+- The kind of configuration that holds the mixer's rows does not check that a bench applies its corner, that its blocks are transistors or that a command's figure comes from a simulation; each bench prints the bias reference current and gives no figure when it is more than 30 % from nominal, and the command benches name the corner's header and netlist that they simulate.
+
 ## Status
 
 Every part of the specification is built: the five leaf cells, culvert_core with its layout, culvert_mixer, culvert_top with the sequencer through the OpenROAD flow, the benches for every transistor row, the noise estimate, the Python model with its bench, the datasheet, and four planted faults (two in culvert_bias, one in the layout script and one in the RTL).
