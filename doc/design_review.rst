@@ -136,3 +136,58 @@ Figures in the last column name the run that made them; "not built yet" means th
      - medium
      - ``layout/culvert_core.tcl`` writes the whole hierarchy as GDS into ``build/layout/``; the script stops on a MIM side over 30 um; Cin is drawn as two 21.9 um halves (design note on the MIM side limit).
      - ``signoff/core.toml`` drc and lvs on the written GDS: zero errors in Magic's full rules and the KLayout deck, 19 devices and 10 ports matched.
+
+Review of the finished specification
+------------------------------------
+
+A third review read the signed-off design, its benches, its records and CI, and gave the findings M1 to M7.
+The last column names the test or run that covers each; run S is ``make signoff`` on commit bed986e (``doc/runs/2026-12-25-signoff-2.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model's c read 0.24 to 0.47 dB above the c that the switching pair shows on transistors, and the two were never compared, so the model's gain sat 0.40 dB from the transistors at ff_hot.
+     - medium
+     - The model bench probes M3's and each switch side's drain currents in its whole-circuit transient and prints the pair's c beside the model's. The tail solution now carries gmb and gds in each switch's source conductance, the drains on the IF load through the pair's output conductance (the largest term, -0.31 dB), M3's conductance at x and the share of its current drawn back by the tail voltage, and Cp read at each harmonic's frequency (design note on the model's c).
+     - Rows model_c_agreement (within 0.15 dB) and model_gain_agreement_tight (within 0.3 dB) of ``signoff/culvert.toml``, beside the locked 0.5 dB row; run S: c -0.067, -0.089 and -0.015 dB and gain -0.100, -0.129 and -0.014 dB at tt, ss_cold and ff_hot. ``tests/test_lptv.py`` and ``tests/test_model.py`` hold hand cases for each new term and the probe placement.
+   * - M2
+     - The two-tone record gave its tones as 403.25 and 403.75 MHz while its deck used 403.5 and 403.75 MHz.
+     - low
+     - The record states the deck's tones (1.0 and 1.25 MHz at the IF, products at 0.75 and 1.5 MHz).
+     - ``doc/runs/2026-12-25-two-tone.md``.
+   * - M3
+     - The noise bench's check that Rlo makes noise grouped Rlo with the 50 ohm LO source resistors, so a silent Rlo passed, and vlocm's bias noise was not counted.
+     - low
+     - ``.noise`` runs across the two switch gates and takes half for one gate's share, so vlocm's bias counts by the part that differs between the gates; each core resistor touching a switch gate must show noise across the gates (design note on vlocm's bias noise). Counted at one gate only, the bias noise had read 26.82 dB.
+     - ``tests/test_noise_bench.py``: a case netlist with a silent Rlo fails, and the bias block is found as the one that drives vlocm. ``noise`` bench at the three corners in run S: 13.16, 13.82 and 13.52 dB.
+   * - M4
+     - The switching pair's dummies sat on their own diffusion islands, so its end fingers saw a diffusion edge that the inner fingers did not.
+     - medium
+     - One nf = 12 row, D D A A B B B B A A D D, at the 0.49 um gate pitch, with the dummies tied to x (design note on the pair's dummies). Cp at tt rose from 122.9 to 167.9 fF, about 25 fF of which is the extraction counting x's diffusion twice.
+     - ``signoff/core.toml`` drc and lvs (19 devices and 10 ports); run S on the new extraction: gain 13.53, 13.35 and 13.50 dB, noise estimate as in M3, offset mean and 3 sigma -15.2 to 15.9 mV at tt.
+   * - M5
+     - DRC and LVS cannot see a dropped dummy or a wrong finger order, because LVS drops shorted dummies and compares totals.
+     - medium
+     - ``culvert/finger_order.py`` reads the built GDS of each matched row (the switching pair and the loads) and counts fingers out of the planned order, dummies missing and dummies off the row's diffusion or pitch. The README's list of what the checks leave out says that LVS drops shorted dummies and that this measurement stands in.
+     - ``finger_order`` bench with six rows at zero in ``signoff/core.toml``; ``tests/test_finger_order.py`` (a right row, an A B A B order, a missing dummy, a missing and a garbled GDS); fault ``switch_left_dummies_dropped`` caught by switch_dummies_missing in run S.
+   * - M6
+     - CI kept a caller's HOME, and the tests' deck runner read the ngspice start-up file from it.
+     - medium
+     - ``.ci/run`` makes a fresh HOME with mktemp on every run and unsets the XDG folders; the deck runner and the noise bench write their own start-up file into the run folder and run ngspice with HOME there.
+     - ``tests/test_caller_home.py`` runs the decks with a caller HOME whose start-up file would stop ngspice; ``.ci/run`` on a clean clone.
+   * - M7
+     - The tester's limits rested on the IF offset's sigma while the routed nodes spread with the bias current, so about one good part in five failed at one corner, and the procedure gave no supply, temperature, current limit, input levels or read window.
+     - high
+     - The ``dc_nodes`` bench runs each routed node's DC value, the supply current with the LO idle and running, and if_p minus if_n over 30 fixed-seed samples; the limits are the mean plus and minus 4 sigma at each corner joined over the corners, each checked inside the design window. The IF difference is read with the LO running, because with it idle its sigma is 26 to 28 mV (design note on the IF difference). The procedure gives 1.80 V and 27 C, the logic input levels, test_clk at most 1.0 MHz and a read window from 25 us, 25 % over the 20 us settling limit.
+     - Seven tester rows of ``signoff/culvert.toml`` at tt, ss_cold and ff_hot in run S; ``make tester-limits`` on commit bed986e over thirteen corners writes the datasheet's pass limits and fails when one leaves its window; ``make test`` checks them at the three sign-off corners; ``tests/test_tester_limits.py``.
+
+The supply power at ff_hot was 0.508 mW, over the half milliwatt of the headline.
+The vgm and vlocm replica branches of culvert_bias now run at half their current with their replica devices scaled to keep the same voltages, which brought ff_hot to 0.4705 mW (0.446 to 0.490 mW over 30 mismatch samples) with its gain at 13.59 dB on the layout of that time (design note on the supply power at ff_hot).
+Rows supply_power_every_corner (at most 0.5 mW) and conversion_gain_target (at least 13 dB) of ``signoff/culvert.toml`` hold both at every corner; run S: 0.315, 0.228 and 0.471 mW, 13.53, 13.35 and 13.50 dB.

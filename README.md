@@ -69,7 +69,8 @@ The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with i
 | command | what it does |
 |---|---|
 | `make conversion` | installs the Python packages, builds the netlists and runs the conversion bench at tt, printing gain, power and the bias reference current |
-| `make test` | the same set-up, the layout and the flow, then the Python tests, `signoff run` whole on `signoff/culvert.toml` and on `signoff/core.toml`, and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make test` | the same set-up, the layout and the flow, then the Python tests, `signoff run` whole on `signoff/culvert.toml` and on `signoff/core.toml`, the tester limits at the three sign-off corners against the design windows, and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make tester-limits` | the dc_nodes bench with 30 mismatch samples at the sign-off corners and ten process and passive corners at the test supply, written into the datasheet's pass limits, outside CI (about 5 min) |
 | `make two-tone` | the two-tone transient of the whole mixer at ss_cold and ff_hot, outside CI (about 18 min a corner) |
 | `make crossings` | the shortest benches at the crossings of the specification's ranges, outside CI |
 
@@ -84,41 +85,45 @@ While rows or parts are open its last line is SIGNOFF OPEN, and `signoff/pending
 
 culvert_core is simulated from its Magic extraction (capacitance only) in every bench, and culvert_bias, culvert_test_mux and the sequencer's cells from their netlists, because they are not drawn.
 The sign-off tool marks such rows "met on the schematic", since part of the circuit has no layout.
-The figures below come from one run, `make signoff` in a clean clone of commit 389af68 on 2026-12-25, recorded in `doc/runs/2026-12-25-signoff.md`; both configurations ended SIGNOFF PASS.
+The figures below come from one run, `make signoff` in a clean clone of commit bed986e on 2026-12-25, recorded in `doc/runs/2026-12-25-signoff-2.md`; both configurations ended SIGNOFF PASS.
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
 The datasheet, `doc/datasheet.md`, gives the same figures as min, typ and max with the crossings, the tester procedure and the plots.
 
 | figure | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| conversion gain, RF pad to differential IF (dB) | at least 10 | 13.56 | 13.39 | 13.54 | extracted core, transient (`conversion`) |
-| conversion gain over 30 mismatch samples, lowest (dB) | at least 10 (the project's own row) | not a row | 13.05 | not a row | extracted core, transient (`conversion`) |
-| SSB noise figure, estimate (dB) | at most 24; stretch 18 at tt | 13.04 | 13.62 | 13.43 | extracted core, `.noise` and the LPTV estimate (`noise`) |
-| supply power, LO running, test mode off (mW) | at most 0.9; stretch 0.6 and 0.5 | 0.334 | not a row | not a row | extracted core, transient (`conversion`) |
-| differential IF offset, mean and 3 sigma of 30 samples (mV) | within 40 | -14.3 to 16.1 | not a row | not a row | extracted core, mismatch (`offset`) |
-| test pin error, worst of every node and case (mV) | within 3 | -0.031 | -0.097 | -0.021 | extracted core, transient (`test_mux`) |
+| conversion gain, RF pad to differential IF (dB) | at least 10; 13 at every corner (the project's own row) | 13.53 | 13.35 | 13.50 | extracted core, transient (`conversion`) |
+| conversion gain over 30 mismatch samples, lowest (dB) | at least 10 (the project's own row) | not a row | 13.00 | not a row | extracted core, transient (`conversion`) |
+| SSB noise figure, estimate (dB) | at most 24; stretch 18 at tt | 13.16 | 13.82 | 13.52 | extracted core, `.noise` and the LPTV estimate (`noise`) |
+| supply power, LO running, test mode off (mW) | at most 0.9 at tt; stretch 0.6 and 0.5 at tt; 0.5 at every corner (the project's own row) | 0.315 | 0.228 | 0.471 | extracted core, transient (`conversion`) |
+| differential IF offset, mean and 3 sigma of 30 samples (mV) | within 40 | -15.2 to 15.9 | not a row | not a row | extracted core, mismatch (`offset`) |
+| test pin error, worst of every node and case (mV) | within 3 | -0.030 | -0.091 | -0.022 | extracted core, transient (`test_mux`) |
 | test pin settling, worst (us) | at most 20 | 11.0 | 13.0 | 9.7 | extracted core, transient (`test_mux`) |
-| gain change with the mux present but off (dB) | within 0.2 | not a row | not a row | -0.005 | extracted core, transient (`mux_loading`) |
-| bias start-up, worst of the 1 us and 100 us ramps (us) | at most 10 | 1.77 | 3.94 | 0.30 | extracted core, transient (`startup`) |
-| core alone with the bias block, conversion gain (dB) | at least 12 (the project's own row) | 13.57 | 13.41 | 13.55 | extracted core, transient (`core_gain`, `signoff/core.toml`) |
-| input IIP3 (dBm) | at least -18 at ss_cold and ff_hot | -13.67 (not a row) | -15.38 | -10.67 | the model (`model`) |
-| input IIP3, two-tone transient (dBm) | none, a record | not run | -13.30 | -9.39 | extracted core, `make two-tone`, `doc/runs/2026-12-25-two-tone.md` |
-| model gain minus transistor gain (dB) | within 0.5 | +0.230 | +0.127 | +0.398 | the model against the `conversion` transient (`model`) |
-| model gain, c Gm Zload kin (dB) | none | 13.79 | 13.52 | 13.94 | the model (`model`) |
-| model offset, 3 sigma (mV) | none | 15.16 | 13.88 | 18.26 | the model (`model`) |
+| gain change with the mux present but off (dB) | within 0.2 | not a row | not a row | -0.008 | extracted core, transient (`mux_loading`) |
+| bias start-up, worst of the 1 us and 100 us ramps (us) | at most 10 | 1.76 | 3.92 | 0.20 | extracted core, transient (`startup`) |
+| core alone with the bias block, conversion gain (dB) | at least 12 (the project's own row) | 13.54 | 13.37 | 13.51 | extracted core, transient (`core_gain`, `signoff/core.toml`) |
+| fingers out of order, dummies missing, dummies apart, switching pair and loads | 0 each (the project's own rows) | 0 | | | built GDS (`finger_order`, `signoff/core.toml`) |
+| input IIP3 (dBm) | at least -18 at ss_cold and ff_hot | -15.17 (not a row) | -16.03 | -11.98 | the model (`model`) |
+| input IIP3, two-tone transient (dBm) | none, a record | not run | -13.30 | -9.39 | extracted core on commit 389af68, `make two-tone`, `doc/runs/2026-12-25-two-tone.md` |
+| model gain minus transistor gain (dB) | within 0.5; within 0.3 (the project's own row) | -0.100 | -0.129 | -0.014 | the model against its own transient of the whole circuit (`model`) |
+| model's c of the switching pair minus the pair's c on transistors (dB) | within 0.15 (the project's own row) | -0.067 | -0.089 | -0.015 | the model against the currents probed in the same transient (`model`) |
+| model gain, c Gm d Zload kin (dB) | none | 13.38 | 13.17 | 13.38 | the model (`model`) |
+| model offset, 3 sigma (mV) | none | 15.81 | 15.19 | 18.12 | the model (`model`) |
+| routed nodes, supply current and IF difference over 30 mismatch samples | the design windows of the tester procedure (the project's own rows) | met | met | met | extracted core, transient (`dc_nodes`), limits in the datasheet |
 | test pin minus the node the sequencer selected, x and if_p (mV) | within 3 (the project's own row) | 0.0025 | 0.0084 | 0.0006 | extracted core and the sequencer's gate netlist, transient (`test_mode`) |
 | selects on together while the sequencer steps | at most 1 (the project's own row) | 1 | 1 | 1 | same (`test_mode`) |
 | sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | RTL in Icarus (`sequencer`), no corner |
-| sequencer setup slack; hold slack (ns), 5 % derate | at least 0 | | 297.83; 0.82 (flow's slow corner) | 299.04; 0.12 (flow's fast corner) | routed gate netlist, OpenROAD flow (`sequencer_flow`), no violation after routing |
+| sequencer setup slack; hold slack (ns), 5 % derate, worst of the flow's slow and fast corners | at least 0 | 297.83; 0.12 | | | routed gate netlist, OpenROAD flow (`sequencer_flow`), no violation after routing |
 
-At ss_cold and ff_hot the power reads 0.237 and 0.508 mW in the same run; the power rows are set at tt only.
 The flow's slow and fast corners are its own Liberty corners (ss 100 C 1.60 V and ff -40 C 1.95 V), not the mixer's.
-The faults `startup_injection_removed`, `gm_replica_full_size` and `sequencer_selects_ungated` were caught by the rows bias_startup, conversion_gain and sequencer_bench, and `switch_drain_on_wrong_if` by LVS.
-The second circuit fault moves the model too: with it, Gm falls from 1.148 to 0.573 mS and the model's gain from 13.79 to 6.93 dB against 6.89 dB on transistors (`doc/runs/2026-12-25-fault-gm-replica.md`).
+The faults `startup_injection_removed`, `gm_replica_full_size` and `sequencer_selects_ungated` were caught by the rows bias_startup, conversion_gain and sequencer_bench, `switch_drain_on_wrong_if` by LVS, and `switch_left_dummies_dropped` by switch_dummies_missing.
+The second circuit fault moves the model too: in the run on commit 389af68, Gm fell from 1.148 to 0.573 mS and the model's gain from 13.79 to 6.93 dB against 6.89 dB on transistors (`doc/runs/2026-12-25-fault-gm-replica.md`).
+The model's IIP3 fell by 0.65 dB at ss_cold and 1.31 dB at ff_hot against the run on commit 389af68, with the pair's part of it; the two-tone transient was not rerun on this commit.
 
 The noise figure is an estimate from `.noise` at the quiescent point and the linear periodic time-varying method of "Periodic Time-Varying Noise in Current-Commutating CMOS Mixers" (Guo and Wen, 2011), Section 2, because ngspice has no periodic noise analysis.
 The tail node is solved over the LO period with its capacitance (`culvert/lptv.py`), where the paper's transfer functions freeze it in time and so drop the current Cp dv/dt at the LO harmonics.
 With the solved tail the estimate rose by 0.47, 0.65 and 0.33 dB at tt, ss_cold and ff_hot against the frozen form in the run on commit d5934bd (12.57, 12.97 and 13.10 dB), because c fell (0.641 to 0.613 at tt, 0.39 dB less signal) and beta_eff (0.042 to 0.058 at tt) and the switches' flicker and LO port shares rose (design note on the noise estimate with the tail node solved over the LO period).
-At tt the estimate now reads c = 0.613, alpha = 0.804 and Cp = 122 fF, and the transconductor gives 67 % of the output noise.
+The gate noise is taken across the two switch gates and halved for one gate's share, so the noise of vlocm's bias, common to both gates, counts only by the part that differs between them (design note on vlocm's bias noise).
+At tt on the current layout the estimate reads c = 0.597, alpha = 0.748 and Cp = 168 fF, and the transconductor gives 64 % of the output noise (`doc/runs/2026-12-25-signoff-2.md`).
 
 ![noise by term](doc/plots/noise_by_term.png)
 
@@ -127,35 +132,38 @@ At tt the estimate now reads c = 0.613, alpha = 0.804 and Cp = 122 fF, and the t
 ![culvert_core layout](doc/plots/culvert_core_layout.png)
 
 culvert_core measures 112.1 by 73.2 um (8202 um2), drawn by `layout/culvert_core.tcl` from the kit's Magic device generators.
-The switching pair is one row of eight fingers (M1A, M2A, M2B, M1B, two fingers each) with a dummy pair at each end and a substrate ring.
+The switching pair is one row of twelve gates in one diffusion at a 0.49 um pitch, D D A A B B B B A A D D, where A is M1 and B is M2 (M1A, M2A, M2B, M1B, two fingers each) and each pair of dummies continues the row at both ends, with a substrate ring.
+The dummies' gates and strips are tied to x, because the row's end strips are sources on x and a dummy gate on vss would be a real device that LVS keeps.
+With the dummies in the row Cp at tt rose from 122.9 to 167.9 fF and the gain fell by 0.18 dB, of which about 25 fF is Magic writing the whole diffusion of x on one dummy's source (design note on the pair's dummies).
 The loads lie side by side between two dummies, M3 sits beside the pair so that the tail node x is one short metal2 bus, and Rs and Rg follow it in the device band.
 The MIM capacitors lie in two rows above, with Cin split into two halves of 21.9 um because the kit's generator clamps a side over 30 um.
 A metal3 shield on vss separates the gate of M3 from the gn plate, whose coupling gave 3.5 mV of IF offset (design note on LO coupling into the transconductor gate).
 `signoff/core.toml` holds the core to zero DRC errors in Magic's full rules and the KLayout deck and to an LVS match; antenna and density rules are not run by it.
+Its `finger_order` bench (`culvert/finger_order.py`) reads the built GDS and counts, for the switching pair and the loads, fingers out of the planned order, dummies missing and dummies off the row's diffusion or pitch, each held at zero by a row of the project's own; the layout fault `switch_left_dummies_dropped` removes one end's dummies and is caught by switch_dummies_missing.
 The picture is drawn by `doc/plots/plot_layout.py` from the built GDS.
 
 ![conversion gain by corner](doc/plots/gain_by_corner.png)
 ![IF output at tt](doc/plots/if_output_tt.png)
 
-The two plots above are drawn by `doc/plots/plot_results.py` from the run on commit 389af68, with the core from its extraction, and the noise plot by `doc/plots/plot_datasheet.py` from the same run.
+The two plots above are drawn by `doc/plots/plot_results.py` from the run on commit bed986e, with the core from its extraction, and the noise plot by `doc/plots/plot_datasheet.py` from the same run.
 
 ## Crossings
 
 The mixer's shortest benches were run once at crossings of the specification's ranges that the locked corners do not reach.
-The runs on the extracted core are recorded in `doc/runs/2026-12-24-crossings-3.md` (`make crossings`, commit 8fcb68f), and are not part of CI.
-The earlier runs on the schematic are in `doc/runs/2026-12-24-crossings.md` and `doc/runs/2026-12-24-crossings-2.md`.
+The runs on the extracted core after the power change and the pair's dummies are recorded in `doc/runs/2026-12-25-crossings.md` (`make crossings`, commit bed986e), and are not part of CI.
+The earlier runs are in `doc/runs/2026-12-24-crossings.md`, `doc/runs/2026-12-24-crossings-2.md` (schematic) and `doc/runs/2026-12-24-crossings-3.md` (commit 8fcb68f).
 
-| crossing | conversion gain (dB) | if_p, LO idle (V) | x, LO idle (V) | start-up, worst (us) | test pin error, worst (mV) | test pin settling, worst (us) |
-|---|---|---|---|---|---|---|
-| ss, 1.62 V, 85 C, low resistors and capacitors | 13.36 | 1.038 | 0.361 | 3.68 | -0.278 | 11.0 |
-| ff, 1.62 V, 85 C, low resistors and capacitors | 13.37 | 1.037 | 0.364 | 2.90 | -0.105 | 10.3 |
-| ss, 1.62 V, 0 C, low resistors and capacitors | 13.29 | 1.172 | 0.288 | 5.08 | -0.156 | 10.3 |
-| ff, 1.98 V, 85 C, high resistors and capacitors | 13.72 | 1.392 | 0.377 | 0.32 | 0.015 | 12.5 |
-| tt, 1.8 V, 0 C | 13.52 | 1.348 | 0.296 | not run | not run | not run |
-| tt, 1.8 V, 85 C | 13.60 | 1.216 | 0.368 | not run | not run | not run |
+| crossing | conversion gain (dB) | power (mW) | if_p, LO idle (V) | x, LO idle (V) | start-up, worst (us) | test pin error, worst (mV) | test pin settling, worst (us) |
+|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 85 C, low resistors and capacitors | 13.34 | 0.380 | 1.017 | 0.366 | 3.67 | -0.278 | 11.0 |
+| ff, 1.62 V, 85 C, low resistors and capacitors | 13.32 | 0.368 | 1.029 | 0.370 | 2.89 | -0.106 | 10.3 |
+| ss, 1.62 V, 0 C, low resistors and capacitors | 13.35 | 0.314 | 1.142 | 0.294 | 5.06 | -0.161 | 10.4 |
+| ff, 1.98 V, 85 C, high resistors and capacitors | 13.58 | 0.341 | 1.385 | 0.383 | 0.22 | 0.015 | 12.5 |
+| tt, 1.8 V, 0 C | 13.52 | 0.296 | 1.324 | 0.301 | not run | not run | not run |
+| tt, 1.8 V, 85 C | 13.52 | 0.356 | 1.201 | 0.373 | not run | not run | not run |
 
-The offset bench at ss_cold with 30 fixed-seed samples gave a mean and 3 sigma range of -12.7 to 14.7 mV, and an earlier schematic run at ff_hot with 300 samples gave -15.6 to 14.7 mV.
-Every crossing meets every row that its benches judge, so no crossing was added as a row.
+The offset bench at ss_cold with 30 fixed-seed samples gave a mean and 3 sigma range of -14.1 to 15.3 mV, and an earlier schematic run at ff_hot with 300 samples gave -15.6 to 14.7 mV.
+Every crossing meets every row that its benches judge, the project's 13 dB and 0.5 mW rows included, so no crossing was added as a row.
 
 ## What the checks leave out
 
@@ -169,6 +177,8 @@ Every crossing meets every row that its benches judge, so no crossing was added 
 
 ## Status
 
-Every part of the specification is built: the five leaf cells, culvert_core with its layout, culvert_mixer, culvert_top with the sequencer through the OpenROAD flow, the benches for every transistor row, the noise estimate, the Python model with its bench, the datasheet, and four planted faults (two in culvert_bias, one in the layout script and one in the RTL).
-In the run on commit 389af68 every row was met and both configurations ended SIGNOFF PASS, with `signoff/pending` holding only the datasheet, which has no check; the list is empty now that the datasheet is written.
+Every part of the specification is built: the five leaf cells, culvert_core with its layout, culvert_mixer, culvert_top with the sequencer through the OpenROAD flow, the benches for every transistor row, the noise estimate, the Python model with its bench, the datasheet, and five planted faults (two in culvert_bias, two in the layout script and one in the RTL).
+The repairs of the third design review (M1 to M7) are in, and the supply power is under 0.5 mW at every corner (0.471 mW at ff_hot).
+In the run on commit bed986e every row was met, both configurations ended SIGNOFF PASS, and `signoff/pending` was empty.
+culvert_bias and culvert_test_mux are not drawn yet, so no row of `signoff/culvert.toml` is met on an extracted layout of the whole mixer.
 The design review's findings and the test or run that covers each are in `doc/design_review.rst`, and each design failure met is described in `doc/notes/`.

@@ -4,7 +4,7 @@ culvert-mixer is the receive down-converter of a 402 to 405 MHz implant radio on
 A degenerated NMOS common-source transconductor (M3) turns the RF pad voltage into a current, an nfet_01v8_lvt pair (M1, M2) commutates it at the 402.5 MHz LO, and res_high_po loads give a differential 1 MHz IF.
 A constant-gm beta multiplier sets the transconductance against a res_high_po resistor, so the conversion gain follows a ratio of res_high_po resistors over process and temperature.
 For production test a small sequencer steps a transmission-gate mux that puts four DC nodes, one at a time, onto one analog test pin.
-The circuit draws 0.33 mW at 1.8 V with the LO running and gives 13.6 dB of conversion gain at typical.
+The circuit draws 0.32 mW at 1.8 V with the LO running and gives 13.5 dB of conversion gain at typical, and stays under 0.5 mW and over 13 dB at every corner.
 
 ## Block diagram
 
@@ -58,7 +58,7 @@ culvert_mixer adds the bias block and the test mux, and culvert_top adds the seq
 | LO drive | 402.5 MHz sine, 300 mV peak open-circuit on each side from 50 ohm |
 | IF load | 0.5 pF from each output to vss and 200 kohm across, the IF amplifier input |
 | test pin load | 100 pF |
-| test_clk | 1 MHz nominal, at most 1.6 MHz |
+| test_clk | 1 MHz nominal, at most 1.0 MHz (tester procedure) |
 
 ## Electrical characteristics
 
@@ -67,32 +67,33 @@ Min and max are taken over the three sign-off corners, tt, ss_cold (ss, 1.62 V, 
 The source column says whether a figure comes from the extracted core (with culvert_bias, culvert_test_mux and the sequencer's cells from their netlists), from the model, or from a run outside the sign-off.
 Each figure names its run:
 
-- S: `make signoff` on commit 389af68, recorded in `doc/runs/2026-12-25-signoff.md`
-- X: `make crossings` on commit 8fcb68f, recorded in `doc/runs/2026-12-24-crossings-3.md`
-- T: `make two-tone` on commit 389af68, recorded in `doc/runs/2026-12-25-two-tone.md`
+- S: `make signoff` on commit bed986e, recorded in `doc/runs/2026-12-25-signoff-2.md`
+- X: `make crossings` on commit bed986e, recorded in `doc/runs/2026-12-25-crossings.md`
+- T: `make two-tone` on commit 389af68, recorded in `doc/runs/2026-12-25-two-tone.md`, before the pair's dummies moved into its diffusion and the bias's replica branches were halved
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
-| conversion gain, RF pad voltage to differential IF | 1 mV at 403.5 MHz from the source | 13.39 | 13.56 | 13.56 | dB | at least 10 | extracted, transient, S |
-| conversion gain at the crossings | as above | 13.29 | | 13.72 | dB | at least 10 | extracted, transient, X |
-| conversion gain, 30 mismatch samples | ss_cold | 13.05 | | 13.64 | dB | at least 10 | extracted, transient, S |
-| SSB noise figure, estimate | 50 ohm source through the match, 1 MHz IF | | 13.04 | 13.62 | dB | at most 24 | extracted, .noise and LPTV estimate, S |
-| supply power | LO running, test mode off | 0.237 | 0.334 | 0.508 | mW | at most 0.9 at typical | extracted, transient, S |
-| input IIP3, model | available power of the 50 ohm source | -15.38 | -13.67 | -10.67 | dBm | at least -18 at ss_cold and ff_hot | model, S |
+| conversion gain, RF pad voltage to differential IF | 1 mV at 403.5 MHz from the source | 13.35 | 13.53 | 13.53 | dB | at least 10 | extracted, transient, S |
+| conversion gain at the crossings | as above | 13.32 | | 13.58 | dB | at least 10 | extracted, transient, X |
+| conversion gain, 30 mismatch samples | ss_cold | 13.00 | | 13.77 | dB | at least 10 | extracted, transient, S |
+| SSB noise figure, estimate | 50 ohm source through the match, 1 MHz IF | | 13.16 | 13.82 | dB | at most 24 | extracted, .noise and LPTV estimate, S |
+| supply power | LO running, test mode off | 0.228 | 0.315 | 0.471 | mW | at most 0.9 at typical | extracted, transient, S |
+| input IIP3, model | available power of the 50 ohm source | -16.03 | -15.17 | -11.98 | dBm | at least -18 at ss_cold and ff_hot | model, S |
 | input IIP3, two-tone transient | ss_cold and ff_hot | -13.30 | | -9.39 | dBm | | extracted, transient, T |
-| differential IF offset, mean and 3 sigma | LO running, 30 mismatch samples at tt | -14.29 | 0.90 | 16.09 | mV | within 40 | extracted, transient, S |
-| differential IF offset, 3 sigma, model | | 13.88 | 15.16 | 18.26 | mV | | model, S |
-| test pin minus routed node | RF and LO idle, 100 pF, every node, from either rail | -0.097 | | 0.013 | mV | within 3 | extracted, transient, S |
+| differential IF offset, mean and 3 sigma | LO running, 30 mismatch samples at tt | -15.18 | 0.38 | 15.95 | mV | within 40 | extracted, transient, S |
+| differential IF offset, 3 sigma, model | | 15.19 | 15.81 | 18.12 | mV | | model, S |
+| test pin minus routed node | RF and LO idle, 100 pF, every node, from either rail | -0.091 | | 0.014 | mV | within 3 | extracted, transient, S |
 | test pin minus routed node at the crossings | as above | -0.278 | | 0.015 | mV | within 3 | extracted, transient, X |
-| test pin settling to within 3 mV | from either rail | 1.44 | | 13.02 | us | at most 20 | extracted, transient, S |
-| test pin minus selected node, sequencer driving | 1.6 MHz test_clk, 19.8 us after selection | -0.000006 | | 0.0084 | mV | within 3 | extracted, transient, S |
-| gain change with the mux present but off | ff_hot | | -0.005 | | dB | within 0.2 | extracted, transient, S |
-| bias start-up | supply ramps of 1 us and 100 us | | 1.77 | 3.94 | us | at most 10 | extracted, transient, S |
-| bias start-up at the crossings | as above | | | 5.08 | us | at most 10 | extracted, transient, X |
-| model gain minus transistor gain | | 0.127 | 0.230 | 0.398 | dB | within 0.5 | model and extracted, S |
+| test pin settling to within 3 mV | from either rail | 1.44 | | 13.05 | us | at most 20 | extracted, transient, S |
+| test pin minus selected node, sequencer driving | 1.6 MHz test_clk in the bench, 19.8 us after selection | -0.000006 | | 0.0084 | mV | within 3 | extracted, transient, S |
+| gain change with the mux present but off | ff_hot | | -0.008 | | dB | within 0.2 | extracted, transient, S |
+| bias start-up | supply ramps of 1 us and 100 us | | 1.76 | 3.92 | us | at most 10 | extracted, transient, S |
+| bias start-up at the crossings | as above | | | 5.06 | us | at most 10 | extracted, transient, X |
+| model gain minus transistor gain | | -0.129 | -0.100 | -0.014 | dB | within 0.5 | model and extracted, S |
 
 The power row is set at typical only, and the min and max of the power are the ss_cold and ff_hot readings.
-The gain reads 13.39 dB at ss_cold and 13.54 dB at ff_hot, so tt gives both its typical and its max.
+The gain reads 13.35 dB at ss_cold and 13.50 dB at ff_hot, so tt gives both its typical and its max.
+The test_mode bench runs test_clk at 1.6 MHz, so that the 32-cycle dwell equals the 20 us settling limit, and reads the pin 19.8 us after selection. The tester procedure clocks at 1.0 MHz or slower.
 
 ## Characteristic curves
 
@@ -103,7 +104,7 @@ Conversion gain at the three corners, run S, extracted core.
 ![noise by term](plots/noise_by_term.png)
 
 Shares of the output noise by source in the SSB noise estimate at each corner, run S, from the model bench's log.
-The transconductor gives about two thirds, the switches' white noise about a fifth, the loads 7 to 10 %, the LO port 5 to 7 % and the switches' flicker noise under 0.3 % at a 1 MHz IF.
+The transconductor gives 61 to 64 %, the switches' white noise 21 to 23 %, the loads 7 to 9 %, the LO port 7 to 8 % and the switches' flicker noise under 0.3 % at a 1 MHz IF.
 
 ![two-tone lines](plots/two_tone.png)
 
@@ -116,12 +117,16 @@ The drawn core from the GDS that `make layout` writes.
 
 ## Model
 
-`culvert/model.py` gives the conversion gain as CG = c Gm Zload kin, with c from the switching pair's transfer functions solved with the tail capacitance over the LO period, Gm of M3 at the RF with x held, Zload of the loads, filter and IF amplifier input at 1 MHz, and kin from the match and Cin.
+`culvert/model.py` gives the conversion gain as CG = c Gm d Zload kin.
+c comes from the switching pair's transfer functions with the tail node solved over the LO period, where each switch's source conductance carries gm, gmb and gds, the drains sit on the IF load through the pair's output conductance, M3's conductance loads the tail, and Cp is read at each harmonic's frequency.
+Gm is M3's transconductance at the RF with x held, d the share of that current that reaches the moving tail (0.965 to 0.979), Zload the loads, filter and IF amplifier input at 1 MHz, and kin the match and Cin.
 Every factor comes from a block simulation at the corner (`benches/model.py`), and none is typed in.
-The model reads 0.13 to 0.40 dB above the whole-circuit transient.
+The same bench probes the drain currents of M3 and of each switch side in its whole-circuit transient, so the pair's c on transistors is printed beside the model's.
+In run S the model's c reads 0.015 to 0.089 dB below the pair's, and its gain 0.014 to 0.129 dB below the transistors (design note on the model's c).
 Its IIP3 combines the transconductor's gate-referred intercept from a dc sweep with the switching pair's from a two-tone transient of the pair, referred to the 50 ohm source through the match.
-It reads -15.38 and -10.67 dBm at ss_cold and ff_hot against -13.30 and -9.39 dBm from the two-tone transient of the whole circuit, so it is 2.1 and 1.3 dB pessimistic.
-The offset model sums the loads', the switches' and M3's contributions from the kit's mismatch coefficients and the drawn sizes; at tt its 3 sigma of 15.16 mV meets the 15.19 mV of the offset bench's 30 samples.
+It reads -16.03 and -11.98 dBm at ss_cold and ff_hot in run S.
+The two-tone transient of the whole circuit (run T, on the earlier layout and bias) read -13.30 and -9.39 dBm, where the model of that commit read -15.38 and -10.67 dBm, 2.1 and 1.3 dB pessimistic.
+The offset model sums the loads', the switches' and M3's contributions from the kit's mismatch coefficients and the drawn sizes; at tt its 3 sigma of 15.81 mV is 1.6 % above the 15.56 mV of the offset bench's 30 samples.
 
 ## Test mode
 
@@ -132,18 +137,19 @@ After reset the sequencer waits two test_clk rising edges for the synchronised r
 The first rising edge at which test_en is high after that selects x.
 Each channel then stays selected for 32 cycles, followed by one cycle with every select off, and the channels follow in a fixed order that repeats every 132 cycles:
 
-| channel | select | node | expected DC, corners (V) | expected DC, crossings (V) |
-|---|---|---|---|---|
-| 0 | sel_0 | x, the transconductor drain | 0.279 to 0.388 | 0.288 to 0.377 |
-| 1 | sel_1 | if_p | 1.188 to 1.371 | 1.037 to 1.392 |
-| 2 | sel_2 | if_n | 1.188 to 1.371 | 1.037 to 1.392 |
-| 3 | sel_3 | vbias_test, the bias reference | 0.700 to 0.738 | not run |
+| channel | select | node | DC at tt (V) | DC over the corners (V) | DC over the crossings (V) |
+|---|---|---|---|---|---|
+| 0 | sel_0 | x, the transconductor drain | 0.324 | 0.286 to 0.394 | 0.294 to 0.383 |
+| 1 | sel_1 | if_p | 1.286 | 1.159 to 1.363 | 1.017 to 1.385 |
+| 2 | sel_2 | if_n | 1.286 | 1.159 to 1.363 | 1.017 to 1.385 |
+| 3 | sel_3 | vbias_test, the bias reference | 0.720 | 0.700 to 0.738 | not run |
 
-The ranges are DC values with the RF and LO idle and no mismatch: the corners from run S (conversion and test_mux benches), the crossings from run X (conversion bench).
+The values are DC with the RF and LO idle and no mismatch: the corners from run S (conversion and test_mux benches), the crossings from run X (conversion bench).
 The crossing runs printed no separate vbias_test value.
+The tester's pass limits, which add mismatch, are in the tester procedure.
 test_en falling turns every select off at once, and each test_clk edge with test_en low clears the count, so test_en rising again restarts from x.
 If test_clk is stopped while test_en is low, the count is not cleared and test_en rising again brings back the channel that was selected, which the Icarus bench checks.
-The sequencer is timed at 1 MHz with test_en and test_rst_n moved near the falling edge of test_clk (run S: setup slack 297.8 ns, hold slack 0.12 ns at the fast corner with a 5 % derate).
+The sequencer is timed at 1 MHz with test_en and test_rst_n moved near the falling edge of test_clk (run S: setup slack 297.8 ns and hold slack 0.12 ns, the worst of the flow's slow and fast corners, with a 5 % derate).
 
 ## Tester procedure
 
@@ -207,4 +213,5 @@ The difference is therefore read at the IF pins with the LO running, where it is
 - The core's extraction carries capacitance only, no wire resistance.
 - The two-tone transient of the whole circuit is a record outside CI (about 20 min a corner); CI judges IIP3 on the model.
 - The sequencer's transistor run covers one channel change and the break cycle; the whole sequence and the mode changes are simulated in Icarus.
-- `signoff/pending` holds no open row at run S other than this datasheet, which the same commit as this document removes.
+- LVS drops shorted dummies and compares device totals, so the finger order and the dummies of the core's matched rows are held by the project's own measurement of the built GDS (`finger_order` bench).
+- `signoff/pending` was empty at run S.
