@@ -41,6 +41,26 @@ build/layout/culvert_core.gds: layout/culvert_core.tcl
 	  >build/layout/culvert_core.log 2>&1 </dev/null
 	@test -s $@ || (cat build/layout/culvert_core.log; exit 1)
 
+# culvert_bias drawn the same way
+layout: build/layout/culvert_bias.gds
+
+build/layout/culvert_bias.gds: layout/culvert_bias.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc layout/culvert_bias.tcl \
+	  >build/layout/culvert_bias.log 2>&1 </dev/null
+	@test -s $@ || (cat build/layout/culvert_bias.log; exit 1)
+
+# culvert_test_mux drawn the same way
+layout: build/layout/culvert_test_mux.gds
+
+build/layout/culvert_test_mux.gds: layout/culvert_test_mux.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc layout/culvert_test_mux.tcl \
+	  >build/layout/culvert_test_mux.log 2>&1 </dev/null
+	@test -s $@ || (cat build/layout/culvert_test_mux.log; exit 1)
+
 # the test sequencer through the kit's stock OpenROAD flow, and its routed gate netlist as SPICE for culvert_top
 FLOW_SOURCES := rtl/culvert_sequencer.sv $(wildcard flow/*)
 flow: build/flow/culvert_sequencer.spice
@@ -56,7 +76,7 @@ pytest: setup netlists layout
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole: the mixer's rows, then the drawn core alone
-CONFIGS := signoff/culvert.toml signoff/core.toml
+CONFIGS := signoff/culvert.toml signoff/core.toml signoff/bias.toml signoff/test_mux.toml
 
 signoff: setup netlists layout flow
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -48,12 +48,35 @@ rdrv d out 1k
 .ends bench_logic_drive
 
 * nominal bias reference current in uA at inom, from the constant-gm law
-* I = 10 uA (T / 300.15 K) (5345 ohm / RB), with RB read from a bench copy of the bias resistor
+* I = 10 uA (T / 300.15 K) (5282 ohm / RB), with RB read from a bench copy of the bias resistor, drawn as
+* eight units of 1.66 um in series as in culvert_bias
 .subckt bench_iref_nominal inom vss
 isense vss rsense 10u
-xrsense rsense vss vss sky130_fd_pr__res_high_po w=1.41 l=22
-bnominal inom vss v = 10*(temper + 273.15)/300.15*5345/(v(rsense)/10u)
+xrsense1 rsense rs2 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrsense2 rs2 rs3 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrsense3 rs3 rs4 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrsense4 rs4 rs5 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrsense5 rs5 rs6 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrsense6 rs6 rs7 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrsense7 rs7 rs8 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrsense8 rs8 vss vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+bnominal inom vss v = 10*(temper + 273.15)/300.15*5282/(v(rsense)/10u)
 .ends bench_iref_nominal
+
+* bias reference current in uA at iref, read as v(nrb) over a bench copy of RB fed 10 uA
+* the b source only senses nrb and loads nothing, and under mismatch the copy is a sample of its own
+.subckt bench_iref_reading iref nrb vss
+isense vss rsense 10u
+xrsense1 rsense rs2 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrsense2 rs2 rs3 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrsense3 rs3 rs4 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrsense4 rs4 rs5 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrsense5 rs5 rs6 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrsense6 rs6 rs7 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrsense7 rs7 rs8 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrsense8 rs8 vss vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+bread iref vss v = 10*v(nrb, vss)/v(rsense, vss)
+.ends bench_iref_reading
 
 * test pin preset: holds the pin at level through 10 ohm, and lets it go for open seconds every period
 .subckt bench_pin_preset pin level vss start=1u open=20u period=25u

@@ -11,6 +11,7 @@ xlo lo_p lo_n 0 bench_lo_source vlo=0.3 flo=402.5e6
 xif if_p if_n 0 bench_if_load
 xpin test_out 0 bench_test_pin
 xnominal inom 0 bench_iref_nominal
+xiref iref xdut.xbias.nrb 0 bench_iref_reading
 
 * test mode off: the selects are held low through the driver's 1 kohm
 rsel0 sel_0 0 1k
@@ -20,7 +21,7 @@ rsel3 sel_3 0 1k
 
 .control
 set num_threads=1
-save v(vdd) v(inom) v(rf_in) v(if_p) v(if_n) v(xdut.x) i(vsup) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(inom) v(rf_in) v(if_p) v(if_n) v(xdut.x) i(vsup) v(iref)
 
 op
 let x_dc_v = v(xdut.x)
@@ -29,7 +30,7 @@ print x_dc_v if_dc_v
 
 * 1 us to settle, then a 2 us window of 807 rf, 805 lo and 2 if periods
 tran 0.05n 3u 0 0.05n
-linearize v(vdd) v(inom) v(rf_in) v(if_p) v(if_n) v(xdut.x) i(vsup) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+linearize v(vdd) v(inom) v(rf_in) v(if_p) v(if_n) v(xdut.x) i(vsup) v(iref)
 let t = time
 let win = t ge 1u
 let share = mean(win)
@@ -44,7 +45,7 @@ let rf_sin = mean(win*v(rf_in)*sin(2*pi*f_rf*t))*2/share
 let if_amplitude_mv = sqrt(if_cos^2 + if_sin^2)*1e3
 let rf_amplitude_mv = sqrt(rf_cos^2 + rf_sin^2)*1e3
 
-let iref_ua = mean(win*@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id])/share*1e6
+let iref_ua = mean(win*v(iref))/share
 let iref_nominal_ua = mean(win*v(inom))/share
 let x_mean_v = mean(win*v(xdut.x))/share
 let if_mean_v = mean(win*v(if_p))/share

@@ -12,15 +12,16 @@ xrf rf_in 0 bench_rf_source vrf=1m frf=403.5e6
 xlo lo_p lo_n 0 bench_lo_source vlo=0.3 flo=402.5e6
 xif if_p if_n 0 bench_if_load
 xnominal inom 0 bench_iref_nominal
+xiref iref xbias.nrb 0 bench_iref_reading
 
 * vbias_test sees the test mux's off gate in the mixer, nothing here
 .control
 set num_threads=1
-save v(inom) v(rf_in) v(if_p) v(if_n) v(x) @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+save v(inom) v(rf_in) v(if_p) v(if_n) v(x) v(iref)
 
 * 1 us to settle, then a 2 us window of 807 rf, 805 lo and 2 if periods
 tran 0.05n 3u 0 0.05n
-linearize v(inom) v(rf_in) v(if_p) v(if_n) v(x) @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+linearize v(inom) v(rf_in) v(if_p) v(if_n) v(x) v(iref)
 let t = time
 let win = t ge 1u
 let share = mean(win)
@@ -35,7 +36,7 @@ let rf_sin = mean(win*v(rf_in)*sin(2*pi*f_rf*t))*2/share
 let if_amplitude_mv = sqrt(if_cos^2 + if_sin^2)*1e3
 let rf_amplitude_mv = sqrt(rf_cos^2 + rf_sin^2)*1e3
 
-let iref_ua = mean(win*@m.xbias.xmref.msky130_fd_pr__nfet_01v8[id])/share*1e6
+let iref_ua = mean(win*v(iref))/share
 let iref_nominal_ua = mean(win*v(inom))/share
 let x_mean_v = mean(win*v(x))/share
 print iref_ua iref_nominal_ua x_mean_v if_amplitude_mv rf_amplitude_mv

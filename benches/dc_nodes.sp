@@ -11,6 +11,7 @@ xlo lo_p lo_n 0 bench_lo_source vlo=0 flo=402.5e6
 xif if_p if_n 0 bench_if_load
 xpin test_out 0 bench_test_pin
 xnominal inom 0 bench_iref_nominal
+xiref iref xdut.xbias.nrb 0 bench_iref_reading
 
 * test mode off: the selects are held low through the driver's 1 kohm
 rsel0 sel_0 0 1k
@@ -20,14 +21,12 @@ rsel3 sel_3 0 1k
 
 .control
 set num_threads=1
-save v(xdut.x) v(if_p) v(if_n) v(xdut.vbias_test) v(inom) i(vsup)
-+ @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+save v(xdut.x) v(if_p) v(if_n) v(xdut.vbias_test) v(inom) i(vsup) v(iref)
 set fault = 0
 
 * lo idle: the operating point may fall back to a transient one, so the bias gets 20 us to settle
 tran 10n 20u 0 50n
-linearize v(xdut.x) v(if_p) v(if_n) v(xdut.vbias_test) v(inom) i(vsup)
-+ @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+linearize v(xdut.x) v(if_p) v(if_n) v(xdut.vbias_test) v(inom) i(vsup) v(iref)
 let t = time
 let early = (t ge 15u) & (t lt 17.5u)
 let late = t ge 17.5u
@@ -37,7 +36,7 @@ let late_share = mean(late)
 * fails closed: a missing reading leaves the error at 1
 let iref_ua = 0
 let iref_error = 1
-let iref_ua = mean(late*@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id])/late_share*1e6
+let iref_ua = mean(late*v(iref))/late_share
 let iref_error = abs(iref_ua/(mean(late*v(inom))/late_share) - 1)
 set iref_idle = "$&iref_ua"
 if ~(iref_error < 0.3)
@@ -76,14 +75,14 @@ end
 alter @v.xlo.vlop[sin] = [ 0 0.3 402.5e6 0 0 0 ]
 alter @v.xlo.vlon[sin] = [ 0 0.3 402.5e6 0 0 180 ]
 tran 0.1n 700n 0 0.1n
-linearize v(if_p) v(if_n) v(inom) i(vsup) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+linearize v(if_p) v(if_n) v(inom) i(vsup) v(iref)
 let t = time
 let win = (t ge 300n) & (t lt 300n + 161/402.5e6)
 let share = mean(win)
 
 let iref_ua = 0
 let iref_error = 1
-let iref_ua = mean(win*@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id])/share*1e6
+let iref_ua = mean(win*v(iref))/share
 let iref_error = abs(iref_ua/(mean(win*v(inom))/share) - 1)
 set iref_running = "$&iref_ua"
 if ~(iref_error < 0.3)

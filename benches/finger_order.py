@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Finger order bench: the switching pair's and the loads' finger order and dummies, read from the built
-GDS of culvert_core and held against the devices of its extracted netlist ($SIGNOFF_NETLIST)."""
+"""Finger order bench: the matched rows' finger order and dummies, read from the built GDS of a drawn cell
+(culvert_core unless --cell names another) and held against the devices of its extracted netlist
+($SIGNOFF_NETLIST)."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -11,16 +13,19 @@ sys.path.insert(0, str(ROOT))
 
 from culvert import finger_order  # noqa: E402
 
-GDS = ROOT / "build" / "layout" / "culvert_core.gds"
-
 
 def main(argv):
-    path = Path(argv[1]) if len(argv) > 1 else GDS
-    netlist = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_NETLIST")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cell", default="culvert_core", choices=sorted(finger_order.CELLS))
+    parser.add_argument("gds", nargs="?")
+    parser.add_argument("netlist", nargs="?")
+    arguments = parser.parse_args(argv[1:])
+    path = Path(arguments.gds) if arguments.gds else ROOT / "build" / "layout" / f"{arguments.cell}.gds"
+    netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
     try:
         if not netlist:
             raise finger_order.FingerOrderError("no extracted netlist: give one or set SIGNOFF_NETLIST")
-        results = finger_order.measure(path, netlist)
+        results = finger_order.measure(path, netlist, top=arguments.cell)
     except finger_order.FingerOrderError as error:
         print(f"finger_order: {error}", file=sys.stderr)
         return 1

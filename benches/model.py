@@ -80,6 +80,7 @@ def mixer_lines(rf_amplitude, lo_amplitude, parts):
         "xif if_p if_n 0 bench_if_load",
         "xpin test_out 0 bench_test_pin",
         "xnominal inom 0 bench_iref_nominal",
+        f"xiref iref {noise_bench.IREF_NET} 0 bench_iref_reading",
         "",
         "* test mode off",
         *(f"rsel{index} sel_{index} 0 1k" for index in range(4)),
@@ -335,7 +336,7 @@ def operating(corner, switches, transconductor):
 
     return Operating(bias, mean(switches.tail), mean(transconductor.gate),
                      (mean(switches.drain[0]), mean(switches.drain[1])), mean("vdd"),
-                     float(np.mean(period_of(IREF_VECTOR, 1))) * 1e6, float(np.mean(period_of("v(inom)", 1))))
+                     float(np.mean(period_of(IREF_VECTOR, 1))), float(np.mean(period_of("v(inom)", 1))))
 
 
 def tail_capacitance(corner, switches, harmonics):
@@ -542,7 +543,7 @@ def pair_two_tone(corner, switches, tail_current, zloads):
     readings = []
     for index in range(len(levels)):
         time, values = window(corner.folder / f"pair_{index}.txt", vectors, PAIR_STEP, PAIR_SETTLE, PAIR_WINDOW)
-        noise_bench.check_bias(np.mean(values[IREF_VECTOR]) * 1e6, np.mean(values["v(inom)"]),
+        noise_bench.check_bias(np.mean(values[IREF_VECTOR]), np.mean(values["v(inom)"]),
                                f"pair_{index} of pair.sp")
         output = values["v(if_p)"] - values["v(if_n)"]
         readings.append({frequency: abs(model.tone(time, output, frequency)) / load_at[frequency]
@@ -595,7 +596,7 @@ def conversion(corner, netlist, found):
                                               CONVERSION_RF, LO_AMPLITUDE, [], control, netlist))
     time, values = window(corner.folder / "conversion.txt", vectors, CONVERSION_STEP, CONVERSION_SETTLE,
                           CONVERSION_WINDOW)
-    iref_ua = float(np.mean(values[IREF_VECTOR])) * 1e6
+    iref_ua = float(np.mean(values[IREF_VECTOR]))
     nominal_ua = float(np.mean(values["v(inom)"]))
     noise_bench.check_bias(iref_ua, nominal_ua, "conversion.sp")
     output = abs(model.tone(time, values["v(if_p)"] - values["v(if_n)"], F_IF))

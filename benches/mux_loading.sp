@@ -5,6 +5,7 @@
 
 vsup vdd 0 {vdd}
 xnominal inom 0 bench_iref_nominal
+xiref iref xdut.xbias.nrb 0 bench_iref_reading
 
 * the whole mixer, test mode off
 xdut vdd 0 rf_a lop_a lon_a ifp_a ifn_a test_out sel_0 sel_1 sel_2 sel_3 culvert_mixer
@@ -26,10 +27,10 @@ xif_b ifp_b ifn_b 0 bench_if_load
 
 .control
 set num_threads=1
-save v(rf_a) v(ifp_a) v(ifn_a) v(rf_b) v(ifp_b) v(ifn_b) v(inom) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+save v(rf_a) v(ifp_a) v(ifn_a) v(rf_b) v(ifp_b) v(ifn_b) v(inom) v(iref)
 
 tran 0.05n 3u 0 0.05n
-linearize v(rf_a) v(ifp_a) v(ifn_a) v(rf_b) v(ifp_b) v(ifn_b) v(inom) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+linearize v(rf_a) v(ifp_a) v(ifn_a) v(rf_b) v(ifp_b) v(ifn_b) v(inom) v(iref)
 let t = time
 let win = t ge 1u
 let share = mean(win)
@@ -47,7 +48,7 @@ let rf_b = sqrt(mean(win*v(rf_b)*c_rf)^2 + mean(win*v(rf_b)*s_rf)^2)
 let cg_with_mux_db = 20*log10(if_a/rf_a)
 let cg_without_mux_db = 20*log10(if_b/rf_b)
 
-let iref_ua = mean(win*@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id])/share*1e6
+let iref_ua = mean(win*v(iref))/share
 let iref_nominal_ua = mean(win*v(inom))/share
 print iref_ua iref_nominal_ua cg_with_mux_db cg_without_mux_db
 

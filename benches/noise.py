@@ -32,7 +32,9 @@ ORDERS = 25
 SAMPLES = lptv.SAMPLES_PER_ORDER * ORDERS
 SETTLE = 1e-6
 SETTLED_VOLTS = 1e-3
-IREF_VECTOR = "@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]"
+# RB's top node by its hierarchical name, which a flat extracted bias keeps
+IREF_NET = "xdut.xbias.nrb"
+IREF_VECTOR = "v(iref)"
 IREF_WINDOW = 0.3
 CP_CHECK = 50e-15
 CP_CHECK_TOLERANCE = 3e-15
@@ -145,6 +147,7 @@ def bench_lines(lo_amplitude, parts, supply_ac=False):
         "xif if_p if_n 0 bench_if_load",
         "xpin test_out 0 bench_test_pin",
         "xnominal inom 0 bench_iref_nominal",
+        f"xiref iref {IREF_NET} 0 bench_iref_reading",
         "",
         "* test mode off",
         *(f"rsel{index} sel_{index} 0 1k" for index in range(4)),
@@ -371,7 +374,7 @@ def switching(corner, switches):
     bias = [np.column_stack([period_of(voltage(switches.gate[side]), 1) - tail,
                              period_of(voltage(switches.drain[side]), 1) - tail,
                              period_of(voltage(switches.body), 1) - tail]) for side in (0, 1)]
-    iref_ua = float(np.mean(period_of(IREF_VECTOR, 1))) * 1e6
+    iref_ua = float(np.mean(period_of(IREF_VECTOR, 1)))
     nominal_ua = float(np.mean(period_of("v(inom)", 1)))
     return bias, iref_ua, nominal_ua
 
@@ -474,8 +477,8 @@ def noise_tables(corner, cells, switches, name, title, parts, runs, devices=None
     bands = {"upper": (ORDERS + 1, F_IF, F_IF + ORDERS * F_LO),
              "lower": (ORDERS, F_LO - F_IF, ORDERS * F_LO - F_IF),
              "if": (2, F_IF, 2 * F_IF)}
-    control = ["save all", "op", f"let iref = {IREF_VECTOR}", "let nominal = v(inom)",
-               f"print iref > {name}_op.txt", f"print nominal >> {name}_op.txt",
+    control = ["save all", "op", f"let iref_ua = {IREF_VECTOR}", "let nominal_ua = v(inom)",
+               f"print iref_ua > {name}_op.txt", f"print nominal_ua >> {name}_op.txt",
                "set sqrnoise", "set wr_singlescale", "set wr_vecnames"]
     for output, vector, band in runs:
         points, start, stop = bands[band]
@@ -484,7 +487,7 @@ def noise_tables(corner, cells, switches, name, title, parts, runs, devices=None
     simulate(corner, name, mixer_deck(corner, title, 0, parts, control, supply_ac=True))
 
     quiescent = spice_io.read_values(corner.folder / f"{name}_op.txt")
-    check_bias(quiescent["iref"] * 1e6, quiescent["nominal"], f"the operating point of {name}.sp")
+    check_bias(quiescent["iref_ua"], quiescent["nominal_ua"], f"the operating point of {name}.sp")
 
     terms = device_terms(cells, switches, parts)
     tables = {}

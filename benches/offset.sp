@@ -10,6 +10,7 @@ xlo lo_p lo_n 0 bench_lo_source vlo=0.3 flo=402.5e6
 xif if_p if_n 0 bench_if_load
 xpin test_out 0 bench_test_pin
 xnominal inom 0 bench_iref_nominal
+xiref iref xdut.xbias.nrb 0 bench_iref_reading
 rsel0 sel_0 0 1k
 rsel1 sel_1 0 1k
 rsel2 sel_2 0 1k
@@ -17,16 +18,16 @@ rsel3 sel_3 0 1k
 
 .control
 set num_threads=1
-save v(if_p) v(if_n) v(inom) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+save v(if_p) v(if_n) v(inom) v(iref)
 
 * 300 ns to settle, then a window of 161 lo periods
 tran 0.1n 700n 0 0.1n
-linearize v(if_p) v(if_n) v(inom) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+linearize v(if_p) v(if_n) v(inom) v(iref)
 let t = time
 let win = (t ge 300n) & (t lt 300n + 161/402.5e6)
 let share = mean(win)
 
-let iref_ua = mean(win*@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id])/share*1e6
+let iref_ua = mean(win*v(iref))/share
 let iref_nominal_ua = mean(win*v(inom))/share
 print iref_ua iref_nominal_ua
 

@@ -26,18 +26,18 @@ xpin_fast pin_fast 0 bench_test_pin
 xpin_slow pin_slow 0 bench_test_pin
 xpin_full pin_full 0 bench_test_pin
 xnominal inom 0 bench_iref_nominal
+xiref_fast iref_fast xfast.xbias.nrb 0 bench_iref_reading
+xiref_slow iref_slow xslow.xbias.nrb 0 bench_iref_reading
+xiref_full iref_full xfull.xbias.nrb 0 bench_iref_reading
 
 .control
 set num_threads=1
-save v(vdd_fast) v(vdd_slow) v(inom) v(xfast.xbias.st)
-+ @m.xfast.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
-+ @m.xslow.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
-+ @m.xfull.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+save v(vdd_fast) v(vdd_slow) v(inom) v(xfast.xbias.st) v(iref_fast) v(iref_slow) v(iref_full)
 tran 10n 130u 0 50n
 
-let i_fast = @m.xfast.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
-let i_slow = @m.xslow.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
-let i_full = @m.xfull.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
+let i_fast = v(iref_fast)
+let i_slow = v(iref_slow)
+let i_full = v(iref_full)
 let last = length(time) - 1
 let iref_ua = i_full[last]
 let iref_fast_ua = i_fast[last]

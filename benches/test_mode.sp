@@ -23,6 +23,7 @@ xlo lo_p lo_n vss bench_lo_source vlo=0 flo=402.5e6
 xif if_p if_n vss bench_if_load
 xpin test_out vss bench_test_pin
 xnominal inom vss bench_iref_nominal
+xiref iref xdut.xmixer.xbias.nrb vss bench_iref_reading
 
 xclk test_clk vss tester_clock vdd={vdd} first={first_edge} period={period}
 xrst test_rst_n vss bench_logic_drive vdd={vdd} ton={release} toff=1
@@ -34,8 +35,7 @@ xen test_en vss bench_logic_drive vdd={vdd} ton={enable} toff=1
 
 .control
 set num_threads=1
-save v(vdd) v(inom) v(test_out) v(xdut.xmixer.x) v(if_p) v(xdut.sel_0) v(xdut.sel_1) v(xdut.sel_2) v(xdut.sel_3)
-+ @m.xdut.xmixer.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(inom) v(test_out) v(xdut.xmixer.x) v(if_p) v(xdut.sel_0) v(xdut.sel_1) v(xdut.sel_2) v(xdut.sel_3) v(iref)
 * steps of up to 50 ns: the pin moves over microseconds, and the simulator shortens its step at every logic edge
 tran 10n $&stop 0 50n
 set fault = 0
@@ -44,7 +44,7 @@ set fault = 0
 let iref_ua = 0
 let iref_error = 1
 let last = length(time) - 1
-let iref_ua = @m.xdut.xmixer.xbias.xmref.msky130_fd_pr__nfet_01v8[id][last]*1e6
+let iref_ua = v(iref)[last]
 let iref_error = abs(iref_ua/v(inom)[last] - 1)
 if iref_error > 0.3
   echo "reference current $&iref_ua uA is missing or more than 30 % from nominal"

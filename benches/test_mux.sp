@@ -20,6 +20,7 @@ xlo lo_p lo_n vss bench_lo_source vlo=0 flo=402.5e6
 xif if_p if_n vss bench_if_load
 xpin test_out vss bench_test_pin
 xnominal inom vss bench_iref_nominal
+xiref iref xdut.xbias.nrb vss bench_iref_reading
 
 xsel0 sel_0 vss bench_logic_drive vdd={vdd} ton={start+lead} toff={start+lead+window}
 xsel1 sel_1 vss bench_logic_drive vdd={vdd} ton={start+period+lead} toff={start+period+lead+window}
@@ -37,8 +38,7 @@ cxmean x_mean vss 50p
 
 .control
 set num_threads=1
-save v(test_out) v(xdut.x) v(if_p) v(if_n) v(xdut.vbias_test) v(inom)
-+ @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+save v(test_out) v(xdut.x) v(if_p) v(if_n) v(xdut.vbias_test) v(inom) v(iref)
 set nodes = ( xdut.x if_p if_n xdut.vbias_test )
 set errors = ( )
 set settling = ( )
@@ -54,7 +54,7 @@ foreach rail 0 1
   let iref_ua = 0
   let iref_error = 1
   let last = length(time) - 1
-  let iref_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id][last]*1e6
+  let iref_ua = v(iref)[last]
   let iref_error = abs(iref_ua/v(inom)[last] - 1)
   set currents = ( $currents $&iref_ua )
   if iref_error > 0.3
@@ -114,7 +114,7 @@ tran 10p 10u 0 50p
 let iref_ua = 0
 let iref_error = 1
 let last = length(time) - 1
-let iref_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id][last]*1e6
+let iref_ua = v(iref)[last]
 let iref_error = abs(iref_ua/v(inom)[last] - 1)
 set currents = ( $currents $&iref_ua )
 if iref_error > 0.3

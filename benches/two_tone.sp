@@ -15,6 +15,7 @@ xlo lo_p lo_n 0 bench_lo_source vlo=0.3 flo=402.5e6
 xif if_p if_n 0 bench_if_load
 xpin test_out 0 bench_test_pin
 xnominal inom 0 bench_iref_nominal
+xiref iref xdut.xbias.nrb 0 bench_iref_reading
 
 rsel0 sel_0 0 1k
 rsel1 sel_1 0 1k
@@ -44,9 +45,9 @@ foreach level -60 -55 -50 -45 -40 -35
   let vtone_v = sqrt(8*50*1e-3*10^($level/10))
   alterparam vtone = $&vtone_v
   reset
-  save v(inom) v(probe_out) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+  save v(inom) v(probe_out) v(iref)
   tran 0.01n 5u 0 0.01n
-  linearize v(inom) v(probe_out) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+  linearize v(inom) v(probe_out) v(iref)
   let t = time
   let win = t ge 1u
   let share = mean(win)
@@ -64,7 +65,7 @@ foreach level -60 -55 -50 -45 -40 -35
   end
 
   * fails closed: a missing reading leaves the error at 1
-  let iref_ua = mean(win*@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id])/share*1e6
+  let iref_ua = mean(win*v(iref))/share
   let iref_nominal_ua = mean(win*v(inom))/share
   let iref_error = 1
   let iref_error = abs(iref_ua/iref_nominal_ua - 1)

@@ -2,8 +2,9 @@
 
 Every finger is named from the layout alone. A transistor finger is a gate over diffusion, named by the
 labelled nets that its two diffusion strips reach through contacts and metal. A resistor finger is a body
-under the poly resistor marker, named by the nets that its two heads reach. A finger whose terminals are all
-on one net is a dummy, which is what LVS drops. The row is the run of fingers between the first and the last
+under the poly resistor marker, named by the nets that its two heads reach; where a head meets an unlabelled
+net that joins only one other resistor head, the finger belongs to a series chain and is named by the
+chain's two ends. A finger whose terminals are all on one net is a dummy, which is what LVS drops. The row is the run of fingers between the first and the last
 active one, and each end must continue into the planned number of dummies in the same diffusion at the pitch.
 The count of each kind of finger must equal that among the devices of the extracted netlist, so that the GDS
 that was read is the circuit that was extracted.
@@ -71,11 +72,12 @@ class Finger:
     island: int        # diffusion island, or 0 for a resistor array
     nets: tuple        # names of the terminals' nets: (one side, other side, gate) or (one head, other head)
     shorted: bool      # every terminal on one net
+    ends: tuple        # the two sides, or a series chain's two ends
 
     def letter(self, plan):
         if self.shorted:
             return DUMMY
-        ends = sorted(self.nets[:2])
+        ends = sorted(self.ends)
         for letter, pair in plan.fingers.items():
             if ends == sorted(pair):
                 return letter
@@ -108,6 +110,39 @@ PAIR = RowPlan("pair", "mos", "AABBBBAA", 2, {"A": ("if_p", "x"), "B": ("if_n", 
 LOADS = RowPlan("load", "resistor", "PN", 1, {"P": ("if_p", "vdd"), "N": ("if_n", "vdd")},
                 "sky130_fd_pr__res_high_po")
 PLANS = (PAIR, LOADS)
+
+# culvert_bias: K is MK, R is MREF, both in W = 12 L = 2 fingers; A is MP1 and B is MP2; in the resistor
+# array A is RB and B is RRG, eight 1.66 um units each
+REFERENCE = RowPlan("reference", "mos", "KKKKDDRRDDKKKK", 1, {"K": ("nrb", "pb"), "R": ("nb1", "vss")},
+                    "sky130_fd_pr__nfet_01v8")
+MIRROR = RowPlan("mirror", "mos", "ABBA", 1, {"A": ("nb1", "vdd"), "B": ("pb", "vdd")}, "sky130_fd_pr__pfet_01v8")
+ARRAY = RowPlan("array", "resistor", "AABBBBAAAABBBBAA", 1, {"A": ("nrb", "vss"), "B": ("nrg1", "vss")},
+                "sky130_fd_pr__res_high_po")
+BIAS_PLANS = (REFERENCE, MIRROR, ARRAY)
+
+CELLS = {"culvert_core": PLANS, "culvert_bias": BIAS_PLANS}
+
+
+def chain_ends(pairs, internal):
+    """The far ends of each two-terminal element's series chain through the internal nets."""
+    touching = {}
+    for index, pair in enumerate(pairs):
+        for net in set(pair):
+            touching.setdefault(net, []).append(index)
+
+    def walk(index, net):
+        seen = {index}
+        while net in internal:
+            onward = [other for other in touching[net] if other not in seen]
+            if len(onward) != 1:
+                raise FingerOrderError(f"series chain through {net} does not continue to one element")
+            index = onward[0]
+            seen.add(index)
+            a, b = pairs[index]
+            net = b if a == net else a
+        return net
+
+    return [(a, a) if a == b else (walk(index, a), walk(index, b)) for index, (a, b) in enumerate(pairs)]
 
 
 def inner_point(polygon):
@@ -235,26 +270,41 @@ class Drawing:
             fingers.append(self._finger(box, vertical, island, clusters))
         return fingers
 
+    def transistor_nets(self):
+        """Clusters that reach a diffusion strip or a gate."""
+        diff = self.region(DIFF)
+        gates = self.region(POLY) & diff
+        clusters = {self.net("sd", strip) for strip in self.layers["sd"].each()}
+        return clusters | {self.net("poly", gate) for gate in gates.each()}
+
     def resistor_fingers(self):
         heads = self.layers["poly"]
-        fingers = []
+        bodies = []
         for body in (self.region(POLY_RESISTOR) & self.region(POLY)).each():
             box = body.bbox()
             vertical = box.height() >= box.width()
             ends = list(heads.interacting(db.Region(body).sized(1)).each())
             if len(ends) != 2:
                 raise FingerOrderError(f"resistor body at {box.to_dtype(self.dbu)} has {len(ends)} heads")
-            clusters = [self.net("poly", end) for end in ends]
-            fingers.append(self._finger(box, vertical, 0, clusters))
-        return fingers
+            bodies.append((box, vertical, tuple(self.net("poly", end) for end in ends)))
 
-    def _finger(self, box, vertical, island, clusters):
+        # series nodes: unlabelled, between exactly two heads of different bodies, and on no transistor
+        heads_on = Counter(net for _, _, pair in bodies if pair[0] != pair[1] for net in pair)
+        transistors = self.transistor_nets() if heads_on else set()
+        internal = {net for net, count in heads_on.items()
+                    if count == 2 and net not in self.names and net not in transistors}
+        ends = chain_ends([pair for _, _, pair in bodies], internal)
+        return [self._finger(box, vertical, 0, pair, chain) for (box, vertical, pair), chain in zip(bodies, ends)]
+
+    def _finger(self, box, vertical, island, clusters, ends=None):
         box = box.to_dtype(self.dbu)
         if vertical:
             position, span, width = box.center().x, (box.bottom, box.top), box.width()
         else:
             position, span, width = box.center().y, (box.left, box.right), box.height()
-        return Finger(position, span, width, island, tuple(self.name(c) for c in clusters), len(set(clusters)) == 1)
+        ends = clusters[:2] if ends is None else ends
+        return Finger(position, span, width, island, tuple(self.name(c) for c in clusters), len(set(clusters)) == 1,
+                      tuple(self.name(c) for c in ends))
 
 
 def close(a, b, tolerance):
@@ -266,7 +316,12 @@ def measure_row(fingers, plan):
     if not active:
         nets = sorted({net for pair in plan.fingers.values() for net in pair})
         raise FingerOrderError(f"no finger of the {plan.name} row reaches its planned nets ({', '.join(nets)})")
-    reference = active[0]
+    # the row is the commonest finger size among those on the planned nets; a lone device elsewhere on the
+    # same nets, such as a start-up transistor, is not part of it
+    sizes = Counter((round(f.width, 2), round(f.span[1] - f.span[0], 2)) for f in active)
+    size = max(sizes, key=lambda key: (sizes[key], key))
+    reference = min((f for f in active if (round(f.width, 2), round(f.span[1] - f.span[0], 2)) == size),
+                    key=lambda f: f.position)
     length = reference.span[1] - reference.span[0]
 
     def alike(finger):
@@ -275,6 +330,7 @@ def measure_row(fingers, plan):
                 and finger.span[0] < reference.span[1] and reference.span[0] < finger.span[1])
 
     row = sorted((f for f in fingers if alike(f)), key=lambda f: f.position)
+    active = [f for f in active if alike(f)]
     first = row.index(min(active, key=lambda f: f.position))
     last = row.index(max(active, key=lambda f: f.position))
     core = row[first:last + 1]
@@ -311,8 +367,8 @@ def measure_row(fingers, plan):
 
 # the extracted netlist of the same cell
 
-def read_subcircuit(text, name):
-    """The device lines of subcircuit name, continuation lines joined."""
+def read_subcircuit(text, name, ports=None):
+    """The device lines of subcircuit name, continuation lines joined; its ports are added to ports if given."""
     lines, inside, found = [], False, False
     for raw in text.splitlines():
         line = raw.strip()
@@ -324,6 +380,8 @@ def read_subcircuit(text, name):
             continue
         if words[0] == ".subckt" and len(words) > 1 and words[1] == name.lower():
             inside = found = True
+            if ports is not None:
+                ports.update(word for word in words[2:] if "=" not in word)
         elif words[0] == ".ends":
             inside = False
         elif inside and not words[0].startswith("."):
@@ -333,22 +391,38 @@ def read_subcircuit(text, name):
     return lines
 
 
-def netlist_counts(lines, plan):
-    """Fingers of each letter among the netlist's devices of the plan's model, dummies of the active size only."""
-    devices = []
+def netlist_counts(lines, plan, ports=()):
+    """Fingers of each letter among the netlist's devices of the plan's model, dummies of the active size only.
+    A resistor in a series chain is named by the chain's ends, through nets that join two of its heads and
+    nothing else and are no port."""
+    terminals, parsed = Counter(), []
     for line in lines:
         words = line.split()
-        models = [index for index, word in enumerate(words) if word.lower().startswith(plan.model)]
-        if not models:
+        # device instances only: the extraction's wiring capacitors touch every net
+        if words[0][0].lower() not in "xm":
             continue
-        nets = [word.lower() for word in words[1:models[0]]]
-        size = {key.lower(): float(value) for key, value in re.findall(r"\b([wlWL])\s*=\s*([-+.\deE]+)", line)}
-        if plan.kind == "mos":
-            ends, shorted = (nets[0], nets[2]), len({nets[0], nets[1], nets[2]}) == 1
-        else:
-            ends, shorted = (nets[0], nets[1]), nets[0] == nets[1]
+        model_at = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 1
+        nets = [word.lower() for word in words[1:model_at]]
+        terminals.update(nets)
+        if model_at > 0 and words[model_at].lower().startswith(plan.model):
+            size = {key.lower(): float(value) for key, value in re.findall(r"\b([wlWL])\s*=\s*([-+.\deE]+)", line)}
+            parsed.append((nets, size))
+
+    if plan.kind == "mos":
+        pairs = [(nets[0], nets[2]) for nets, _ in parsed]
+        shorted = [len(set(nets[:3])) == 1 for nets, _ in parsed]
+    else:
+        pairs = [(nets[0], nets[1]) for nets, _ in parsed]
+        shorted = [a == b for a, b in pairs]
+        heads = Counter(net for (a, b), short in zip(pairs, shorted) if not short for net in (a, b))
+        ports = {port.lower() for port in ports}
+        internal = {net for net, count in heads.items() if count == 2 and terminals[net] == 2 and net not in ports}
+        pairs = chain_ends(pairs, internal)
+
+    devices = []
+    for ends, short, (_, size) in zip(pairs, shorted, parsed):
         planned = (key for key, pair in plan.fingers.items() if sorted(ends) == sorted(pair))
-        letter = DUMMY if shorted else next(planned, None)
+        letter = DUMMY if short else next(planned, None)
         devices.append((letter, size))
     sizes = [size for letter, size in devices if letter in plan.fingers]
 
@@ -361,15 +435,20 @@ def netlist_counts(lines, plan):
 
 
 def check_netlist(results, text, top="culvert_core"):
-    lines = read_subcircuit(text, top)
+    ports = set()
+    lines = read_subcircuit(text, top, ports)
     for result in results:
-        listed = netlist_counts(lines, result.plan)
+        listed = netlist_counts(lines, result.plan, ports)
         if listed != result.counts:
             raise FingerOrderError(f"the {result.plan.name} row holds {dict(sorted(result.counts.items()))} in the GDS "
                                    f"and {dict(sorted(listed.items()))} in the extracted netlist")
 
 
-def measure(path, netlist=None, top="culvert_core", plans=PLANS):
+def measure(path, netlist=None, top="culvert_core", plans=None):
+    if plans is None:
+        if top not in CELLS:
+            raise FingerOrderError(f"no finger plan for cell {top}")
+        plans = CELLS[top]
     drawing = Drawing(path, top)
     fingers = {"mos": None, "resistor": None}
     results = []

@@ -54,8 +54,9 @@ def ngspice(deck):
                           text=True)
 
 
-def run_bench(deck, mixer="standin_mixer.spice", **params):
-    """Run a bench deck on the stand-in mixer and return every figure it printed."""
+def run_bench(deck, mixer="standin_mixer.spice", fails=False, **params):
+    """Run a bench deck on the stand-in mixer and return every figure it printed, with ngspice's output. With
+    fails, ngspice must exit non-zero."""
     values = dict(DEFAULTS, **params)
     text = (ROOT / "benches" / deck).read_text()
     if MIXER_INCLUDE not in text:
@@ -69,11 +70,12 @@ def run_bench(deck, mixer="standin_mixer.spice", **params):
         path = Path(folder) / "run.sp"
         path.write_text(deck_text)
         result = ngspice(path)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    if (result.returncode != 0) != fails:
+        outcome = "exited 0" if fails else "failed"
+        raise RuntimeError(f"ngspice {outcome} on {deck}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return figures, result.stdout
+    return figures, result.stdout + result.stderr

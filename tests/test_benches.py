@@ -1,8 +1,11 @@
 import math
+import tempfile
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+import deck_runner
 from deck_runner import run_bench
 
 GAIN_12DB = 2*10**(12/20)
@@ -31,6 +34,7 @@ def test_conversion_prints_no_figure_with_the_bias_off_nominal(iref):
 def test_conversion_prints_figures_within_the_bias_window():
     figures, _ = run_bench("conversion.sp", standin_iref=12.5e-6)
     assert "cg_db" in figures
+    assert figures["iref_ua"][0] == pytest.approx(12.5, rel=1e-3)
 
 
 @pytest.mark.parametrize("offset", [5e-3, -5e-3])
@@ -73,5 +77,36 @@ def test_startup_prints_no_figure_with_the_bias_off_nominal():
 
 
 def test_conversion_prints_no_figure_without_the_reference_device():
-    figures, _ = run_bench("conversion.sp", mixer="standin_no_reference.spice")
+    figures, log = run_bench("conversion.sp", mixer="standin_no_reference.spice", fails=True)
     assert "cg_db" not in figures and "power_mw" not in figures
+    assert "singular matrix:  check node xdut.xbias.nrb" in log
+
+
+def read_rb(current, reading=True):
+    """A known current into a copy of RB at nrb, read by the bench's reading, or left alone."""
+    lines = [".include $ROOT/benches/bench_parts.spice",
+             f"itest 0 nrb dc {current!r}",
+             *(f"xrb{unit} {'nrb' if unit == 1 else f'rb{unit}'} {0 if unit == 8 else f'rb{unit + 1}'} 0 "
+               "sky130_fd_pr__res_high_po w=1.41 l=1.66" for unit in range(1, 9)),
+             "xiref iref nrb 0 bench_iref_reading" if reading else "",
+             ".control", "op", "let nrb_v = v(nrb)", "print nrb_v"]
+    if reading:
+        lines += ["let iref_ua = v(iref)", "print iref_ua"]
+    text = "\n".join(["* bias reference reading", deck_runner.HEADER.format(m=deck_runner.MODELS), *lines,
+                      ".endc", ".end", ""]).replace("$ROOT", str(deck_runner.ROOT))
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "reading.sp"
+        path.write_text(text)
+        result = deck_runner.ngspice(path)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    found = [deck_runner.FIGURE.match(line.strip()) for line in result.stdout.splitlines()]
+    return {match.group(1): float(match.group(2)) for match in found if match}
+
+
+@pytest.mark.parametrize("current", [7e-6, 13e-6])
+def test_iref_reading_gives_the_current_through_rb_in_ua(current):
+    assert read_rb(current)["iref_ua"] == pytest.approx(current*1e6, rel=1e-6)
+
+
+def test_iref_reading_does_not_load_nrb():
+    assert read_rb(10e-6)["nrb_v"] == read_rb(10e-6, reading=False)["nrb_v"]

@@ -12,6 +12,7 @@ from culvert import finger_order
 ROOT = Path(__file__).absolute().parent.parent
 BENCH = ROOT / "benches" / "finger_order.py"
 BUILT = ROOT / "build" / "layout" / "culvert_core.gds"
+BUILT_BIAS = ROOT / "build" / "layout" / "culvert_bias.gds"
 
 PITCH = 0.49
 GAP = 0.3
@@ -27,10 +28,13 @@ LOADS = [("vss", "vss"), ("vdd", "if_p"), ("vdd", "if_n"), ("vss", "vss")]
 class Drawing:
     """A small flat GDS: finger rows in a band, with every net on a met2 bus above and below it."""
 
-    def __init__(self):
+    def __init__(self, cell="culvert_core", labelled=LABELLED, ports="vdd vss if_p if_n x"):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell("culvert_core")
+        self.cell = self.layout.create_cell(cell)
+        self.labelled = labelled
+        self.ports = ports
+        self.right = 40.0
         self.nets = []
         self.devices = []
 
@@ -55,19 +59,22 @@ class Drawing:
         self.paint(finger_order.MET1, x - 0.07, min(y, bus) - 0.1, x + 0.07, max(y, bus) + 0.1)
         self.square(finger_order.VIA1, x, bus, 0.15)
 
-    def mos(self, start, strips, gates):
+    def mos(self, start, strips, gates, pitch=PITCH, length=0.15, model="sky130_fd_pr__nfet_01v8_lvt"):
         """One diffusion island; returns where the next island may start."""
-        self.paint(finger_order.DIFF, start - 0.145, 0.0, start + PITCH * (len(strips) - 1) + 0.145, 2.0)
+        end = start + pitch * (len(strips) - 1)
+        self.right = max(self.right, end + 2.0)
+        self.paint(finger_order.DIFF, start - 0.145, 0.0, end + 0.145, 2.0)
         for index, net in enumerate(strips):
-            self.tie(net, start + PITCH * index, 1.0, -1)
+            self.tie(net, start + pitch * index, 1.0, -1)
         for index, net in enumerate(gates):
-            x = start + PITCH * (index + 0.5)
-            self.devices.append(f"{strips[index]} {net} {strips[index + 1]} vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15")
-            self.paint(finger_order.POLY, x - 0.075, -0.2, x + 0.075, 2.6)
+            x = start + pitch * (index + 0.5)
+            self.devices.append(f"{strips[index]} {net} {strips[index + 1]} vss {model} w=2 l={length}")
+            self.paint(finger_order.POLY, x - length / 2, -0.2, x + length / 2, 2.6)
             self.tie(net, x, 2.45, +1)
-        return start + PITCH * (len(strips) - 1) + 0.29 + GAP
+        return end + 0.29 + GAP
 
     def resistors(self, start, ends, pitch=1.0):
+        self.right = max(self.right, start + pitch * len(ends) + 2.0)
         for index, (top, bottom) in enumerate(ends):
             x = start + pitch * index
             self.devices.append(f"{top} {bottom} vss sky130_fd_pr__res_high_po_1p41 l=1.4")
@@ -82,17 +89,17 @@ class Drawing:
             column = -2.0 - 0.6 * index
             low, high = self.bus_y(net, -1), self.bus_y(net, +1)
             for y in (low, high):
-                self.paint(finger_order.MET2, column - 0.2, y - 0.2, 40.0, y + 0.2)
+                self.paint(finger_order.MET2, column - 0.2, y - 0.2, self.right, y + 0.2)
                 self.square(finger_order.VIA2, column, y, 0.2)
             self.paint(finger_order.MET3, column - 0.2, low - 0.2, column + 0.2, high + 0.2)
-            if net in LABELLED:
+            if net in self.labelled:
                 label = db.DText(net, db.DTrans(db.DVector(column + 1.0, low)))
                 self.cell.shapes(self.layout.layer(69, 5)).insert(label)
         self.layout.write(str(path))
         return path
 
     def netlist(self, path, skip=0):
-        lines = [".subckt culvert_core vdd vss if_p if_n x"]
+        lines = [f".subckt {self.cell.name} {self.ports}"]
         lines += [f"X{index} {device}" for index, device in enumerate(self.devices[skip:])]
         path.write_text("* extracted\n" + "\n".join(lines + [".ends", ""]))
         return path
@@ -300,3 +307,147 @@ def test_built_core_follows_the_plan():
     # make builds the layout before the tests
     assert set(figures(BUILT).values()) == {0}
     assert orders(BUILT) == {"pair": "DDAABBBBAADD", "load": "DPND"}
+
+
+# culvert_bias: the MK/MREF row in three diffusions, the pfet mirror and the RB/RRG array of series units
+BIAS_LABELLED = ("nrb", "pb", "nb1", "nrg1", "vss", "vdd")
+MK = (["nrb", "nrb", "pb", "nrb", "pb", "nrb", "nrb"], ["nrb", "nb1", "nb1", "nb1", "nb1", "nrb"])
+MREF = (["vss", "vss", "nb1", "vss", "vss"], ["vss", "nb1", "nb1", "vss"])
+MIRROR = (["nb1", "nb1", "vdd", "pb", "vdd", "nb1", "nb1"], ["nb1", "pb", "pb", "pb", "pb", "nb1"])
+ARRAY = "AABBBBAAAABBBBAA"
+
+
+def array_units(order):
+    """Each unit's two heads: the A units in series from nrb to vss and the B units from nrg1 to vss, left to right."""
+    chains = {"A": ["nrb"] + [f"rb{i}" for i in range(2, 9)] + ["vss"],
+              "B": ["nrg1"] + [f"rg{i}" for i in range(2, 9)] + ["vss"]}
+    seen = {"A": 0, "B": 0}
+    units = []
+    for letter in order:
+        chain, index = chains[letter], seen[letter]
+        units.append((chain[index], chain[index + 1]))
+        seen[letter] += 1
+    return units
+
+
+def bias(islands=(MK, MREF, MK), mirror=MIRROR, units=None, left_dummy=True, right_dummy=True):
+    drawing = Drawing("culvert_bias", BIAS_LABELLED, "vdd vss vgm vlocm vbias_test")
+    start = 2.0
+    for strips, gates in islands:
+        start = drawing.mos(start, strips, gates, model="sky130_fd_pr__nfet_01v8")
+    drawing.mos(start + 2.0, *mirror, pitch=0.7, length=0.3, model="sky130_fd_pr__pfet_01v8")
+    # a lone start-up device on the mirror's nets, of another size, is no part of the row
+    drawing.mos(start + 8.0, ["vdd", "nb1"], ["vss"], pitch=0.9, length=0.5, model="sky130_fd_pr__nfet_01v8")
+    ends = array_units(ARRAY) if units is None else units
+    ends = ([("vss", "vss")] if left_dummy else []) + list(ends) + ([("vss", "vss")] if right_dummy else [])
+    drawing.resistors(start + 12.0, ends)
+    return drawing
+
+
+def bias_figures(path):
+    return {name: value for result in finger_order.measure(path, top="culvert_bias")
+            for name, value in result.figures().items()}
+
+
+def bias_orders(path):
+    return {result.plan.name: result.order for result in finger_order.measure(path, top="culvert_bias")}
+
+
+PLANNED_BIAS = {"reference": "DKKKKDDRRDDKKKKD", "mirror": "DABBAD", "array": "DAABBBBAAAABBBBAAD"}
+
+
+def test_bias_rows_pass(tmp_path):
+    drawing = bias()
+    path = drawing.write(tmp_path / "bias.gds")
+    assert set(bias_figures(path).values()) == {0}
+    assert bias_orders(path) == PLANNED_BIAS
+    results = finger_order.measure(path, drawing.netlist(tmp_path / "bias.spice"), top="culvert_bias")
+    assert [result.counts for result in results] == [{"K": 8, "R": 2, "D": 6}, {"A": 2, "B": 2, "D": 2},
+                                                     {"A": 8, "B": 8, "D": 2}]
+
+
+def test_bias_rows_out_of_order(tmp_path):
+    # the mirror drawn A A B B with its sources outside, and the array's second and third units swapped
+    mirror = (["vdd", "vdd", "nb1", "vdd", "pb", "vdd", "vdd"], ["vdd", "pb", "pb", "pb", "pb", "vdd"])
+    swapped = ARRAY[0] + ARRAY[2] + ARRAY[1] + ARRAY[3:]
+    path = bias(mirror=mirror, units=array_units(swapped)).write(tmp_path / "bias.gds")
+    result = bias_figures(path)
+    assert result["mirror_out_of_order"] == 2
+    assert result["array_out_of_order"] == 2
+    assert result["reference_out_of_order"] == 0
+    assert bias_orders(path)["mirror"] == "DAABBD"
+    # MREF's diffusion at the left end
+    path = bias(islands=(MREF, MK, MK)).write(tmp_path / "left.gds")
+    assert bias_figures(path)["reference_out_of_order"] == 8
+    assert bias_orders(path)["reference"] == "DRRDDKKKKDDKKKKD"
+
+
+def test_bias_missing_dummies(tmp_path):
+    # MK's left diffusion without its outer dummy, and the array without its right one
+    short = (MK[0][1:], MK[1][1:])
+    path = bias(islands=(short, MREF, MK), right_dummy=False).write(tmp_path / "bias.gds")
+    result = bias_figures(path)
+    assert result["reference_dummies_missing"] == 1
+    assert result["array_dummies_missing"] == 1
+    assert result["mirror_dummies_missing"] == 0
+    assert bias_orders(path)["array"] == "DAABBBBAAAABBBBAA"
+
+
+def test_bias_missing_and_garbled_gds(tmp_path):
+    with pytest.raises(finger_order.FingerOrderError, match="missing"):
+        finger_order.measure(tmp_path / "none.gds", top="culvert_bias")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file\n" * 40)
+    with pytest.raises(finger_order.FingerOrderError):
+        finger_order.measure(garbled, top="culvert_bias")
+    with pytest.raises(finger_order.FingerOrderError, match="culvert_bias"):
+        finger_order.measure(core(tmp_path).write(tmp_path / "core.gds"), top="culvert_bias")
+    with pytest.raises(finger_order.FingerOrderError, match="no finger plan"):
+        finger_order.measure(tmp_path / "none.gds", top="culvert_other")
+
+
+def test_chain_ends():
+    # a - b - c in series, d alone, and e shorted
+    pairs = [("a", "n1"), ("n1", "n2"), ("n2", "c"), ("d", "f"), ("e", "e")]
+    assert finger_order.chain_ends(pairs, {"n1", "n2"}) == [("a", "c"), ("a", "c"), ("a", "c"), ("d", "f"), ("e", "e")]
+    with pytest.raises(finger_order.FingerOrderError, match="does not continue"):
+        finger_order.chain_ends([("a", "n1"), ("n1", "b"), ("n1", "c")], {"n1"})
+
+
+def test_netlist_series_chains_and_ports():
+    text = """* extracted
+.subckt culvert_bias vdd vss vgm vlocm vbias_test
+X0 nrb net_1 vss sky130_fd_pr__res_high_po_1p41 l=1.66
+X1 net_1 vss vss sky130_fd_pr__res_high_po_1p41 l=1.66
+X2 nrg1 vlocm vss sky130_fd_pr__res_high_po_1p41 l=1.66
+X3 vlocm vss vss sky130_fd_pr__res_high_po_1p41 l=1.66
+X4 vss vss vss sky130_fd_pr__res_high_po_1p41 l=1.66
+X5 nrg1 net_2 vss sky130_fd_pr__res_high_po_1p41 l=1.66
+X6 net_2 vss vss sky130_fd_pr__res_high_po_1p41 l=1.66
+X7 vgm vgm nrg1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5
+Cw0 net_1 vss 1e-15
+Cw1 net_2 vdd 1e-15
+.ends
+"""
+    ports = set()
+    lines = finger_order.read_subcircuit(text, "culvert_bias", ports)
+    assert ports == {"vdd", "vss", "vgm", "vlocm", "vbias_test"}
+    # vlocm joins two heads but is a port, so X2 and X3 are no chain; the wiring capacitors count for nothing
+    assert finger_order.netlist_counts(lines, finger_order.ARRAY, ports) == {"A": 2, "B": 2, "D": 1}
+    assert finger_order.netlist_counts(lines, finger_order.ARRAY) == {"A": 2, "B": 4, "D": 1}
+
+
+def test_bench_prints_bias_figures(tmp_path):
+    drawing = bias()
+    path = drawing.write(tmp_path / "bias.gds")
+    run = run_bench("--cell", "culvert_bias", path, drawing.netlist(tmp_path / "bias.spice"))
+    assert run.returncode == 0, run.stderr
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
+    assert len(printed) == 9
+    assert set(printed.values()) == {"0"}
+
+
+def test_built_bias_follows_the_plan():
+    # make builds the layout before the tests
+    assert set(bias_figures(BUILT_BIAS).values()) == {0}
+    assert bias_orders(BUILT_BIAS) == PLANNED_BIAS

@@ -19,6 +19,11 @@ _spec.loader.exec_module(noise_bench)
 SCHEMATIC = ["schematic_core.spice", "standin_bias_mux.spice"]
 EXTRACTED = ["extracted_core.spice", "standin_bias_mux.spice"]
 
+# the bias block on transistors, as xschem writes it and flat as Magic extracts it
+BIAS_SCHEMATIC = ["schematic_core.spice", "schematic_bias.spice", "standin_mux.spice"]
+BIAS_EXTRACTED = ["schematic_core.spice", "extracted_bias.spice", "standin_mux.spice"]
+ALL_EXTRACTED = ["extracted_core.spice", "extracted_bias.spice", "standin_mux.spice"]
+
 
 def netlist(folder, names, edit=None):
     """One netlist from case files, as $SIGNOFF_NETLIST holds every cell in one file."""
@@ -145,8 +150,9 @@ EXPECTED_TERMS = {
 }
 BENCH_TERMS = {
     "xlo.rlop": "gate", "xlo.rlon": "gate", "xif.rif": "if_model", "xrf.rsrc": "source",
-    "xrf.rcoil": "transconductor", "rsel0": "transconductor", "xnominal.xrsense": "transconductor",
-    "xdut.xmux.xmp1": "transconductor", "xdut.xmux.xmn2": "transconductor", "xdut.xbias.xmref": "bias",
+    "xrf.rcoil": "transconductor", "rsel0": "transconductor", "xnominal.xrsense1": "transconductor",
+    "xiref.xrsense1": "transconductor", "xdut.xmux.xmp1": "transconductor", "xdut.xmux.xmn2": "transconductor",
+    "xdut.xbias.xrb1": "bias",
 }
 
 
@@ -246,6 +252,8 @@ def typical_header(folder, models=("models_fet", "models_resistors", "models_cap
     lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
     lines += [f".include {combined}/continuous/{name}.spice" for name in
               ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", *models)]
+    # the fixed-width resistors that Magic writes (res_high_po_1p41)
+    lines += [f".include {combined}/rescap/sky130_fd_pr__model__res.model.spice"]
     lines += [".temp 27", ".param vdd=1.8"]
     header = folder / "header.spice"
     header.write_text("\n".join(lines) + "\n")
@@ -393,9 +401,73 @@ def test_gate_with_no_resistor_is_refused(tmp_path):
         noise_bench.gate_resistors(cells, switches)
 
 
-def test_bias_block_is_found_by_the_vlocm_net(tmp_path):
-    cells, switches = switches_of(tmp_path, SCHEMATIC)
+# the bias block, on its schematic and flat
+
+@pytest.mark.parametrize("case, reference, resistor, count", [
+    (SCHEMATIC, None, "xdut.xbias.xrb1", 12),
+    (BIAS_SCHEMATIC, "xdut.xbias.xmref", "xdut.xbias.xrb", 29),
+    (BIAS_EXTRACTED, "xdut.xbias.x32", "xdut.xbias.x2", 48),
+    (ALL_EXTRACTED, "xdut.xbias.x40", "xdut.xbias.x2", 48),
+], ids=["standin", "schematic", "extracted", "extracted_with_core"])
+def test_bias_block_is_found_by_the_vlocm_net(tmp_path, case, reference, resistor, count):
+    cells, switches = switches_of(tmp_path, case)
+    instances = noise_bench.bench_instances(cells)
+    core, ports = noise_bench.core_ports(cells, instances)
+    assert noise_bench.bias_path(instances, core, ports) == "xdut.xbias"
     terms = noise_bench.device_terms(cells, switches)
-    assert {path for path, term in terms.items() if term == "bias"} == {
-        path for path in terms if path.startswith("xdut.xbias.")}
-    assert terms["xdut.xbias.xmref"] == "bias"
+    bias = {path for path, term in terms.items() if term == "bias"}
+    assert bias == {path for path in terms if path.startswith("xdut.xbias.")}
+    assert len(bias) == count
+    assert resistor in bias
+    if reference:
+        assert reference in bias
+
+
+def test_reading_sits_on_the_top_node_of_rb(tmp_path):
+    for name, case, resistor in (("schematic", BIAS_SCHEMATIC, "xdut.xbias.xrb"),
+                                 ("extracted", BIAS_EXTRACTED, "xdut.xbias.x2")):
+        folder = tmp_path / name
+        folder.mkdir()
+        cells, _ = switches_of(folder, case)
+        by_path = {instance.path: instance for instance in noise_bench.bench_instances(cells)}
+        assert by_path["xiref"].nets == ("iref", noise_bench.IREF_NET, "0")
+        assert noise_bench.IREF_NET in by_path[resistor].nets
+
+
+def bias_tables(folder, monkeypatch, case):
+    """The bias group's densities across the switch gates and into the tail short, and the operating point's
+    reading of the reference current."""
+    folder.mkdir()
+    corner = corner_on(folder, monkeypatch, netlist(folder, case))
+    cells = noise_bench.read_cells(corner.netlist)
+    switches = noise_bench.Switches(cells)
+    across = f"v({switches.gate[0]},{switches.gate[1]})"
+    gate = noise_bench.noise_tables(corner, cells, switches, "gate_noise", "a test", [],
+                                    [("gate", across, "upper")])
+    tail = noise_bench.noise_tables(corner, cells, switches, "tail_noise", "a test",
+                                    noise_bench.tail_parts(switches), [("tail", "v(tail_current)", "lower")])
+    quiescent = spice_io.read_values(corner.folder / "gate_noise_op.txt")
+    return gate[("gate", "bias")], tail[("tail", "bias")], quiescent
+
+
+def test_flat_bias_counts_its_noise_as_on_the_schematic(tmp_path, monkeypatch):
+    schematic = bias_tables(tmp_path / "schematic", monkeypatch, BIAS_SCHEMATIC)
+    extracted = bias_tables(tmp_path / "extracted", monkeypatch, BIAS_EXTRACTED)
+    # compared up to the fourth LO harmonic, which carries nearly all of it; above, the flat case's single
+    # fingers and the schematic's nf=2 devices with their nrd and nrs part by up to 17 %
+    for (frequency, density), (flat_frequency, flat_density) in zip(schematic[:2], extracted[:2]):
+        assert np.all(density > 0) and np.all(flat_density > 0)
+        assert np.array_equal(flat_frequency, frequency)
+        low = frequency < 1.7e9
+        assert flat_density[low] == pytest.approx(density[low], rel=0.02, abs=0)
+
+    # the reading is RB's current, near the 10 uA design value at tt, and alike on both
+    assert schematic[2]["iref_ua"] == pytest.approx(10.1, rel=0.02)
+    assert extracted[2]["iref_ua"] == pytest.approx(schematic[2]["iref_ua"], rel=1e-3)
+    assert extracted[2]["nominal_ua"] == pytest.approx(schematic[2]["nominal_ua"], rel=1e-9)
+
+
+def test_flat_bias_beside_a_flat_core_counts_its_noise(tmp_path, monkeypatch):
+    (_, gate), (_, tail), quiescent = bias_tables(tmp_path / "run", monkeypatch, ALL_EXTRACTED)
+    assert np.all(gate > 0) and np.all(tail > 0)
+    assert quiescent["iref_ua"] == pytest.approx(10.1, rel=0.02)

@@ -68,5 +68,7 @@ def test_prints_no_figure_with_the_bias_off_nominal(iref):
 
 
 def test_prints_no_figure_without_the_reference_device():
-    figures, log = run_bench("test_mux.sp", mixer="standin_no_reference.spice", **STANDIN, standin_offset=0.0)
+    figures, log = run_bench("test_mux.sp", mixer="standin_no_reference.spice", fails=True, **STANDIN,
+                             standin_offset=0.0)
     assert not {"error_mv", "settle_us"} & set(figures)
+    assert "singular matrix:  check node xdut.xbias.nrb" in log

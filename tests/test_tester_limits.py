@@ -116,8 +116,9 @@ def test_dc_nodes_prints_no_figure_while_a_node_moves():
 
 
 def test_dc_nodes_prints_no_figure_without_the_reference_device():
-    figures, _ = run_bench("dc_nodes.sp", mixer="standin_no_reference.spice")
+    figures, log = run_bench("dc_nodes.sp", mixer="standin_no_reference.spice", fails=True)
     assert "x_v" not in figures and "idd_ua" not in figures
+    assert "singular matrix:  check node xdut.xbias.nrb" in log
 
 
 # statistics

@@ -33,11 +33,42 @@ C {devices/lab_pin.sym} 280 -300 0 0 {name=l14 lab=nb1}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l15 lab=nrb}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l16 lab=vss}
 T {four units} 340 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -130 0 0 {name=RB W=1.41 L=22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 -160 0 0 {name=l17 lab=nrb}
-C {devices/lab_pin.sym} 300 -100 0 0 {name=l18 lab=vss}
-C {devices/lab_pin.sym} 280 -130 0 0 {name=l19 lab=vss}
-T {5.3 kohm sets 10 uA at tt, gm of the unit against RB} 240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 220 -130 0 0 {name=RB1 W=1.41 L=1.66 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 220 -160 0 0 {name=l200 lab=nrb}
+C {devices/lab_pin.sym} 220 -100 0 0 {name=l201 lab=rb2}
+C {devices/lab_pin.sym} 200 -130 0 0 {name=l202 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 -130 0 0 {name=RB2 W=1.41 L=1.66 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 -160 0 0 {name=l203 lab=rb2}
+C {devices/lab_pin.sym} 300 -100 0 0 {name=l204 lab=rb3}
+C {devices/lab_pin.sym} 280 -130 0 0 {name=l205 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 380 -130 0 0 {name=RB3 W=1.41 L=1.66 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 -160 0 0 {name=l206 lab=rb3}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l207 lab=rb4}
+C {devices/lab_pin.sym} 360 -130 0 0 {name=l208 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 460 -130 0 0 {name=RB4 W=1.41 L=1.66 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 -160 0 0 {name=l209 lab=rb4}
+C {devices/lab_pin.sym} 460 -100 0 0 {name=l210 lab=rb5}
+C {devices/lab_pin.sym} 440 -130 0 0 {name=l211 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 220 30 0 0 {name=RB5 W=1.41 L=1.66 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l212 lab=rb5}
+C {devices/lab_pin.sym} 220 60 0 0 {name=l213 lab=rb6}
+C {devices/lab_pin.sym} 200 30 0 0 {name=l214 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 30 0 0 {name=RB6 W=1.41 L=1.66 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l215 lab=rb6}
+C {devices/lab_pin.sym} 300 60 0 0 {name=l216 lab=rb7}
+C {devices/lab_pin.sym} 280 30 0 0 {name=l217 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 380 30 0 0 {name=RB7 W=1.41 L=1.66 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l218 lab=rb7}
+C {devices/lab_pin.sym} 380 60 0 0 {name=l219 lab=rb8}
+C {devices/lab_pin.sym} 360 30 0 0 {name=l220 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 460 30 0 0 {name=RB8 W=1.41 L=1.66 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 0 0 0 {name=l221 lab=rb8}
+C {devices/lab_pin.sym} 460 60 0 0 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 440 30 0 0 {name=l223 lab=vss}
+T {5.28 kohm sets 10.2 uA at tt, gm of the unit against RB} 200 -60 0 0 0.2 0.2 {}
+T {eight units of RRG's length in series, so RB and RRG share one
+resistor array unit by unit; 5.28 kohm at tt against 5.34 kohm
+for the single 22 um resistor it replaces, 1.4 % more current} 200 90 0 0 0.2 0.2 {}
 T {start-up} 560 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MSP1 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l20 lab=vdd}
@@ -153,10 +184,3 @@ C {devices/lab_pin.sym} 1320 -1030 0 1 {name=l71 lab=vbias_test}
 C {devices/lab_pin.sym} 1280 -1000 0 0 {name=l72 lab=vbias_test}
 C {devices/lab_pin.sym} 1320 -970 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 1320 -1000 0 1 {name=l74 lab=vss}
-T {estimated wire loads} 1760 -1100 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1800 -1000 0 0 {name=CWPB m=1 value=5f}
-C {devices/lab_pin.sym} 1800 -1030 0 0 {name=l75 lab=pb}
-C {devices/lab_pin.sym} 1800 -970 0 0 {name=l76 lab=vss}
-C {devices/capa.sym} 1900 -1000 0 0 {name=CWNB m=1 value=5f}
-C {devices/lab_pin.sym} 1900 -1030 0 0 {name=l77 lab=nb1}
-C {devices/lab_pin.sym} 1900 -970 0 0 {name=l78 lab=vss}

@@ -151,21 +151,3 @@ C {devices/lab_pin.sym} 2640 -100 0 0 {name=l81 lab=sel_3}
 C {devices/lab_pin.sym} 2680 -70 0 1 {name=l82 lab=sel_3_n}
 C {devices/lab_pin.sym} 2680 -100 0 1 {name=l83 lab=vdd}
 T {local inverter} 2480 -40 0 0 0.2 0.2 {}
-T {estimated wire loads} 2960 -420 0 0 0.3 0.3 {}
-C {devices/capa.sym} 3000 -300 0 0 {name=CWX m=1 value=1f}
-C {devices/lab_pin.sym} 3000 -330 0 0 {name=l84 lab=x}
-C {devices/lab_pin.sym} 3000 -270 0 0 {name=l85 lab=vss}
-C {devices/capa.sym} 3100 -300 0 0 {name=CWIP m=1 value=10f}
-C {devices/lab_pin.sym} 3100 -330 0 0 {name=l86 lab=if_p}
-C {devices/lab_pin.sym} 3100 -270 0 0 {name=l87 lab=vss}
-C {devices/capa.sym} 3200 -300 0 0 {name=CWIN m=1 value=10f}
-C {devices/lab_pin.sym} 3200 -330 0 0 {name=l88 lab=if_n}
-C {devices/lab_pin.sym} 3200 -270 0 0 {name=l89 lab=vss}
-C {devices/capa.sym} 3300 -300 0 0 {name=CWB m=1 value=5f}
-C {devices/lab_pin.sym} 3300 -330 0 0 {name=l90 lab=vbias_test}
-C {devices/lab_pin.sym} 3300 -270 0 0 {name=l91 lab=vss}
-C {devices/capa.sym} 3400 -300 0 0 {name=CWT m=1 value=20f}
-C {devices/lab_pin.sym} 3400 -330 0 0 {name=l92 lab=test_out}
-C {devices/lab_pin.sym} 3400 -270 0 0 {name=l93 lab=vss}
-T {RX and the x gate sit at the core's edge,
-so the long run is on test_out, not on x} 2960 -240 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-"""Picture of culvert_core as drawn, from the GDS that `make layout` writes.
+"""Pictures of the drawn blocks, from the GDS that `make layout` writes.
 
 Run with a Python that has the klayout module ($PYTHON_EXE).
 """
@@ -12,8 +12,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[2]
-GDS = ROOT / "build" / "layout" / "culvert_core.gds"
-PNG = Path(__file__).resolve().parent / "culvert_core_layout.png"
+CELLS = ("culvert_core", "culvert_bias", "culvert_test_mux")
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 WIDTH = 1000
 
@@ -27,14 +26,16 @@ def tag_png(path, text):
     path.write_bytes(data[:end_of_header] + chunk + data[end_of_header:])
 
 
-def main():
-    if not GDS.is_file():
-        sys.exit(f"{GDS} is missing: run make layout")
+def draw(cell):
+    gds = ROOT / "build" / "layout" / f"{cell}.gds"
+    png = Path(__file__).resolve().parent / f"{cell}_layout.png"
+    if not gds.is_file():
+        sys.exit(f"{gds} is missing: run make layout")
     layout = db.Layout()
-    layout.read(str(GDS))
-    top = layout.cell("culvert_core")
+    layout.read(str(gds))
+    top = layout.cell(cell)
     if top is None:
-        sys.exit(f"{GDS} holds no culvert_core cell")
+        sys.exit(f"{gds} holds no {cell} cell")
     box = top.dbbox()
     height = round(WIDTH * box.height() / box.width())
 
@@ -42,15 +43,20 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     if LAYER_PROPERTIES.is_file():
         view.load_layer_props(str(LAYER_PROPERTIES))
-    view.cellview(0).cell = view.cellview(0).layout().cell("culvert_core")
+    view.cellview(0).cell = view.cellview(0).layout().cell(cell)
     view.max_hier()
     view.zoom_box(box.enlarged(1.0, 1.0))
-    view.save_image(str(PNG), WIDTH, height)
-    tag_png(PNG, "doc/plots/plot_layout.py")
-    print(f"wrote {PNG.relative_to(ROOT)}, {box.width():.1f} x {box.height():.1f} um")
+    view.save_image(str(png), WIDTH, height)
+    tag_png(png, "doc/plots/plot_layout.py")
+    print(f"wrote {png.relative_to(ROOT)}, {box.width():.1f} x {box.height():.1f} um")
+
+
+def main():
+    for cell in sys.argv[1:] or CELLS:
+        draw(cell)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
-* stand-in for culvert_mixer whose bias has no reference device, for testing that a bench gives no figure then
-* an ideal multiplier, a fixed supply current, a kit device carrying the bias reference current
+* stand-in for culvert_mixer whose bias has no RB and no net nrb, for testing that a bench gives no figure then
+* an ideal multiplier, a fixed supply current, the reference current into a plain resistor
 * figures set by .param: standin_gain, standin_mux_factor, standin_offset, standin_iref, standin_tau, standin_isupply
 
 .subckt culvert_bias vdd vss vgm vlocm vbias_test

@@ -27,6 +27,7 @@ rtop vdd vlocm 10k
 rmid vlocm vgm 10k
 rbot vgm vss 10k
 rtest vbias_test vss 100k
+rrb nrb vss 5.345k
 .ends culvert_bias
 
 .subckt culvert_test_mux vdd vss x if_p if_n vbias_test sel_0 sel_1 sel_2 sel_3 test_out

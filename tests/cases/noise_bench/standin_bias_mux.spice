@@ -1,14 +1,22 @@
-* stand-in bias and test mux around the core cases: 10 uA into MREF, vgm and vlocm held by ideal sources
+* stand-in bias and test mux around the core cases: 10 uA into RB at nrb, vgm and vlocm held by ideal sources
 * the mux keeps an off lvt pfet between test_out and if_p (gate and body on vdd) and an off lvt nfet on if_n
 * RB carries m=1 as xschem writes it: ngspice gives every res_high_po of a deck twice the body capacitance
 * once any of them carries m, so the flat and the hierarchical core only match with it
 
 .subckt culvert_bias vdd vss vgm vlocm vbias_test
-ibias vdd nb1 10u
-XMREF nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 m=1
+ibias vdd nrb 10u
+* RB as drawn, eight units in series
+XRB1 nrb rb2 vss sky130_fd_pr__res_high_po w=1.41 l=1.66 mult=1 m=1
+XRB2 rb2 rb3 vss sky130_fd_pr__res_high_po w=1.41 l=1.66 mult=1 m=1
+XRB3 rb3 rb4 vss sky130_fd_pr__res_high_po w=1.41 l=1.66 mult=1 m=1
+XRB4 rb4 rb5 vss sky130_fd_pr__res_high_po w=1.41 l=1.66 mult=1 m=1
+XRB5 rb5 rb6 vss sky130_fd_pr__res_high_po w=1.41 l=1.66 mult=1 m=1
+XRB6 rb6 rb7 vss sky130_fd_pr__res_high_po w=1.41 l=1.66 mult=1 m=1
+XRB7 rb7 rb8 vss sky130_fd_pr__res_high_po w=1.41 l=1.66 mult=1 m=1
+XRB8 rb8 vss vss sky130_fd_pr__res_high_po w=1.41 l=1.66 mult=1 m=1
 vgmset vgm vss dc 0.725
 vlocmset vlocm vss dc 0.963
-XRB vbias_test vss vss sky130_fd_pr__res_high_po W=1.41 L=22 mult=1 m=1
+rtest vbias_test vss 100k
 .ends
 
 .subckt culvert_test_mux vdd vss x if_p if_n vbias_test sel_0 sel_1 sel_2 sel_3 test_out

@@ -3,8 +3,16 @@
 * standin_vbias, standin_iref, standin_isupply, standin_isupply_lo
 
 .subckt culvert_bias vdd vss vgm vlocm vbias_test
-bref vdd nb1 i = standin_iref
-xmref nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+bref vdd nrb i = standin_iref
+* RB as drawn, eight units in series
+xrb1 nrb rb2 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrb2 rb2 rb3 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrb3 rb3 rb4 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrb4 rb4 rb5 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrb5 rb5 rb6 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrb6 rb6 rb7 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrb7 rb7 rb8 vss sky130_fd_pr__res_high_po w=1.41 l=1.66
+xrb8 rb8 vss vss sky130_fd_pr__res_high_po w=1.41 l=1.66
 rgm vgm vss 1meg
 rlocm vlocm vss 1meg
 vbias vbias_test vss {standin_vbias}
