@@ -48,6 +48,6 @@ Its nodes take part in ngspice's convergence and time-step control, which sets t
 
 ## RB drawn in units
 
-The copy in both bench parts is one resistor of L = 22 um, as RB is on the schematic.
+The copy in both bench parts was first one resistor of L = 22 um, as RB was on the schematic.
 Each res_high_po has a head resistance of about 220 ohm, so RB drawn as eight units of L = 1.66 um in series is 1.2 % lower than the single resistor (5282 against 5345 ohm at tt, 0.988 to 0.986 over the three corners).
 The copies in `bench_iref_reading` and `bench_iref_nominal` are now eight units of L = 1.66 um in series, as RB is drawn, and the nominal law takes 5282 ohm at tt.
