@@ -52,16 +52,16 @@ In culvert_top the sequencer drives the selects from test_en, test_clk and test_
 | culvert_transconductor | `xschem/culvert_transconductor.sch` | M3, Rs, Rg, Cin (two halves), Cmatch |
 | culvert_switches | `xschem/culvert_switches.sch` | M1 and M2, each in two halves for the common-centroid row, LO coupling capacitors and bias resistors |
 | culvert_loads | `xschem/culvert_loads.sch` | load resistors and IF filter capacitors |
-| culvert_bias | `xschem/culvert_bias.sch` | beta multiplier (K = 4), start-up, vgm, vlocm and vbias_test branches |
-| culvert_test_mux | `xschem/culvert_test_mux.sch` | four transmission gates with local inverters and select pull-downs |
+| culvert_bias | `xschem/culvert_bias.sch`, drawn by `layout/culvert_bias.tcl` | beta multiplier (K = 4), start-up, vgm, vlocm and vbias_test branches |
+| culvert_test_mux | `xschem/culvert_test_mux.sch`, drawn by `layout/culvert_test_mux.tcl` | four transmission gates with local inverters, select pull-downs and the 14 kohm resistor at x |
 | culvert_core | `spice/culvert_core.spice`, drawn by `layout/culvert_core.tcl` | hand-written SPICE: transconductor, switches, loads; its layout is drawn in Magic from the kit's device generators |
 | culvert_mixer | `spice/culvert_mixer.spice` | hand-written SPICE: core, bias, test mux |
 | culvert_sequencer | `rtl/culvert_sequencer.sv` | SystemVerilog test sequencer, taken through the OpenROAD flow on sky130_fd_sc_hd by `flow/run.sh` |
 | culvert_top | `spice/culvert_top.spice` | hand-written SPICE: culvert_mixer, the sequencer's gate netlist and the pull-downs on test_en, test_clk and test_rst_n |
 
 `make flow` runs the flow and writes the routed gate netlist as SPICE to `build/flow/culvert_sequencer.spice` (`flow/verilog_to_spice.py` types it out with the kit's cells, the tie cells included).
-The xschem netlists are written to `build/xschem/` by the Makefile, and `make layout` runs the Magic script in batch and writes the whole hierarchy of culvert_core as GDS to `build/layout/culvert_core.gds`.
-culvert_bias and culvert_test_mux carry estimated wire loads and the kit symbols' junction areas; the three core leaves carry none, because every bench simulates the core from its extraction, which gives them.
+The xschem netlists are written to `build/xschem/` by the Makefile, and `make layout` runs the three Magic scripts in batch and writes the whole hierarchy of culvert_core, culvert_bias and culvert_test_mux as GDS to `build/layout/`.
+No schematic carries estimated wire loads, because every bench simulates the three drawn blocks from their extractions, which give them.
 The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with its Q = 10 coil and pad capacitance, the two 50 ohm LO sources, the IF amplifier input model, the 100 pF test pin load, the select drive) are the only ideal elements, and none of them is part of the IP.
 
 ## Running
@@ -69,8 +69,8 @@ The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with i
 | command | what it does |
 |---|---|
 | `make conversion` | installs the Python packages, builds the netlists and runs the conversion bench at tt, printing gain, power and the bias reference current |
-| `make test` | the same set-up, the layout and the flow, then the Python tests, `signoff run` whole on `signoff/culvert.toml` and on `signoff/core.toml`, the tester limits at the three sign-off corners against the design windows, and prints `signoff/pending` (this is what `.ci/run` calls) |
-| `make tester-limits` | the dc_nodes bench with 30 mismatch samples at the sign-off corners and ten process and passive corners at the test supply, written into the datasheet's pass limits, outside CI (about 5 min) |
+| `make test` | the same set-up, the layout and the flow, then the Python tests, `signoff run` whole on `signoff/culvert.toml`, `signoff/core.toml`, `signoff/bias.toml` and `signoff/test_mux.toml`, the tester limits at the three sign-off corners against the design windows, and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make tester-limits` | the dc_nodes bench with 30 mismatch samples at the sign-off corners and ten process and passive corners at the test supply, written into the datasheet's pass limits, outside CI (6 min 33 s on commit c62f933) |
 | `make two-tone` | the two-tone transient of the whole mixer at ss_cold and ff_hot, outside CI (about 18 min a corner) |
 | `make crossings` | the shortest benches at the crossings of the specification's ranges, outside CI |
 
@@ -83,47 +83,50 @@ While rows or parts are open its last line is SIGNOFF OPEN, and `signoff/pending
 
 ## Results
 
-culvert_core is simulated from its Magic extraction (capacitance only) in every bench, and culvert_bias, culvert_test_mux and the sequencer's cells from their netlists, because they are not drawn.
-The sign-off tool marks such rows "met on the schematic", since part of the circuit has no layout.
-The figures below come from one run, `make signoff` in a clean clone of commit bed986e on 2026-12-25, recorded in `doc/runs/2026-12-25-signoff-2.md`; both configurations ended SIGNOFF PASS.
+culvert_core, culvert_bias and culvert_test_mux are simulated from their Magic extractions (capacitance only) in every bench, and the sequencer's cells from their netlists.
+The sign-off tool marks a row "met" when every analog block that its bench simulates comes from an extracted layout, and "met on the schematic" where part of the circuit has none; here only the two test_mode rows read so, because that bench runs culvert_top with the sequencer's standard cells.
+The figures below come from one run, `make signoff` in a clean clone of commit a6287a4 on 2026-12-25, recorded in `doc/runs/2026-12-25-signoff-3.md`; all four configurations ended SIGNOFF PASS.
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
+Rows named "the project's own" are limits of this project beyond the specification's.
 The datasheet, `doc/datasheet.md`, gives the same figures as min, typ and max with the crossings, the tester procedure and the plots.
 
 | figure | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| conversion gain, RF pad to differential IF (dB) | at least 10; 13 at every corner (the project's own row) | 13.53 | 13.35 | 13.50 | extracted core, transient (`conversion`) |
-| conversion gain over 30 mismatch samples, lowest (dB) | at least 10 (the project's own row) | not a row | 13.00 | not a row | extracted core, transient (`conversion`) |
-| SSB noise figure, estimate (dB) | at most 24; stretch 18 at tt | 13.16 | 13.82 | 13.52 | extracted core, `.noise` and the LPTV estimate (`noise`) |
-| supply power, LO running, test mode off (mW) | at most 0.9 at tt; stretch 0.6 and 0.5 at tt; 0.5 at every corner (the project's own row) | 0.315 | 0.228 | 0.471 | extracted core, transient (`conversion`) |
-| differential IF offset, mean and 3 sigma of 30 samples (mV) | within 40 | -15.2 to 15.9 | not a row | not a row | extracted core, mismatch (`offset`) |
-| test pin error, worst of every node and case (mV) | within 3 | -0.030 | -0.091 | -0.022 | extracted core, transient (`test_mux`) |
-| test pin settling, worst (us) | at most 20 | 11.0 | 13.0 | 9.7 | extracted core, transient (`test_mux`) |
-| gain change with the mux present but off (dB) | within 0.2 | not a row | not a row | -0.008 | extracted core, transient (`mux_loading`) |
-| bias start-up, worst of the 1 us and 100 us ramps (us) | at most 10 | 1.76 | 3.92 | 0.20 | extracted core, transient (`startup`) |
-| core alone with the bias block, conversion gain (dB) | at least 12 (the project's own row) | 13.54 | 13.37 | 13.51 | extracted core, transient (`core_gain`, `signoff/core.toml`) |
-| fingers out of order, dummies missing, dummies apart, switching pair and loads | 0 each (the project's own rows) | 0 | | | built GDS (`finger_order`, `signoff/core.toml`) |
-| input IIP3 (dBm) | at least -18 at ss_cold and ff_hot | -15.17 (not a row) | -16.03 | -11.98 | the model (`model`) |
+| conversion gain, RF pad to differential IF (dB) | at least 10; 13 at every corner (the project's own row) | 13.56 | 13.37 | 13.55 | extracted layout, transient (`conversion`) |
+| conversion gain over 30 mismatch samples, lowest (dB) | at least 10 (the project's own row) | not a row | 12.98 | not a row | extracted layout, transient (`conversion`) |
+| SSB noise figure, estimate (dB) | at most 24; stretch 18 at tt | 13.15 | 13.81 | 13.51 | extracted layout, `.noise` and the LPTV estimate (`noise`) |
+| supply power, LO running, test mode off (mW) | at most 0.9 at tt; stretch 0.6 and 0.5 at tt; 0.5 at every corner (the project's own row) | 0.319 | 0.230 | 0.479 | extracted layout, transient (`conversion`) |
+| differential IF offset, mean and 3 sigma of 30 samples (mV) | within 40 | -15.7 to 16.5 | not a row | not a row | extracted layout, mismatch (`offset`) |
+| test pin error, worst of every node and case (mV) | within 3 | -0.028 | -0.087 | -0.019 | extracted layout, transient (`test_mux`) |
+| test pin settling, worst (us) | at most 20 | 10.9 | 12.9 | 9.6 | extracted layout, transient (`test_mux`) |
+| gain change with the mux present but off (dB) | within 0.2 | not a row | not a row | -0.015 | extracted layout, transient (`mux_loading`) |
+| bias start-up, worst of the 1 us and 100 us ramps (us) | at most 10 | 1.40 | 3.81 | 0.18 | extracted layout, transient (`startup`) |
+| core alone with the bias block, conversion gain (dB) | at least 12 (the project's own row) | 13.60 | 13.42 | 13.56 | extracted core, bias from its schematic (`core_gain`, `signoff/core.toml`) |
+| bias alone, start-up (us) | at most 10 (the project's own row) | 1.40 | 3.81 | 0.17 | extracted bias (`bias_startup`, `signoff/bias.toml`) |
+| mux alone, pin error (mV); settling (us) | within 3; at most 20 (the project's own rows) | -0.011; 11.0 | 0.023; 13.8 | -0.014; 9.6 | extracted mux (`test_mux_alone`, `signoff/test_mux.toml`) |
+| fingers out of order, dummies missing, dummies apart, in the core's two and the bias's three matched rows | 0 each (the project's own rows) | 0 | | | built GDS (`finger_order`, `signoff/core.toml` and `signoff/bias.toml`) |
+| input IIP3 (dBm) | at least -18 at ss_cold and ff_hot | -15.14 (not a row) | -15.99 | -11.92 | the model (`model`) |
 | input IIP3, two-tone transient (dBm) | none, a record | not run | -13.30 | -9.39 | extracted core on commit 389af68, `make two-tone`, `doc/runs/2026-12-25-two-tone.md` |
-| model gain minus transistor gain (dB) | within 0.5; within 0.3 (the project's own row) | -0.100 | -0.129 | -0.014 | the model against its own transient of the whole circuit (`model`) |
-| model's c of the switching pair minus the pair's c on transistors (dB) | within 0.15 (the project's own row) | -0.067 | -0.089 | -0.015 | the model against the currents probed in the same transient (`model`) |
-| model gain, c Gm d Zload kin (dB) | none | 13.38 | 13.17 | 13.38 | the model (`model`) |
-| model offset, 3 sigma (mV) | none | 15.81 | 15.19 | 18.12 | the model (`model`) |
-| routed nodes, supply current and IF difference over 30 mismatch samples | the design windows of the tester procedure (the project's own rows) | met | met | met | extracted core, transient (`dc_nodes`), limits in the datasheet |
-| test pin minus the node the sequencer selected, x and if_p (mV) | within 3 (the project's own row) | 0.0025 | 0.0084 | 0.0006 | extracted core and the sequencer's gate netlist, transient (`test_mode`) |
+| model gain minus transistor gain (dB) | within 0.5; within 0.3 (the project's own row) | -0.096 | -0.122 | -0.012 | the model against its own transient of the whole circuit (`model`) |
+| model's c of the switching pair minus the pair's c on transistors (dB) | within 0.15 (the project's own row) | -0.060 | -0.069 | +0.009 | the model against the currents probed in the same transient (`model`) |
+| model gain, c Gm d Zload kin (dB) | none | 13.42 | 13.20 | 13.43 | the model (`model`) |
+| model offset, 3 sigma (mV) | none | 15.96 | 15.30 | 18.39 | the model (`model`) |
+| routed nodes, supply current and IF difference over 30 mismatch samples | the design windows of the tester procedure (the project's own rows) | met | met | met | extracted layout, transient (`dc_nodes`), limits in the datasheet |
+| test pin minus the node the sequencer selected, x and if_p (mV) | within 3 (the project's own row) | 0.0022 | 0.0076 | 0.0005 | extracted layout and the sequencer's gate netlist, transient (`test_mode`) |
 | selects on together while the sequencer steps | at most 1 (the project's own row) | 1 | 1 | 1 | same (`test_mode`) |
 | sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | RTL in Icarus (`sequencer`), no corner |
 | sequencer setup slack; hold slack (ns), 5 % derate, worst of the flow's slow and fast corners | at least 0 | 297.83; 0.12 | | | routed gate netlist, OpenROAD flow (`sequencer_flow`), no violation after routing |
 
 The flow's slow and fast corners are its own Liberty corners (ss 100 C 1.60 V and ff -40 C 1.95 V), not the mixer's.
-The faults `startup_injection_removed`, `gm_replica_full_size` and `sequencer_selects_ungated` were caught by the rows bias_startup, conversion_gain and sequencer_bench, `switch_drain_on_wrong_if` by LVS, and `switch_left_dummies_dropped` by switch_dummies_missing.
+The faults `startup_injection_removed` and `gm_replica_full_size` patch culvert_bias's schematic and its layout script alike, so that LVS still matches, and were caught by bias_startup (and bias_alone_startup) and by conversion_gain; `sequencer_selects_ungated` was caught by sequencer_bench, `switch_drain_on_wrong_if` by LVS, and `switch_left_dummies_dropped` by switch_dummies_missing.
 The second circuit fault moves the model too: in the run on commit 389af68, Gm fell from 1.148 to 0.573 mS and the model's gain from 13.79 to 6.93 dB against 6.89 dB on transistors (`doc/runs/2026-12-25-fault-gm-replica.md`).
-The model's IIP3 fell by 0.65 dB at ss_cold and 1.31 dB at ff_hot against the run on commit 389af68, with the pair's part of it; the two-tone transient was not rerun on this commit.
+RB is drawn as eight 1.66 um units like the vgm replica's Rs, which raised the reference current by 1.4 to 1.7 % against the schematic's single resistor, and the power at ff_hot from 0.471 to 0.479 mW (design note on RB in array units). Over 30 mismatch samples at ff_hot, outside the sign-off, the power reached 0.506 mW in one sample; the project's power row holds the nominal device at each corner.
 
 The noise figure is an estimate from `.noise` at the quiescent point and the linear periodic time-varying method of "Periodic Time-Varying Noise in Current-Commutating CMOS Mixers" (Guo and Wen, 2011), Section 2, because ngspice has no periodic noise analysis.
 The tail node is solved over the LO period with its capacitance (`culvert/lptv.py`), where the paper's transfer functions freeze it in time and so drop the current Cp dv/dt at the LO harmonics.
 With the solved tail the estimate rose by 0.47, 0.65 and 0.33 dB at tt, ss_cold and ff_hot against the frozen form in the run on commit d5934bd (12.57, 12.97 and 13.10 dB), because c fell (0.641 to 0.613 at tt, 0.39 dB less signal) and beta_eff (0.042 to 0.058 at tt) and the switches' flicker and LO port shares rose (design note on the noise estimate with the tail node solved over the LO period).
 The gate noise is taken across the two switch gates and halved for one gate's share, so the noise of vlocm's bias, common to both gates, counts only by the part that differs between them (design note on vlocm's bias noise).
-At tt on the current layout the estimate reads c = 0.597, alpha = 0.748 and Cp = 168 fF, and the transconductor gives 64 % of the output noise (`doc/runs/2026-12-25-signoff-2.md`).
+At tt the estimate reads c = 0.597, alpha = 0.748 and Cp = 170 fF, and the transconductor gives 63 % of the output noise (`doc/runs/2026-12-25-signoff-3.md`).
 
 ![noise by term](doc/plots/noise_by_term.png)
 
@@ -140,7 +143,22 @@ The MIM capacitors lie in two rows above, with Cin split into two halves of 21.9
 A metal3 shield on vss separates the gate of M3 from the gn plate, whose coupling gave 3.5 mV of IF offset (design note on LO coupling into the transconductor gate).
 `signoff/core.toml` holds the core to zero DRC errors in Magic's full rules and the KLayout deck and to an LVS match; antenna and density rules are not run by it.
 Its `finger_order` bench (`culvert/finger_order.py`) reads the built GDS and counts, for the switching pair and the loads, fingers out of the planned order, dummies missing and dummies off the row's diffusion or pitch, each held at zero by a row of the project's own; the layout fault `switch_left_dummies_dropped` removes one end's dummies and is caught by switch_dummies_missing.
-The picture is drawn by `doc/plots/plot_layout.py` from the built GDS.
+The pictures are drawn by `doc/plots/plot_layout.py` from the built GDS.
+
+![culvert_bias layout](doc/plots/culvert_bias_layout.png)
+
+culvert_bias measures 100.8 by 56.8 um, drawn by `layout/culvert_bias.tcl`.
+MK and MREF stand in one common-centroid row of unit fingers (W = 12 um, L = 2 um), D K K K K D, D R R D, D K K K K D, in three diffusions, because MK and MREF share no net on their strips and a gate between them would be a real device.
+The loop mirror MP1 and MP2 is one row D A B B A D, and MP3 with MP4 and MP5 each have a row with dummies in their diffusion.
+RB and the vgm replica's Rs units lie in one res_high_po array at w = 1.41 um, A A B B B B A A A A B B B B A A between two dummies, with RB drawn as eight 1.66 um units like the replica's so that their ratio holds over the resistor corners (design note on RB in array units).
+The two MIM capacitors on vgm and vlocm sit above, and RX of the vlocm branch runs along the bottom.
+`signoff/bias.toml` holds it to zero DRC errors and an LVS match, with a start-up row on the bias alone and the finger order of its three matched rows.
+
+![culvert_test_mux layout](doc/plots/culvert_test_mux_layout.png)
+
+culvert_test_mux measures 21.5 by 14.8 um, drawn by `layout/culvert_test_mux.tcl`.
+Each transmission gate stands in a column with its inverter, the NMOS devices on a vss rail and the PMOS devices in one n-well under a vdd rail, the four select pull-downs stand on the right, and the 14 kohm resistor at x runs under the cell in its own ring so that the wire from x stays short.
+`signoff/test_mux.toml` holds it to zero DRC errors and an LVS match, with the pin error and settling of the mux alone.
 
 ![conversion gain by corner](doc/plots/gain_by_corner.png)
 ![IF output at tt](doc/plots/if_output_tt.png)
@@ -150,35 +168,34 @@ The two plots above are drawn by `doc/plots/plot_results.py` from the run on com
 ## Crossings
 
 The mixer's shortest benches were run once at crossings of the specification's ranges that the locked corners do not reach.
-The runs on the extracted core after the power change and the pair's dummies are recorded in `doc/runs/2026-12-25-crossings.md` (`make crossings`, commit bed986e), and are not part of CI.
-The earlier runs are in `doc/runs/2026-12-24-crossings.md`, `doc/runs/2026-12-24-crossings-2.md` (schematic) and `doc/runs/2026-12-24-crossings-3.md` (commit 8fcb68f).
+The runs with every analog block drawn are recorded in `doc/runs/2026-12-25-crossings-2.md` (`make crossings`, commit c62f933, 13 min 33 s), and are not part of CI.
+The earlier runs are in `doc/runs/2026-12-24-crossings.md`, `doc/runs/2026-12-24-crossings-2.md` (schematic), `doc/runs/2026-12-24-crossings-3.md` (commit 8fcb68f) and `doc/runs/2026-12-25-crossings.md` (commit bed986e, bias and mux from their schematics).
 
 | crossing | conversion gain (dB) | power (mW) | if_p, LO idle (V) | x, LO idle (V) | start-up, worst (us) | test pin error, worst (mV) | test pin settling, worst (us) |
 |---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 85 C, low resistors and capacitors | 13.34 | 0.380 | 1.017 | 0.366 | 3.67 | -0.278 | 11.0 |
-| ff, 1.62 V, 85 C, low resistors and capacitors | 13.32 | 0.368 | 1.029 | 0.370 | 2.89 | -0.106 | 10.3 |
-| ss, 1.62 V, 0 C, low resistors and capacitors | 13.35 | 0.314 | 1.142 | 0.294 | 5.06 | -0.161 | 10.4 |
-| ff, 1.98 V, 85 C, high resistors and capacitors | 13.58 | 0.341 | 1.385 | 0.383 | 0.22 | 0.015 | 12.5 |
-| tt, 1.8 V, 0 C | 13.52 | 0.296 | 1.324 | 0.301 | not run | not run | not run |
-| tt, 1.8 V, 85 C | 13.52 | 0.356 | 1.201 | 0.373 | not run | not run | not run |
+| ss, 1.62 V, 85 C, low resistors and capacitors | 13.37 | 0.384 | 1.010 | 0.370 | 3.62 | -0.279 | 10.9 |
+| ff, 1.62 V, 85 C, low resistors and capacitors | 13.37 | 0.375 | 1.019 | 0.375 | 2.77 | -0.101 | 10.2 |
+| ss, 1.62 V, 0 C, low resistors and capacitors | 13.32 | 0.313 | 1.145 | 0.293 | 4.98 | -0.149 | 10.2 |
+| ff, 1.98 V, 85 C, high resistors and capacitors | 13.68 | 0.351 | 1.367 | 0.393 | 0.19 | 0.013 | 12.4 |
+| tt, 1.8 V, 0 C | 13.54 | 0.298 | 1.320 | 0.304 | not run | not run | not run |
+| tt, 1.8 V, 85 C | 13.59 | 0.364 | 1.187 | 0.381 | not run | not run | not run |
 
-The offset bench at ss_cold with 30 fixed-seed samples gave a mean and 3 sigma range of -14.1 to 15.3 mV, and an earlier schematic run at ff_hot with 300 samples gave -15.6 to 14.7 mV.
+The offset bench at ss_cold with 30 fixed-seed samples gave a mean and 3 sigma range of -14.5 to 15.8 mV, and an earlier schematic run at ff_hot with 300 samples gave -15.6 to 14.7 mV.
 Every crossing meets every row that its benches judge, the project's 13 dB and 0.5 mW rows included, so no crossing was added as a row.
 
 ## What the checks leave out
 
-- LVS drops shorted dummies and compares device totals, so a missing dummy or a wrong finger order still matches, and DRC cannot see finger order either. The `finger_order` bench of `signoff/core.toml` stands in: it reads the built GDS and holds the switching pair's and the loads' fingers out of order, dummies missing and dummies on their own diffusion at zero.
-- The extraction is capacitance only, so no wire resistance or inductance is simulated. Magic also writes the whole diffusion of x on the source of one shorted dummy of the switching pair while the other devices keep their share, which counts about 25 fF of junction at the tail twice (design note on the pair's dummies); the figures err on the pessimistic side by that amount.
+- LVS drops shorted dummies and compares device totals, so a missing dummy or a wrong finger order still matches, and DRC cannot see finger order either. The `finger_order` benches of `signoff/core.toml` and `signoff/bias.toml` stand in: they read the built GDS and hold fingers out of order, dummies missing and dummies on their own diffusion at zero for the switching pair, the loads, the MK and MREF row, the PMOS mirror row and the bias's resistor array.
+- The extraction is capacitance only, so no wire resistance or inductance is simulated. Magic also writes the whole diffusion of x on the source of one shorted dummy of the switching pair while the other devices keep their share, which counts about 25 fF of junction at the tail twice (design note on the pair's dummies); the figures err on the pessimistic side by that amount. The bias's nrb net carries the same doubled diffusion on one MK dummy, which adds capacitance there and no DC current.
 - The noise figure is an estimate from `.noise` and the periodic time-varying method, since ngspice has no periodic noise analysis.
-- culvert_bias and culvert_test_mux are simulated from their schematics with estimated wire loads, because they are not drawn yet, so signoff marks every row of `signoff/culvert.toml` "met on the schematic".
-- Antenna and density rules are not run on the core.
+- The sequencer's standard cells are simulated from the kit's netlists, not from the routed layout's extraction, so the test_mode rows read "met on the schematic".
+- Antenna and density rules are not run on the drawn blocks.
 - The two-tone IIP3 transient and the tester limits over the skewed process corners run outside CI (`make two-tone`, `make tester-limits`); CI checks the tester limits at the three sign-off corners only.
 - The kind of configuration that holds the mixer's rows does not check that a bench applies its corner, that its blocks are transistors or that a command's figure comes from a simulation; each bench prints the bias reference current and gives no figure when it is more than 30 % from nominal, and the command benches name the corner's header and netlist that they simulate.
 
 ## Status
 
-Every part of the specification is built: the five leaf cells, culvert_core with its layout, culvert_mixer, culvert_top with the sequencer through the OpenROAD flow, the benches for every transistor row, the noise estimate, the Python model with its bench, the datasheet, and five planted faults (two in culvert_bias, two in the layout script and one in the RTL).
-The repairs of the third design review (M1 to M7) are in, and the supply power is under 0.5 mW at every corner (0.471 mW at ff_hot).
-In the run on commit bed986e every row was met, both configurations ended SIGNOFF PASS, and `signoff/pending` was empty.
-culvert_bias and culvert_test_mux are not drawn yet, so no row of `signoff/culvert.toml` is met on an extracted layout of the whole mixer.
+Every part of the specification is built: the five leaf cells, culvert_core, culvert_bias and culvert_test_mux with their layouts, culvert_mixer, culvert_top with the sequencer through the OpenROAD flow, the benches for every transistor row, the noise estimate, the Python model with its bench, the datasheet, and five planted faults (two in culvert_bias's schematic and layout script, two in the core's layout script and one in the RTL).
+The repairs of the third design review (M1 to M7) are in, and the supply power is under 0.5 mW at every corner (0.479 mW at ff_hot).
+In the run on commit a6287a4 every row was met, every analog block was simulated from its extraction, all four configurations ended SIGNOFF PASS, and `signoff/pending` was empty.
 The design review's findings and the test or run that covers each are in `doc/design_review.rst`, and each design failure met is described in `doc/notes/`.

@@ -4,7 +4,7 @@ culvert-mixer is the receive down-converter of a 402 to 405 MHz implant radio on
 A degenerated NMOS common-source transconductor (M3) turns the RF pad voltage into a current, an nfet_01v8_lvt pair (M1, M2) commutates it at the 402.5 MHz LO, and res_high_po loads give a differential 1 MHz IF.
 A constant-gm beta multiplier sets the transconductance against a res_high_po resistor, so the conversion gain follows a ratio of res_high_po resistors over process and temperature.
 For production test a small sequencer steps a transmission-gate mux that puts four DC nodes, one at a time, onto one analog test pin.
-The circuit draws 0.32 mW at 1.8 V with the LO running and gives 13.5 dB of conversion gain at typical, and stays under 0.5 mW and over 13 dB at every corner.
+The circuit draws 0.32 mW at 1.8 V with the LO running and gives 13.6 dB of conversion gain at typical, and stays under 0.5 mW and over 13 dB at every corner.
 
 ## Block diagram
 
@@ -32,7 +32,7 @@ The circuit draws 0.32 mW at 1.8 V with the LO running and gives 13.5 dB of conv
  culvert_sequencer: test_clk, test_rst_n, test_en -> sel_0 to sel_3
 ```
 
-culvert_core holds the transconductor, the switches and the loads, and is the drawn part (112.1 by 73.2 um, 8202 um2).
+culvert_core holds the transconductor, the switches and the loads (112.1 by 73.2 um, 8202 um2), and culvert_bias (100.8 by 56.8 um) and culvert_test_mux (21.5 by 14.8 um) are drawn beside it.
 culvert_mixer adds the bias block and the test mux, and culvert_top adds the sequencer, whose gate netlist comes from the OpenROAD flow on sky130_fd_sc_hd.
 
 ## Pins of culvert_top
@@ -64,35 +64,36 @@ culvert_mixer adds the bias block and the test mux, and culvert_top adds the seq
 
 Typical is tt, 1.8 V, 27 C.
 Min and max are taken over the three sign-off corners, tt, ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), and, where a crossing run was made, over the crossings of the ranges listed in the README.
-The source column says whether a figure comes from the extracted core (with culvert_bias, culvert_test_mux and the sequencer's cells from their netlists), from the model, or from a run outside the sign-off.
+The source column says whether a figure comes from the extracted layout (culvert_core, culvert_bias and culvert_test_mux from their Magic extractions, the sequencer's cells from their netlists), from the model, or from a run outside the sign-off.
 Each figure names its run:
 
-- S: `make signoff` on commit bed986e, recorded in `doc/runs/2026-12-25-signoff-2.md`
-- X: `make crossings` on commit bed986e, recorded in `doc/runs/2026-12-25-crossings.md`
+- S: `make signoff` on commit a6287a4, recorded in `doc/runs/2026-12-25-signoff-3.md`, every analog block from its extraction
+- L: `make tester-limits` on commit c62f933, the pass limits of the tester procedure
+- X: `make crossings` on commit c62f933, recorded in `doc/runs/2026-12-25-crossings-2.md`
 - T: `make two-tone` on commit 389af68, recorded in `doc/runs/2026-12-25-two-tone.md`, before the pair's dummies moved into its diffusion and the bias's replica branches were halved
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
-| conversion gain, RF pad voltage to differential IF | 1 mV at 403.5 MHz from the source | 13.35 | 13.53 | 13.53 | dB | at least 10 | extracted, transient, S |
-| conversion gain at the crossings | as above | 13.32 | | 13.58 | dB | at least 10 | extracted, transient, X |
-| conversion gain, 30 mismatch samples | ss_cold | 13.00 | | 13.77 | dB | at least 10 | extracted, transient, S |
-| SSB noise figure, estimate | 50 ohm source through the match, 1 MHz IF | | 13.16 | 13.82 | dB | at most 24 | extracted, .noise and LPTV estimate, S |
-| supply power | LO running, test mode off | 0.228 | 0.315 | 0.471 | mW | at most 0.9 at typical | extracted, transient, S |
-| input IIP3, model | available power of the 50 ohm source | -16.03 | -15.17 | -11.98 | dBm | at least -18 at ss_cold and ff_hot | model, S |
+| conversion gain, RF pad voltage to differential IF | 1 mV at 403.5 MHz from the source | 13.37 | 13.56 | 13.56 | dB | at least 10 | extracted, transient, S |
+| conversion gain at the crossings | as above | 13.32 | | 13.68 | dB | at least 10 | extracted, transient, X |
+| conversion gain, 30 mismatch samples | ss_cold | 12.98 | | 13.83 | dB | at least 10 | extracted, transient, S |
+| SSB noise figure, estimate | 50 ohm source through the match, 1 MHz IF | | 13.15 | 13.81 | dB | at most 24 | extracted, .noise and LPTV estimate, S |
+| supply power | LO running, test mode off | 0.230 | 0.319 | 0.479 | mW | at most 0.9 at typical | extracted, transient, S |
+| input IIP3, model | available power of the 50 ohm source | -15.99 | -15.14 | -11.92 | dBm | at least -18 at ss_cold and ff_hot | model, S |
 | input IIP3, two-tone transient | ss_cold and ff_hot | -13.30 | | -9.39 | dBm | | extracted, transient, T |
-| differential IF offset, mean and 3 sigma | LO running, 30 mismatch samples at tt | -15.18 | 0.38 | 15.95 | mV | within 40 | extracted, transient, S |
-| differential IF offset, 3 sigma, model | | 15.19 | 15.81 | 18.12 | mV | | model, S |
-| test pin minus routed node | RF and LO idle, 100 pF, every node, from either rail | -0.091 | | 0.014 | mV | within 3 | extracted, transient, S |
-| test pin minus routed node at the crossings | as above | -0.278 | | 0.015 | mV | within 3 | extracted, transient, X |
-| test pin settling to within 3 mV | from either rail | 1.44 | | 13.05 | us | at most 20 | extracted, transient, S |
-| test pin minus selected node, sequencer driving | 1.6 MHz test_clk in the bench, 19.8 us after selection | -0.000006 | | 0.0084 | mV | within 3 | extracted, transient, S |
-| gain change with the mux present but off | ff_hot | | -0.008 | | dB | within 0.2 | extracted, transient, S |
-| bias start-up | supply ramps of 1 us and 100 us | | 1.76 | 3.92 | us | at most 10 | extracted, transient, S |
-| bias start-up at the crossings | as above | | | 5.06 | us | at most 10 | extracted, transient, X |
-| model gain minus transistor gain | | -0.129 | -0.100 | -0.014 | dB | within 0.5 | model and extracted, S |
+| differential IF offset, mean and 3 sigma | LO running, 30 mismatch samples at tt | -15.67 | 0.43 | 16.53 | mV | within 40 | extracted, transient, S |
+| differential IF offset, 3 sigma, model | | 15.30 | 15.96 | 18.39 | mV | | model, S |
+| test pin minus routed node | RF and LO idle, 100 pF, every node, from either rail | -0.087 | | 0.012 | mV | within 3 | extracted, transient, S |
+| test pin minus routed node at the crossings | as above | -0.279 | | 0.013 | mV | within 3 | extracted, transient, X |
+| test pin settling to within 3 mV | from either rail | 1.37 | | 12.94 | us | at most 20 | extracted, transient, S |
+| test pin minus selected node, sequencer driving | 1.6 MHz test_clk in the bench, 19.8 us after selection | -0.000006 | | 0.0076 | mV | within 3 | extracted, sequencer cells from their netlists, transient, S |
+| gain change with the mux present but off | ff_hot | | -0.015 | | dB | within 0.2 | extracted, transient, S |
+| bias start-up | supply ramps of 1 us and 100 us | | 1.40 | 3.81 | us | at most 10 | extracted, transient, S |
+| bias start-up at the crossings | as above | | | 4.98 | us | at most 10 | extracted, transient, X |
+| model gain minus transistor gain | | -0.122 | -0.096 | -0.012 | dB | within 0.5 | model and extracted, S |
 
 The power row is set at typical only, and the min and max of the power are the ss_cold and ff_hot readings.
-The gain reads 13.35 dB at ss_cold and 13.50 dB at ff_hot, so tt gives both its typical and its max.
+The gain reads 13.37 dB at ss_cold and 13.55 dB at ff_hot, so tt gives both its typical and its max.
 The test_mode bench runs test_clk at 1.6 MHz, so that the 32-cycle dwell equals the 20 us settling limit, and reads the pin 19.8 us after selection. The tester procedure clocks at 1.0 MHz or slower.
 
 ## Characteristic curves
@@ -122,11 +123,11 @@ c comes from the switching pair's transfer functions with the tail node solved o
 Gm is M3's transconductance at the RF with x held, d the share of that current that reaches the moving tail (0.965 to 0.979), Zload the loads, filter and IF amplifier input at 1 MHz, and kin the match and Cin.
 Every factor comes from a block simulation at the corner (`benches/model.py`), and none is typed in.
 The same bench probes the drain currents of M3 and of each switch side in its whole-circuit transient, so the pair's c on transistors is printed beside the model's.
-In run S the model's c reads 0.015 to 0.089 dB below the pair's, and its gain 0.014 to 0.129 dB below the transistors (design note on the model's c).
+In run S the model's c reads from 0.069 dB below to 0.009 dB above the pair's, and its gain 0.012 to 0.122 dB below the transistors (design note on the model's c).
 Its IIP3 combines the transconductor's gate-referred intercept from a dc sweep with the switching pair's from a two-tone transient of the pair, referred to the 50 ohm source through the match.
-It reads -16.03 and -11.98 dBm at ss_cold and ff_hot in run S.
+It reads -15.99 and -11.92 dBm at ss_cold and ff_hot in run S.
 The two-tone transient of the whole circuit (run T, on the earlier layout and bias) read -13.30 and -9.39 dBm, where the model of that commit read -15.38 and -10.67 dBm, 2.1 and 1.3 dB pessimistic.
-The offset model sums the loads', the switches' and M3's contributions from the kit's mismatch coefficients and the drawn sizes; at tt its 3 sigma of 15.81 mV is 1.6 % above the 15.56 mV of the offset bench's 30 samples.
+The offset model sums the loads', the switches' and M3's contributions from the kit's mismatch coefficients and the drawn sizes; at tt its 3 sigma of 15.96 mV is 0.9 % below the 16.10 mV of the offset bench's 30 samples.
 
 ## Test mode
 
@@ -139,10 +140,10 @@ Each channel then stays selected for 32 cycles, followed by one cycle with every
 
 | channel | select | node | DC at tt (V) | DC over the corners (V) | DC over the crossings (V) |
 |---|---|---|---|---|---|
-| 0 | sel_0 | x, the transconductor drain | 0.324 | 0.286 to 0.394 | 0.294 to 0.383 |
-| 1 | sel_1 | if_p | 1.286 | 1.159 to 1.363 | 1.017 to 1.385 |
-| 2 | sel_2 | if_n | 1.286 | 1.159 to 1.363 | 1.017 to 1.385 |
-| 3 | sel_3 | vbias_test, the bias reference | 0.720 | 0.700 to 0.738 | not run |
+| 0 | sel_0 | x, the transconductor drain | 0.327 | 0.288 to 0.400 | 0.293 to 0.393 |
+| 1 | sel_1 | if_p | 1.280 | 1.155 to 1.352 | 1.010 to 1.367 |
+| 2 | sel_2 | if_n | 1.280 | 1.155 to 1.352 | 1.010 to 1.367 |
+| 3 | sel_3 | vbias_test, the bias reference | 0.721 | 0.701 to 0.738 | not run |
 
 The values are DC with the RF and LO idle and no mismatch: the corners from run S (conversion and test_mux benches), the crossings from run X (conversion bench).
 The crossing runs printed no separate vbias_test value.
@@ -181,13 +182,13 @@ Pass limits:
 <!-- tester limits: begin -->
 | reading | conditions | min | max | unit | design window | set by | largest sigma |
 |---|---|---|---|---|---|---|---|
-| x | test_out, channel 0, LO idle | 0.255 | 0.426 | V | 0.2 to 0.45 | ss_cold, ff_hot | 0.0078 (test_ss_high) |
-| if_p | test_out, channel 1, LO idle | 1.050 | 1.462 | V | at least 0.95 | ss_cold, ff_hot | 0.0264 (test_ss_high) |
-| if_n | test_out, channel 2, LO idle | 1.093 | 1.428 | V | at least 0.95 | ss_cold, ff_hot | 0.0166 (test_ss_high) |
-| vbias_test | test_out, channel 3, LO idle | 0.666 | 0.777 | V | 0.6 to 0.9 | test_sf_high, test_fs_low | 0.0030 (test_ss_low) |
-| supply current | LO idle, test mode off | 123 | 257 | uA | at most 500 | ss_cold, ff_hot | 5.3 (test_ss_low) |
-| supply current | LO running, test mode off | 125 | 260 | uA | at most 500 | ss_cold, ff_hot | 5.3 (test_ss_low) |
-| if_p minus if_n | at the IF pins, LO running | -24.0 | 23.9 | mV | -40 to 40 | ff_hot, ff_hot | 5.98 (ff_hot) |
+| x | test_out, channel 0, LO idle | 0.247 | 0.441 | V | 0.2 to 0.45 | ss_cold, ff_hot | 0.0101 (ff_hot) |
+| if_p | test_out, channel 1, LO idle | 1.048 | 1.445 | V | at least 0.95 | ss_cold, ff_hot | 0.0255 (test_ss_high) |
+| if_n | test_out, channel 2, LO idle | 1.046 | 1.456 | V | at least 0.95 | ss_cold, ff_hot | 0.0271 (test_ss_high) |
+| vbias_test | test_out, channel 3, LO idle | 0.666 | 0.778 | V | 0.6 to 0.9 | test_sf_high, test_fs_low | 0.0032 (test_ss_low) |
+| supply current | LO idle, test mode off | 120 | 268 | uA | at most 500 | ss_cold, ff_hot | 6.8 (test_ss_low) |
+| supply current | LO running, test mode off | 121 | 271 | uA | at most 500 | ss_cold, ff_hot | 6.8 (test_ss_low) |
+| if_p minus if_n | at the IF pins, LO running | -24.9 | 24.8 | mV | -40 to 40 | ff_hot, ff_hot | 6.20 (ff_hot) |
 <!-- tester limits: end -->
 
 Each limit is the mean minus and plus 4 sigma of 30 fixed-seed mismatch samples of the dc_nodes bench at each corner, with sigma the sample standard deviation, and the range is joined over the corners.
@@ -201,15 +202,14 @@ Each limit must lie inside the design window, the range within which the part wo
 - The supply current at most 500 uA is the specification's 0.9 mW at the 1.8 V test supply.
 - The IF difference within 40 mV is the specification's offset limit.
 
-The table is written by `make tester-limits`, which runs the bench over these corners and `culvert/tester_limits.py` on its values, on the commit of run S.
-The skewed corners set the vbias_test limits, with samples from 0.671 V at test_sf_high to 0.770 V at test_fs_low, outside the 0.687 to 0.750 V that the sign-off corners alone would give.
+The table is written by `make tester-limits`, which runs the bench over these corners and `culvert/tester_limits.py` on its values; this one on commit c62f933 (run L), with every analog block from its extraction, in 6 min 33 s.
+The skewed corners set the vbias_test limits, with samples from 0.672 V at test_sf_high to 0.771 V at test_fs_low, outside the 0.694 to 0.745 V of the sign-off corners alone.
 With the LO idle the switching pair works as a DC differential pair, so if_p minus if_n spreads with a sigma near 27 mV and would fail about one good part in seven against 40 mV.
 The difference is therefore read at the IF pins with the LO running, where it is the specification's offset.
 
 ## Known limitations
 
 - Every noise figure is an estimate, because ngspice has no periodic noise analysis. The densities come from `.noise` at the operating point with the LO at its common mode, so a change of the transconductor's, the loads' or the bias block's own noise over the LO period is not in it. The switches enter through the factors of "Periodic Time-Varying Noise in Current-Commutating CMOS Mixers" (Guo and Wen, 2011), Section 2 (beta_eff for their white noise, the n = 0 term for their flicker noise), with the tail node solved over the LO period.
-- culvert_bias and culvert_test_mux are simulated from their schematics with estimated wire loads, because they are not drawn.
 - The core's extraction carries capacitance only, no wire resistance.
 - The two-tone transient of the whole circuit is a record outside CI (about 20 min a corner); CI judges IIP3 on the model.
 - The sequencer's transistor run covers one channel change and the break cycle; the whole sequence and the mode changes are simulated in Icarus.
