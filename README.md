@@ -77,7 +77,7 @@ The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with i
 Both need ngspice, xschem, Magic, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff` on the path.
 `make plots` draws the layout picture from the built GDS with `$PYTHON_EXE`, which has the klayout module.
 `doc/plots/plot_results.py` and `doc/plots/plot_datasheet.py` draw the other plots from a finished `make signoff` and the two-tone record.
-`.ci/run` (`make clean` then `make test`) took 8 min 58 s on 8 cores in a clean clone of commit 7d1f118 with a copy of the shared folder beside it and CI=true, and ended with exit status 0 (338 Python tests passed, `signoff/culvert.toml` and `signoff/core.toml` both SIGNOFF PASS with the lock check passed, the tester limits inside their windows, `signoff/pending` empty); its values equal those of the recorded sign-off run on commit bed986e.
+`.ci/run` (`make clean` then `make test`) took 12 min 21 s on 8 cores in a clean clone of commit a705e5b with a copy of the shared folder beside it and CI=true, with the two-tone runs on the same machine, and ended with exit status 0 (361 Python tests passed, `signoff/culvert.toml`, `signoff/core.toml`, `signoff/bias.toml` and `signoff/test_mux.toml` all SIGNOFF PASS with the lock check passed, the tester limits inside their windows, `signoff/pending` empty).
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 While rows or parts are open its last line is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
 
