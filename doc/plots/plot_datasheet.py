@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from culvert import two_tone  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "culvert" / "spec"
-RECORD = ROOT / "doc" / "runs" / "2026-12-25-two-tone.md"
+RECORD = ROOT / "doc" / "runs" / "2026-12-25-two-tone-2.md"
 HERE = Path(__file__).resolve().parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 TERMS = ["transconductor", "switch_white", "switch_flicker", "loads", "lo_port"]

@@ -71,7 +71,7 @@ The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with i
 | `make conversion` | installs the Python packages, builds the netlists and runs the conversion bench at tt, printing gain, power and the bias reference current |
 | `make test` | the same set-up, the layout and the flow, then the Python tests, `signoff run` whole on `signoff/culvert.toml`, `signoff/core.toml`, `signoff/bias.toml` and `signoff/test_mux.toml`, the tester limits at the three sign-off corners against the design windows, and prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make tester-limits` | the dc_nodes bench with 30 mismatch samples at the sign-off corners and ten process and passive corners at the test supply, written into the datasheet's pass limits, outside CI (6 min 33 s on commit c62f933) |
-| `make two-tone` | the two-tone transient of the whole mixer at ss_cold and ff_hot, outside CI (about 18 min a corner) |
+| `make two-tone` | the two-tone transient of the whole mixer at ss_cold and ff_hot, outside CI (49 min for both corners on commit c62f933, on a shared machine) |
 | `make crossings` | the shortest benches at the crossings of the specification's ranges, outside CI |
 
 Both need ngspice, xschem, Magic, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff` on the path.
@@ -106,7 +106,7 @@ The datasheet, `doc/datasheet.md`, gives the same figures as min, typ and max wi
 | mux alone, pin error (mV); settling (us) | within 3; at most 20 (the project's own rows) | -0.011; 11.0 | 0.023; 13.8 | -0.014; 9.6 | extracted mux (`test_mux_alone`, `signoff/test_mux.toml`) |
 | fingers out of order, dummies missing, dummies apart, in the core's two and the bias's three matched rows | 0 each (the project's own rows) | 0 | | | built GDS (`finger_order`, `signoff/core.toml` and `signoff/bias.toml`) |
 | input IIP3 (dBm) | at least -18 at ss_cold and ff_hot | -15.14 (not a row) | -15.99 | -11.92 | the model (`model`) |
-| input IIP3, two-tone transient (dBm) | none, a record | not run | -13.30 | -9.39 | extracted core on commit 389af68, `make two-tone`, `doc/runs/2026-12-25-two-tone.md` |
+| input IIP3, two-tone transient (dBm) | none, a record | not run | -13.69 | -10.34 | extracted layout on commit c62f933, `make two-tone`, `doc/runs/2026-12-25-two-tone-2.md` |
 | model gain minus transistor gain (dB) | within 0.5; within 0.3 (the project's own row) | -0.096 | -0.122 | -0.012 | the model against its own transient of the whole circuit (`model`) |
 | model's c of the switching pair minus the pair's c on transistors (dB) | within 0.15 (the project's own row) | -0.060 | -0.069 | +0.009 | the model against the currents probed in the same transient (`model`) |
 | model gain, c Gm d Zload kin (dB) | none | 13.42 | 13.20 | 13.43 | the model (`model`) |

@@ -70,7 +70,7 @@ Each figure names its run:
 - S: `make signoff` on commit a6287a4, recorded in `doc/runs/2026-12-25-signoff-3.md`, every analog block from its extraction
 - L: `make tester-limits` on commit c62f933, the pass limits of the tester procedure
 - X: `make crossings` on commit c62f933, recorded in `doc/runs/2026-12-25-crossings-2.md`
-- T: `make two-tone` on commit 389af68, recorded in `doc/runs/2026-12-25-two-tone.md`, before the pair's dummies moved into its diffusion and the bias's replica branches were halved
+- T: `make two-tone` on commit c62f933, recorded in `doc/runs/2026-12-25-two-tone-2.md`, every analog block from its extraction
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ Each figure names its run:
 | SSB noise figure, estimate | 50 ohm source through the match, 1 MHz IF | | 13.15 | 13.81 | dB | at most 24 | extracted, .noise and LPTV estimate, S |
 | supply power | LO running, test mode off | 0.230 | 0.319 | 0.479 | mW | at most 0.9 at typical | extracted, transient, S |
 | input IIP3, model | available power of the 50 ohm source | -15.99 | -15.14 | -11.92 | dBm | at least -18 at ss_cold and ff_hot | model, S |
-| input IIP3, two-tone transient | ss_cold and ff_hot | -13.30 | | -9.39 | dBm | | extracted, transient, T |
+| input IIP3, two-tone transient | ss_cold and ff_hot | -13.69 | | -10.34 | dBm | | extracted, transient, T |
 | differential IF offset, mean and 3 sigma | LO running, 30 mismatch samples at tt | -15.67 | 0.43 | 16.53 | mV | within 40 | extracted, transient, S |
 | differential IF offset, 3 sigma, model | | 15.30 | 15.96 | 18.39 | mV | | model, S |
 | test pin minus routed node | RF and LO idle, 100 pF, every node, from either rail | -0.087 | | 0.012 | mV | within 3 | extracted, transient, S |
@@ -126,7 +126,7 @@ The same bench probes the drain currents of M3 and of each switch side in its wh
 In run S the model's c reads from 0.069 dB below to 0.009 dB above the pair's, and its gain 0.012 to 0.122 dB below the transistors (design note on the model's c).
 Its IIP3 combines the transconductor's gate-referred intercept from a dc sweep with the switching pair's from a two-tone transient of the pair, referred to the 50 ohm source through the match.
 It reads -15.99 and -11.92 dBm at ss_cold and ff_hot in run S.
-The two-tone transient of the whole circuit (run T, on the earlier layout and bias) read -13.30 and -9.39 dBm, where the model of that commit read -15.38 and -10.67 dBm, 2.1 and 1.3 dB pessimistic.
+The two-tone transient of the whole circuit (run T) read -13.69 and -10.34 dBm, so the model is 2.3 and 1.6 dB pessimistic.
 The offset model sums the loads', the switches' and M3's contributions from the kit's mismatch coefficients and the drawn sizes; at tt its 3 sigma of 15.96 mV is 0.9 % below the 16.10 mV of the offset bench's 30 samples.
 
 ## Test mode
