@@ -3,11 +3,11 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-LEAF_CELLS := culvert_transconductor culvert_switches culvert_loads culvert_bias culvert_test_mux
+LEAF_CELLS := culvert_transconductor culvert_switches culvert_loads culvert_loads_iq culvert_bias culvert_test_mux
 NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 CORE_LEAVES := culvert_transconductor culvert_switches culvert_loads
 
-.PHONY: all setup netlists flow conversion pytest signoff test crossings two-tone tester-limits plots clean
+.PHONY: all setup netlists flow conversion pytest signoff test crossings two-tone tester-limits plots clean crossings-iq square-lo
 
 all: netlists layout flow
 
@@ -76,7 +76,7 @@ pytest: setup netlists layout
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole: the mixer's rows, then the drawn core alone
-CONFIGS := signoff/culvert.toml signoff/core.toml signoff/bias.toml signoff/test_mux.toml
+CONFIGS := signoff/culvert.toml signoff/core.toml signoff/bias.toml signoff/test_mux.toml signoff/culvert_iq.toml
 
 signoff: setup netlists layout flow
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -110,6 +110,15 @@ crossings: setup netlists layout
 	signoff sim benches/crossings.toml offset --corner ss_cold
 
 # two-tone intermodulation of the whole mixer at the IIP3 corners, outside CI (about 20 minutes a corner)
+# the quadrature mode's shortest bench at the same crossings, outside CI
+crossings-iq: setup netlists layout
+	for corner in $(CROSSINGS) tt_cold tt_hot; do \
+	  signoff sim benches/crossings_iq.toml conversion_iq --corner $$corner; done
+
+# the quadrature mode driven by 50 % duty trapezoids, as a bare divide-by-2 gives them, at tt (outside CI)
+square-lo: setup netlists layout
+	signoff sim benches/quadrature_square.toml irr_iq_square --corner tt
+
 two-tone: setup netlists layout
 	signoff sim benches/two_tone.toml two_tone --corner ss_cold
 	signoff sim benches/two_tone.toml two_tone --corner ff_hot

@@ -29,6 +29,19 @@ rlop ep lo_p 50
 rlon en lo_n 50
 .ends bench_lo_source
 
+* quadrature lo drive: four 50 ohm sources at 0, 180, 90 and 270 degrees, 300 mV peak open-circuit each,
+* so that lo_q_p leads lo_i_p by 90 degrees
+.subckt bench_lo_quadrature lo_i_p lo_i_n lo_q_p lo_q_n vss vlo=0.3 flo=402.5e6
+vloip eip vss dc 0 sin(0 {vlo} {flo} 0 0 0)
+vloin ein vss dc 0 sin(0 {vlo} {flo} 0 0 180)
+vloqp eqp vss dc 0 sin(0 {vlo} {flo} 0 0 90)
+vloqn eqn vss dc 0 sin(0 {vlo} {flo} 0 0 270)
+rloip eip lo_i_p 50
+rloin ein lo_i_n 50
+rloqp eqp lo_q_p 50
+rloqn eqn lo_q_n 50
+.ends bench_lo_quadrature
+
 * if amplifier input model
 .subckt bench_if_load if_p if_n vss
 cifp if_p vss 0.5p

@@ -3,7 +3,6 @@
 whole-circuit conversion transient that the model's gain is held against."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,31 +13,16 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-ROOT = Path(__file__).absolute().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(Path(__file__).absolute().parent.parent))
 
-from culvert import lptv, model, spice_io  # noqa: E402
-import noise as noise_bench  # noqa: E402
+from culvert import lptv, measure, model, netlist, spice_io  # noqa: E402
+from culvert.bench import (BENCH_PARTS, F_IF, F_LO, F_RF, IREF_VECTOR, LO_AMPLITUDE, NOMINAL_VECTOR,  # noqa: E402
+                           SINGLE, BenchError, Corner, check_bias, deck, mixer_deck, read_cells, simulate, voltage,
+                           window)
 
-BenchError = noise_bench.BenchError
-voltage = noise_bench.voltage
-
-F_LO = noise_bench.F_LO
-F_IF = noise_bench.F_IF
-F_RF = noise_bench.F_RF
-LO_AMPLITUDE = noise_bench.LO_AMPLITUDE
-ORDERS = noise_bench.ORDERS
-SAMPLES = noise_bench.SAMPLES
-IREF_VECTOR = noise_bench.IREF_VECTOR
+ORDERS = measure.ORDERS
 SETTLE = 0.5e-6
-
-KIT_PREFIX = noise_bench.KIT_PREFIX
-GM_MODEL = KIT_PREFIX + "nfet_01v8"
-RESISTOR = re.compile(r"(sky130_fd_pr__res_\w+_po)(?:_(\d+)p(\d+))?$")
 SOURCE_OHMS = 50.0
-CP_CHECK = noise_bench.CP_CHECK
-CP_CHECK_TOLERANCE = noise_bench.CP_CHECK_TOLERANCE
 
 # transconductor sweep: gate span around its operating point, polynomial degree, emulated two-tone levels
 GATE_SPAN = 0.1
@@ -63,225 +47,23 @@ CONVERSION_WINDOW = 2e-6
 CONVERSION_RF = 1e-3
 
 
-simulate = noise_bench.simulate
-
-
-def deck(title, parts, control):
-    return "\n".join([f"* culvert-mixer model bench: {title}", *parts, "", ".control", "set num_threads=1",
-                      *control, ".endc", ".end", ""])
-
-
-def mixer_lines(rf_amplitude, lo_amplitude, parts):
-    return [
-        "vsup vdd 0 dc {vdd}",
-        "xdut " + " ".join(noise_bench.TOP_NODES) + " culvert_mixer",
-        f"xrf rf_in 0 bench_rf_source vrf={rf_amplitude:g} frf={F_RF:.6g}",
-        f"xlo lo_p lo_n 0 bench_lo_source vlo={lo_amplitude:g} flo={F_LO:.6g}",
-        "xif if_p if_n 0 bench_if_load",
-        "xpin test_out 0 bench_test_pin",
-        "xnominal inom 0 bench_iref_nominal",
-        f"xiref iref {noise_bench.IREF_NET} 0 bench_iref_reading",
-        "",
-        "* test mode off",
-        *(f"rsel{index} sel_{index} 0 1k" for index in range(4)),
-        "",
-        *parts,
-    ]
-
-
-def mixer_deck(corner, title, rf_amplitude, lo_amplitude, parts, control, netlist=None):
-    include = [corner.header, netlist or corner.netlist, noise_bench.hand_levels(corner), noise_bench.BENCH_PARTS]
-    lines = [f'.include "{path}"' for path in include]
-    return deck(title, lines + ["", *mixer_lines(rf_amplitude, lo_amplitude, parts)], control)
-
-
-def number(instance, key, default=None):
-    text = instance.parameters.get(key)
-    if text is None:
-        if default is None:
-            raise BenchError(f"{instance.path} gives no {key}")
-        return default
-    try:
-        return float(text)
-    except ValueError:
-        raise BenchError(f"{instance.path} gives {key}={text}, which is not a number") from None
-
-
-def area(instance):
-    if number(instance, "m", 1.0) != 1:
-        raise BenchError(f"{instance.path} has m={instance.parameters['m']}, whose copies share one mismatch draw")
-    return number(instance, "w") * number(instance, "l") * number(instance, "mult", 1.0)
-
-
-# blocks found by the nets they touch
-
-class Transconductor:
-    """M3: the nfet_01v8 fingers in culvert_core with the tail x on their drain or source."""
-
-    def __init__(self, cells, switches):
-        instances = noise_bench.bench_instances(cells)
-        core, _ = noise_bench.core_ports(cells, instances)
-        tail = switches.tail
-        self.fingers, gates, sources = [], set(), set()
-        for finger in instances:
-            if not (finger.leaf and finger.model == GM_MODEL and finger.path.startswith(core + ".")):
-                continue
-            drain, gate, source, _ = finger.nets
-            if len(set(finger.nets)) == 1 or tail not in (drain, source):
-                continue
-            self.fingers.append(finger)
-            gates.add(gate)
-            sources.add(source if drain == tail else drain)
-        if not self.fingers:
-            raise BenchError(f"no {GM_MODEL} finger in {noise_bench.CORE} touches the tail {tail}")
-        if len(gates) != 1 or len(sources) != 1:
-            raise BenchError(f"the transconductor fingers sit on {len(gates)} gate and {len(sources)} source nets, "
-                             "not one of each")
-        self.gate, self.source = gates.pop(), sources.pop()
-
-
-class Loads:
-    """The devices of culvert_core that touch only vdd, ground and the IF nodes, and among them the two load
-    resistors from vdd to if_p and if_n."""
-
-    def __init__(self, cells):
-        instances = noise_bench.bench_instances(cells)
-        core, ports = noise_bench.core_ports(cells, instances)
-        supply, outputs = ports["vdd"], [ports["if_p"], ports["if_n"]]
-        allowed = {supply, "0", *outputs}
-        self.devices = [device for device in instances
-                        if device.leaf and device.path.startswith(core + ".") and set(device.nets) <= allowed
-                        and set(device.nets) & set(outputs) and len(set(device.nets)) > 1]
-        self.resistors = []
-        for output in outputs:
-            found = [device for device in self.devices if RESISTOR.match(device.model)
-                     and set(device.nets[:2]) == {supply, output}]
-            if len(found) != 1:
-                raise BenchError(f"{len(found)} poly resistors join vdd to {output} in {noise_bench.CORE}, not 1")
-            self.resistors.append(found[0])
-        self.supply, self.outputs = supply, outputs
-
-    def cards(self):
-        lines = []
-        for device in self.devices:
-            name = device.path.replace(".", "_")
-            nets = " ".join(device.nets)
-            if device.path.split(".")[-1].startswith("x"):
-                values = " ".join(f"{key}={value}" for key, value in device.parameters.items())
-                lines.append(f"x{name} {nets} {device.model} {values}")
-            else:
-                lines.append(f"{device.path.split('.')[-1][0]}{name} {nets} {device.model}")
-        return lines
-
-
-# 0 v sources in series with the transconductor's drain and the switches' drains
-
-class Probe(NamedTuple):
-    cell: str
-    net: str
-    fingers: tuple
-    model: str
-    source: str
-    vector: str
-
-
-def probe(instances, cells, fingers, net, source):
-    """A 0 V source between the net and the terminals of these fingers on it, placed in the one cell that holds
-    them all. The vector is the current that the fingers draw from the net."""
-    by_path = {instance.path: instance for instance in instances}
-    parents = {finger.path.rsplit(".", 1)[0] for finger in fingers}
-    if len(parents) != 1:
-        raise BenchError(f"the fingers on {net} sit in {len(parents)} cells, so one probe cannot carry their current")
-    parent = parents.pop()
-    if parent not in by_path or by_path[parent].leaf:
-        raise BenchError(f"{parent} is not a subcircuit instance of the bench")
-    cell = by_path[parent].model
-    calls = [instance for instance in instances if instance.model == cell and not instance.leaf]
-    if len(calls) != 1:
-        raise BenchError(f"{cell} is called {len(calls)} times in the bench, so a probe in it is not one current")
-
-    cards = {name: nodes for name, nodes, _, _ in cells[cell].instances()}
-    local = set()
-    names = []
-    for finger in fingers:
-        name = finger.path.rsplit(".", 1)[1]
-        nodes = cards[name]
-        local |= {node for node, top in zip(nodes, by_path[finger.path].nets) if top == net}
-        names.append(name)
-    if len(local) != 1:
-        raise BenchError(f"the fingers reach {net} through {len(local)} nets of {cell}, not 1")
-    models = {finger.model for finger in fingers}
-    if len(models) != 1:
-        raise BenchError(f"the fingers on {net} are of {len(models)} device models, not 1")
-    return Probe(cell, local.pop(), tuple(names), models.pop(), source, f"i(v.{parent}.{source})")
-
-
-def insert_probes(text, probes):
-    """The netlist text with each probe's fingers moved from its net to a new one, and the probe's 0 V source
-    from the net to the new one. A finger's nodes must sit on its first line."""
-    result, cell, pending, moved = [], None, [], set()
-    for line in text.split("\n"):
-        words = line.split()
-        lowered = [word.lower() for word in words]
-        if pending and not line.lstrip().startswith("+"):
-            result += pending
-            pending = []
-        if lowered[:1] == [".subckt"] and len(words) > 1:
-            cell = lowered[1]
-            pending = [f"{item.source} {item.net} {item.net}_probe dc 0" for item in probes if item.cell == cell]
-        elif lowered[:1] == [".ends"]:
-            cell = None
-        elif cell and lowered:
-            for item in probes:
-                if item.cell != cell or lowered[0] not in item.fingers:
-                    continue
-                nodes = lowered.index(item.model) if item.model in lowered else 0
-                if item.net not in lowered[1:nodes]:
-                    raise BenchError(f"{words[0]} of {cell} does not show {item.net} among the nodes of its "
-                                     "first line")
-                words = [f"{item.net}_probe" if 0 < index < nodes and word.lower() == item.net else word
-                         for index, word in enumerate(words)]
-                moved.add((cell, lowered[0]))
-            line = " ".join(words) if (cell, lowered[0]) in moved else line
-        result.append(line)
-    result += pending
-
-    wanted = {(item.cell, name) for item in probes for name in item.fingers}
-    if moved != wanted:
-        missing = ", ".join(f"{name} in {cell}" for cell, name in sorted(wanted - moved))
-        raise BenchError(f"the netlist does not hold {missing}")
-    return "\n".join(result)
-
-
 def probes(corner, cells, switches, transconductor):
     """The netlist with the three probes, and the probes: the tail current into M3, then each side's drains."""
-    instances = noise_bench.bench_instances(cells)
-    found = [probe(instances, cells, transconductor.fingers, switches.tail, "vprobe_tail")]
+    instances = netlist.bench_instances(SINGLE, cells)
+    found = [netlist.probe(instances, cells, transconductor.fingers, switches.tail, "vprobe_tail")]
     for index, side in enumerate(switches.sides):
-        found.append(probe(instances, cells, side, switches.drain[index], f"vprobe_drain{index + 1}"))
-    for item in found:
-        taken = {word for card in cells[item.cell].cards for word in spice_io.split_card(card)}
-        if f"{item.net}_probe" in taken:
-            raise BenchError(f"{item.cell} already has a net {item.net}_probe")
-    netlist = corner.folder / "probed.spice"
-    netlist.write_text(insert_probes(corner.netlist.read_text(), found))
-    return netlist, found
-
-
-def resistor_size(instance):
-    """(kit device, w, l, mult) of a poly resistor, whose width may be in its model's name (_1p41)."""
-    match = RESISTOR.match(instance.model)
-    if not match:
-        raise BenchError(f"{instance.path} is a {instance.model}, not a poly resistor")
-    width = float(f"{match[2]}.{match[3]}") if match[2] else number(instance, "w")
-    return match[1], width, number(instance, "l"), number(instance, "mult", 1.0)
+        found.append(netlist.probe(instances, cells, side, switches.drain[index], f"vprobe_drain{index + 1}"))
+    netlist.check_probe_nets(cells, found)
+    probed = corner.folder / "probed.spice"
+    probed.write_text(netlist.insert_probes(corner.netlist.read_text(), found))
+    return probed, found
 
 
 def check_truncation(gm1, gm2, cp, tail, result):
     """Twice the harmonics in the tail solution must leave c where it is."""
     doubled = model.switching(gm1, gm2, cp, F_LO, F_IF, ORDERS, harmonics=2 * lptv.HARMONICS, **tail)
     change = doubled.c / result.c - 1
-    if not abs(change) <= noise_bench.TRUNCATION_TOLERANCE:
+    if not abs(change) <= measure.TRUNCATION_TOLERANCE:
         raise BenchError(f"c moves by {change:.2%} from {lptv.HARMONICS} to {2 * lptv.HARMONICS} harmonics in the "
                          "tail solution")
 
@@ -300,117 +82,10 @@ class Operating(NamedTuple):
 
 def operating(corner, switches, transconductor):
     """Switch bias over one LO period and the mean node voltages, with the LO running and the RF idle."""
-    period = 1 / F_LO
-    nodes = [*switches.gate, *switches.drain, switches.tail, switches.body, transconductor.gate, "vdd"]
-    probes = list(dict.fromkeys(voltage(node) for node in nodes if node not in noise_bench.GROUND))
-    vectors = probes + [IREF_VECTOR, "v(inom)"]
-    stop = SETTLE + 2 * period
-    control = [
-        "save " + " ".join(vectors),
-        f"tran {period / SAMPLES:.6g} {stop:.9g} {SETTLE - 0.1 * period:.9g}",
-        "wrdata operating.txt " + " ".join(vectors),
-    ]
-    simulate(corner, "operating", mixer_deck(corner, "transient with the lo running", 0, LO_AMPLITUDE, [], control))
-    time, values = spice_io.read_wrdata(corner.folder / "operating.txt", vectors)
-    values["0"] = np.zeros_like(time)
-
-    def period_of(vector, back):
-        grid = stop - back * period + period * np.arange(SAMPLES) / SAMPLES
-        if grid[0] < time[0]:
-            raise BenchError("the transient saved less than two LO periods")
-        return np.interp(grid, time, values[vector])
-
-    for vector in probes:
-        drift = abs(np.mean(period_of(vector, 1)) - np.mean(period_of(vector, 2)))
-        if drift > noise_bench.SETTLED_VOLTS:
-            raise BenchError(f"{vector} moves {drift * 1e3:.2f} mV between the last two LO periods, "
-                             "so it has not settled")
-
-    tail = period_of(voltage(switches.tail), 1)
-    bias = [np.column_stack([period_of(voltage(switches.gate[side]), 1) - tail,
-                             period_of(voltage(switches.drain[side]), 1) - tail,
-                             period_of(voltage(switches.body), 1) - tail]) for side in (0, 1)]
-
-    def mean(node):
-        return float(np.mean(period_of(voltage(node), 1)))
-
-    return Operating(bias, mean(switches.tail), mean(transconductor.gate),
-                     (mean(switches.drain[0]), mean(switches.drain[1])), mean("vdd"),
-                     float(np.mean(period_of(IREF_VECTOR, 1))), float(np.mean(period_of("v(inom)", 1))))
-
-
-def tail_capacitance(corner, switches, harmonics):
-    """Cp at the frequency of each harmonic of the tail solution, |f_if + k f_lo| for |k| up to harmonics, as
-    Im(Y)/omega of an AC probe at the tail with the LO at its common mode. Returns Cp as a function of frequency,
-    exact at those frequencies."""
-    runs = [(1, F_IF, F_IF), (harmonics, F_LO + F_IF, harmonics * F_LO + F_IF),
-            (harmonics, F_LO - F_IF, harmonics * F_LO - F_IF)]
-    control = []
-    for index, (points, start, stop) in enumerate(runs):
-        control += [f"ac lin {points} {start:.9g} {stop:.9g}", f"wrdata tail_{index}.txt {voltage(switches.tail)}"]
-    simulate(corner, "tail", mixer_deck(corner, "ac probe at the tail over the harmonics, lo at its common mode", 0,
-                                        0, [f"iprobe 0 {switches.tail} dc 0 ac 1"], control))
-    frequencies, capacitances = [], []
-    for index, (points, start, stop) in enumerate(runs):
-        frequency, values = spice_io.read_wrdata(corner.folder / f"tail_{index}.txt", [voltage(switches.tail)],
-                                                 complex_values=True)
-        if frequency.size != points or not np.allclose(frequency, np.linspace(start, stop, points), rtol=1e-9):
-            raise BenchError(f"tail_{index}.txt does not hold the {points} frequencies asked for")
-        admittance = 1 / values[voltage(switches.tail)]
-        frequencies += list(frequency)
-        capacitances += list(admittance.imag / (2 * np.pi * frequency))
-    return lptv.tabulated(frequencies, capacitances)
-
-
-class Conductances(NamedTuple):
-    gm: list
-    gds: list
-    gmb: list
-
-
-def switch_conductances(corner, switches, bias):
-    """gm, gds and gmb of each switch side over the LO period, from DC tables of the same fingers at the corner.
-    The tables span the bias of both sides with one step to spare on every axis, so the central differences
-    hold at the edges of the bias."""
-    points = np.vstack(bias)
-    low, high = points.min(axis=0), points.max(axis=0)
-    axes = []
-    for dimension, (count, finest) in enumerate(((None, 2e-3), (8, 5e-3), (4, 0.02))):
-        step = finest if count is None else max(finest, float(high[dimension] - low[dimension]) / (count - 2))
-        first = float(np.floor(low[dimension] / step) - 1) * step
-        last = float(np.ceil(high[dimension] / step) + 1) * step
-        axes.append(first + step * np.arange(int(round((last - first) / step)) + 1))
-    vgs, vds, vbs = axes
-
-    parts = [f'.include "{corner.header}"', "vg g 0 dc 0", "vd d 0 dc 0", "vb b 0 dc 0",
-             "vm1 d d1 dc 0", "vm2 d d2 dc 0"]
-    parts += noise_bench.device_lines(switches.sides[0], "d1", "g", "0", "b")
-    parts += noise_bench.device_lines(switches.sides[1], "d2", "g", "0", "b")
-    vgs_step, vds_step = vgs[1] - vgs[0], vds[1] - vds[0]
-    sweep = (f"dc vg {vgs[0]:.9g} {vgs[-1] + vgs_step / 2:.9g} {vgs_step:.9g} "
-             f"vd {vds[0]:.9g} {vds[-1] + vds_step / 2:.9g} {vds_step:.9g}")
-    control = []
-    for index, level in enumerate(vbs):
-        control += [f"alter vb dc = {level:.9g}", sweep, f"wrdata conductance_{index}.txt i(vm1) i(vm2) v(d) v(b)"]
-    simulate(corner, "conductance", deck("switch current over vgs, vds and vbs", parts, control))
-
-    current = np.empty((2, vgs.size, vds.size, vbs.size))
-    for index in range(vbs.size):
-        scale, values = spice_io.read_wrdata(corner.folder / f"conductance_{index}.txt",
-                                             ["i(vm1)", "i(vm2)", "v(d)", "v(b)"])
-        asked = (np.tile(vgs, vds.size), np.repeat(vds, vgs.size), np.full(vgs.size * vds.size, vbs[index]))
-        found = (scale, values["v(d)"], values["v(b)"])
-        if scale.size != vgs.size * vds.size or not all(np.allclose(read, wanted, rtol=0, atol=1e-6)
-                                                        for read, wanted in zip(found, asked)):
-            raise BenchError(f"conductance_{index}.txt does not hold the {vgs.size} by {vds.size} points asked for")
-        for side, vector in enumerate(("i(vm1)", "i(vm2)")):
-            current[side, :, :, index] = values[vector].reshape(vds.size, vgs.size).T
-
-    waveforms = [[], [], []]
-    for side in (0, 1):
-        for found, table in zip(waveforms, np.gradient(current[side], vgs, vds, vbs)):
-            found.append(lptv.grid_lookup(axes, table, bias[side]))
-    return Conductances(*waveforms)
+    period = measure.lo_period(corner, SINGLE, switches, "operating", SETTLE, [transconductor.gate, "vdd"])
+    return Operating(period.bias, period.mean(switches.tail), period.mean(transconductor.gate),
+                     tuple(period.mean(drain) for drain in switches.drain), period.mean("vdd"), period.iref_ua,
+                     period.nominal_ua)
 
 
 class SmallSignal(NamedTuple):
@@ -426,7 +101,8 @@ def small_signal(corner, switches, transconductor, x_v):
     parts = ["* x held at its mean with the lo running", f"vhold {switches.tail} 0 dc {x_v:.6g}"]
     control = ["alter @v.xrf.vsrc[acmag] = 1", f"ac lin 1 {F_RF:.9g} {F_RF:.9g}",
                "wrdata small_signal.txt " + " ".join(vectors)]
-    simulate(corner, "small_signal", mixer_deck(corner, "ac from the rf source, x held", 0, 0, parts, control))
+    simulate(corner, "small_signal", mixer_deck(corner, SINGLE, "ac from the rf source, x held",
+                                                SINGLE.lines(0, 0, parts), control))
     _, values = spice_io.read_wrdata(corner.folder / "small_signal.txt", vectors, complex_values=True)
     emf, pad, gate_v, current = (complex(values[name][0]) for name in ("v(xrf.emf)", "v(rf_in)", gate, "i(vhold)"))
     if abs(emf - 1) > 1e-9:
@@ -439,14 +115,14 @@ def load_impedance(corner, loads, frequencies):
     from if_p and if_n. The floating 1 A source draws 1 A from if_p and feeds 1 A into if_n, a difference of 2 A,
     and pulls if_p below if_n."""
     positive, negative = loads.outputs
-    parts = [f'.include "{corner.header}"', f'.include "{noise_bench.BENCH_PARTS}"', "", *loads.cards(), "",
+    parts = [f'.include "{corner.header}"', f'.include "{BENCH_PARTS}"', "", *loads.cards(), "",
              "vsup vdd 0 dc {vdd}", f"xif {positive} {negative} 0 bench_if_load",
              f"iprobe {positive} {negative} dc 0 ac 1"]
     control = []
     for index, frequency in enumerate(frequencies):
         control += [f"ac lin 1 {frequency:.9g} {frequency:.9g}",
                     f"wrdata loads_{index}.txt {voltage(positive)} {voltage(negative)}"]
-    simulate(corner, "loads", deck("loads, if filter and if amplifier input", parts, control))
+    simulate(corner, "loads", deck(corner, "loads, if filter and if amplifier input", parts, control))
     result = []
     for index, frequency in enumerate(frequencies):
         found, values = spice_io.read_wrdata(corner.folder / f"loads_{index}.txt",
@@ -472,7 +148,8 @@ def transconductor_curve(corner, switches, transconductor, x_v, gate_v):
              f"vhold {switches.tail} 0 dc {x_v:.6g}", f"vgate {transconductor.gate} 0 dc {gate_v:.6g}"]
     control = [f"dc vgate {start:.9g} {start + (points - 0.5) * GATE_STEP:.9g} {GATE_STEP:.9g}",
                "wrdata transconductor.txt i(vhold)"]
-    simulate(corner, "transconductor", mixer_deck(corner, "gate swept, x held", 0, 0, parts, control))
+    simulate(corner, "transconductor", mixer_deck(corner, SINGLE, "gate swept, x held", SINGLE.lines(0, 0, parts),
+                                                  control))
     sweep, values = spice_io.read_wrdata(corner.folder / "transconductor.txt", ["i(vhold)"])
     if sweep.size != points or abs(sweep[0] - start) > 1e-9:
         raise BenchError(f"transconductor.txt holds {sweep.size} points from {sweep[0]:g} V, not {points} "
@@ -510,7 +187,7 @@ def kit(corner, resistor, switch_model, transconductor_model):
         control += [f"let {key} = v({key})", f"print {key} {'>' if index == 0 else '>>'} kit.txt"]
     control += ["let head_ohms = (v(r0) - v(xload.rb))/1m", "let body_ohms = v(xload.rb)/1m",
                 "print head_ohms >> kit.txt", "print body_ohms >> kit.txt"]
-    simulate(corner, "kit", deck("kit matching coefficients and one load resistor", parts, control))
+    simulate(corner, "kit", deck(corner, "kit matching coefficients and one load resistor", parts, control))
     values = spice_io.read_values(corner.folder / "kit.txt")
     missing = {"head", "body", "switch", "transconductor", "head_ohms", "body_ohms"} - set(values)
     if missing:
@@ -524,7 +201,7 @@ def pair_two_tone(corner, switches, tail_current, zloads):
     current amplitude. zloads: the load at 0.5, 1.0, 1.5 and 2.0 MHz, by which each IF bin is divided."""
     levels = [tail_current * share for share in PAIR_LEVELS]
     frequencies = [F_LO + offset for offset in PAIR_IF]
-    vectors = ["v(if_p)", "v(if_n)", IREF_VECTOR, "v(inom)"]
+    vectors = ["v(if_p)", "v(if_n)", IREF_VECTOR, NOMINAL_VECTOR]
     parts = [".param itone=0",
              f"itone1 0 {switches.tail} dc 0 sin(0 {{itone}} {frequencies[0]:.9g})",
              f"itone2 0 {switches.tail} dc 0 sin(0 {{itone}} {frequencies[1]:.9g})"]
@@ -535,15 +212,15 @@ def pair_two_tone(corner, switches, tail_current, zloads):
         control += [f"alterparam itone = {level:.6g}", "reset", "save " + " ".join(vectors),
                     f"tran {PAIR_STEP:.6g} {stop:.9g} 0 {PAIR_STEP:.6g}",
                     "linearize " + " ".join(vectors), f"wrdata pair_{index}.txt " + " ".join(vectors), "destroy all"]
-    simulate(corner, "pair", mixer_deck(corner, "two tones of current into x, lo running", 0, LO_AMPLITUDE, parts,
-                                        control))
+    simulate(corner, "pair", mixer_deck(corner, SINGLE, "two tones of current into x, lo running",
+                                        SINGLE.lines(0, LO_AMPLITUDE, parts), control))
 
     bins = sorted(PAIR_PRODUCTS + PAIR_IF)
     load_at = dict(zip(bins, zloads))
     readings = []
     for index in range(len(levels)):
         time, values = window(corner.folder / f"pair_{index}.txt", vectors, PAIR_STEP, PAIR_SETTLE, PAIR_WINDOW)
-        noise_bench.check_bias(np.mean(values[IREF_VECTOR]), np.mean(values["v(inom)"]),
+        check_bias(np.mean(values[IREF_VECTOR]), np.mean(values[NOMINAL_VECTOR]),
                                f"pair_{index} of pair.sp")
         output = values["v(if_p)"] - values["v(if_n)"]
         readings.append({frequency: abs(model.tone(time, output, frequency)) / load_at[frequency]
@@ -559,24 +236,13 @@ def pair_two_tone(corner, switches, tail_current, zloads):
     return iip3, c_pair
 
 
-def window(path, vectors, step, start, length):
-    """Uniform samples from a linearized transient, over exactly length seconds from start."""
-    time, values = spice_io.read_wrdata(path, vectors)
-    first = int(round(start / step))
-    count = int(round(length / step))
-    if time.size < first + count or abs(time[first] - start) > 1e-3 * step:
-        raise BenchError(f"{path.name} does not hold {length * 1e6:g} us from {start * 1e6:g} us at {step:g} s steps")
-    span = slice(first, first + count)
-    return time[span], {name: vector[span] for name, vector in values.items()}
-
-
 class Conversion(NamedTuple):
     cg_db: float
     c_pair: float
     tail_per_pad: float
 
 
-def conversion(corner, netlist, found):
+def conversion(corner, probed, found):
     """The whole mixer's conversion gain from a transient, with the stimulus of benches/conversion.sp, and from
     the same run the pair's c and M3's RF current per volt at the pad.
 
@@ -585,20 +251,20 @@ def conversion(corner, netlist, found):
     netlist, which change no node voltage.
     """
     tail, *drains = (item.vector for item in found)
-    vectors = ["v(rf_in)", "v(if_p)", "v(if_n)", tail, *drains, IREF_VECTOR, "v(inom)"]
+    vectors = ["v(rf_in)", "v(if_p)", "v(if_n)", tail, *drains, IREF_VECTOR, NOMINAL_VECTOR]
     stop = CONVERSION_SETTLE + CONVERSION_WINDOW
     # at the default reltol the time steps left the pair's c 0.6 % and the gain 0.05 dB high; 1e-5 and 1e-6
     # agree to 0.03 %
     control = ["option reltol=1e-5", "save " + " ".join(vectors),
                f"tran {CONVERSION_STEP:.6g} {stop:.9g} 0 {CONVERSION_STEP:.6g}",
                "linearize " + " ".join(vectors), "wrdata conversion.txt " + " ".join(vectors)]
-    simulate(corner, "conversion", mixer_deck(corner, "conversion gain, whole mixer on transistors",
-                                              CONVERSION_RF, LO_AMPLITUDE, [], control, netlist))
+    simulate(corner, "conversion", mixer_deck(corner, SINGLE, "conversion gain, whole mixer on transistors",
+                                              SINGLE.lines(CONVERSION_RF, LO_AMPLITUDE), control, probed))
     time, values = window(corner.folder / "conversion.txt", vectors, CONVERSION_STEP, CONVERSION_SETTLE,
                           CONVERSION_WINDOW)
     iref_ua = float(np.mean(values[IREF_VECTOR]))
-    nominal_ua = float(np.mean(values["v(inom)"]))
-    noise_bench.check_bias(iref_ua, nominal_ua, "conversion.sp")
+    nominal_ua = float(np.mean(values[NOMINAL_VECTOR]))
+    check_bias(iref_ua, nominal_ua, "conversion.sp")
     output = abs(model.tone(time, values["v(if_p)"] - values["v(if_n)"], F_IF))
     pad = abs(model.tone(time, values["v(rf_in)"], F_RF))
     c_pair = model.pair_gain(time, values[drains[0]], values[drains[1]], values[tail], F_IF, F_RF)
@@ -606,7 +272,7 @@ def conversion(corner, netlist, found):
     return Conversion(model.db20(output / pad), c_pair, current / pad)
 
 
-def tail_admittance(corner, switches, netlist, found, x_v):
+def tail_admittance(corner, switches, probed, found, x_v):
     """M3's own admittance at the tail at the RF, with the LO idle and x held at its mean in operation: the AC
     source in the tail probe drives M3's side alone."""
     tail = found[0]
@@ -614,8 +280,8 @@ def tail_admittance(corner, switches, netlist, found, x_v):
     source = tail.vector[2:-1]
     control = [f"alter @{source}[acmag] = 1", f"ac lin 1 {F_RF:.9g} {F_RF:.9g}",
                f"wrdata tail_admittance.txt {tail.vector}"]
-    simulate(corner, "tail_admittance", mixer_deck(corner, "ac into m3 at the tail, x held", 0, 0, parts, control,
-                                                   netlist))
+    simulate(corner, "tail_admittance", mixer_deck(corner, SINGLE, "ac into m3 at the tail, x held",
+                                                   SINGLE.lines(0, 0, parts), control, probed))
     frequency, values = spice_io.read_wrdata(corner.folder / "tail_admittance.txt", [tail.vector],
                                              complex_values=True)
     if abs(frequency[0] - F_RF) > 1e-6 * F_RF:
@@ -628,33 +294,30 @@ def tail_admittance(corner, switches, netlist, found, x_v):
 
 
 def main():
-    corner = noise_bench.Corner()
-    cells = noise_bench.read_cells(corner.netlist)
-    switches = noise_bench.Switches(cells)
-    transconductor = Transconductor(cells, switches)
-    loads = Loads(cells)
+    corner = Corner("model")
+    cells = read_cells(SINGLE, corner.netlist)
+    switches = netlist.Switches(SINGLE, cells)
+    transconductor = netlist.Transconductor(SINGLE, cells, switches)
+    loads = netlist.Loads(SINGLE, cells)
 
     # operating point with the lo running
     state = operating(corner, switches, transconductor)
     print(f"iref_ua = {state.iref_ua:.4g} model input from the transient")
     print(f"iref_nominal_ua = {state.nominal_ua:.4g} model input from the bench copy of RB")
-    noise_bench.check_bias(state.iref_ua, state.nominal_ua, "operating.sp")
+    check_bias(state.iref_ua, state.nominal_ua, "operating.sp")
 
     # probes at m3's drain and the switch drains
-    netlist, found = probes(corner, cells, switches, transconductor)
+    probed, found = probes(corner, cells, switches, transconductor)
 
     # switching pair
-    conductances = switch_conductances(corner, switches, state.bias)
+    conductances = measure.switch_conductances(corner, switches, state.bias)
     gm1, gm2 = conductances.gm
-    cp = noise_bench.tail_capacitance(corner, switches.tail)
-    moved = noise_bench.tail_capacitance(corner, switches.tail, CP_CHECK) - cp
-    if abs(moved - CP_CHECK) > CP_CHECK_TOLERANCE:
-        raise BenchError(f"a known {CP_CHECK * 1e15:g} fF at the tail moved the Cp reading by {moved * 1e15:.2f} fF")
+    cp = measure.checked_tail_capacitance(corner, SINGLE, switches.tail)
 
     # noise: the noise bench's densities through the same tail solver, so an estimate as that bench's is
     peak = int(np.argmax(gm1))
-    s_switch, v_flicker = noise_bench.switch_noise(corner, switches, state.bias[0][peak], gm1[peak])
-    s_trans, s_src, s_gate, s_load = noise_bench.densities(corner, cells, switches)
+    s_switch, v_flicker = measure.switch_noise(corner, switches, state.bias[0][peak], gm1[peak])
+    s_trans, s_src, s_gate, s_load = measure.densities(corner, SINGLE, cells, switches)
     noise = lptv.estimate(gm1, gm2, cp, F_LO, F_IF, s_trans, s_src, s_gate, s_switch, v_flicker, s_load,
                           orders=ORDERS)
 
@@ -664,21 +327,21 @@ def main():
     bins = sorted(PAIR_PRODUCTS + PAIR_IF)
     zloads = load_impedance(corner, loads, [1e3, F_IF, *bins])
     zload_dc, zload = abs(zloads[0]), abs(zloads[1])
-    admittance = tail_admittance(corner, switches, netlist, found, state.x_v)
+    admittance = tail_admittance(corner, switches, probed, found, state.x_v)
 
     # the pair with gmb and gds of each switch, its drains on the if load, and m3's admittance at the tail
     tail = dict(source=[sum(parts) for parts in zip(conductances.gm, conductances.gds, conductances.gmb)],
                 drain=conductances.gds, load=zloads[1], transconductor=admittance)
-    capacitance = tail_capacitance(corner, switches, 2 * lptv.HARMONICS)
+    capacitance = measure.tail_capacitance_by_frequency(corner, SINGLE, switches.tail, 2 * lptv.HARMONICS)
     pair = model.switching(gm1, gm2, capacitance, F_LO, F_IF, ORDERS, **tail)
     check_truncation(gm1, gm2, capacitance, tail, pair)
-    noise_bench.check_truncation(gm1, gm2, cp, noise)
+    measure.check_truncation(gm1, gm2, cp, noise)
 
     # kit matching and the load resistor
-    resistor = resistor_size(loads.resistors[0])
-    if resistor_size(loads.resistors[1]) != resistor:
+    resistor = netlist.resistor_size(loads.resistors[0])
+    if netlist.resistor_size(loads.resistors[1]) != resistor:
         raise BenchError("the two load resistors differ in size")
-    constants = kit(corner, resistor, noise_bench.SWITCH_MODEL, GM_MODEL)
+    constants = kit(corner, resistor, netlist.SWITCH_MODEL, netlist.GM_MODEL)
     load_ohms = constants.head_ohms + constants.body_ohms
     drops = [state.vdd_v - level for level in state.if_v]
     tail_current = sum(drops) / load_ohms
@@ -698,15 +361,15 @@ def main():
                                                   signal.kin, SOURCE_OHMS)
     load_sigma = model.resistor_sigma(constants.head_ohms, constants.body_ohms, resistor[1], resistor[2],
                                       constants.head_coefficient, constants.body_coefficient, resistor[3])
-    sides = [model.vt_sigma(constants.switch_coefficient, [area(finger) for finger in side])
+    sides = [model.vt_sigma(constants.switch_coefficient, [netlist.area(finger) for finger in side])
              for side in switches.sides]
     gm_sigma = model.vt_sigma(constants.transconductor_coefficient,
-                              [area(finger) for finger in transconductor.fingers])
+                              [netlist.area(finger) for finger in transconductor.fingers])
     offset = model.offset(float(np.mean(drops)), load_sigma, load_ohms, sides, (pair.g0, pair.h0), pair.p0,
                           curve.gm_dc, gm_sigma, zload_dc)
 
     # whole circuit on transistors
-    transistors = conversion(corner, netlist, found)
+    transistors = conversion(corner, probed, found)
     cg_transistor_db = transistors.cg_db
 
     figures = [

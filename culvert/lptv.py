@@ -1,4 +1,4 @@
-"""SSB noise figure estimate of the single-balanced current-commutating mixer.
+"""SSB noise figure estimate of the current-commutating mixer, single-balanced or quadrature.
 
 The method is the linear periodic time-varying analysis of "Periodic Time-Varying Noise in Current-Commutating CMOS
 Mixers" (B. Guo and G. Wen, Progress In Electromagnetics Research, 2011), Section 2 and Appendix A. Every figure it
@@ -63,6 +63,42 @@ class Transfers:
 
 
 @dataclass(frozen=True)
+class Branch:
+    """Harmonic transfer functions to one branch's differential output current at f_if, for each n of orders as in
+    Transfers: p from the current drawn from the tail (A/A), gate[k] from the gate voltage of switch k (A/V, the
+    sign kept), g_eff[k] from the white drain noise of switch k referred to gm_max, the peak of the first switch
+    (A/A). signs: +1 or -1 for the branch's own switches by their drain side, 0 for the other branches'."""
+    orders: np.ndarray
+    p: np.ndarray
+    gate: np.ndarray
+    g_eff: np.ndarray
+    gm_max: float
+    tail_impedance: np.ndarray
+    output_conductance: complex
+    signs: np.ndarray
+
+    def at(self, name, order):
+        return complex(getattr(self, name)[int(np.flatnonzero(self.orders == order)[0])])
+
+    @property
+    def c(self):
+        return abs(self.at("p", -1))
+
+    @property
+    def alpha(self):
+        return float(np.sum(abs(self.p) ** 2))
+
+    # per switch of a pair, so that the white and flicker terms read 2 beta_eff S and 2 |g0|^2 v as in estimate()
+    @property
+    def beta_eff(self):
+        return float(np.sum(abs(self.g_eff) ** 2) / 2)
+
+    @property
+    def g0(self):
+        return float(np.sqrt(np.sum(abs(self.gate[:, self.orders == 0]) ** 2) / 2))
+
+
+@dataclass(frozen=True)
 class Estimate:
     c: float
     alpha: float
@@ -96,70 +132,113 @@ def periodic(gm1, gm2, cp, f_lo, f_if, orders, harmonics=HARMONICS, source=None,
     load: the load between the drains at the IF, as drain voltage difference per IF current difference (ohm,
     complex), zero for drains held. shunt: conductance from the tail to ground besides the switches (S).
 
-    Each switch is a common-gate device, so KCL at the tail reads (Y + G + j Omega Cp) V = U + D Vd, with Y the
-    conversion matrix of y1 + y2, G the shunt, Omega the diagonal of the harmonics' angular frequencies, U the
-    current into the tail and D Vd the current that the drain voltages drive through gds. The differential output
-    current is u1 - (Y1 - Y2) v + (D1 vd1 - D2 vd2), where u1 is the part of u that enters through switch 1 itself
-    (gm1 times its gate voltage, or its drain noise). The transconductor draws its current out of the tail, so
-    with the drains held P = (Y1 - Y2) T^-1, T the tail's matrix. The drains move at the IF only, where the load
-    is, so a load divides every transfer function by 1 + load g_out / 2, g_out being the pair's own output
-    conductance.
+    The pair is the branch of periodic_branches() with switch 1 on its output side and switch 2 on the other,
+    and H is G of switch 2 with the sign turned, as in the paper.
     """
     gm1, gm2 = _waveforms(gm1, gm2, orders)
-    y1, y2 = _companions(source, (gm1, gm2), "source")
-    drain1, drain2 = _companions(drain, (np.zeros_like(gm1), np.zeros_like(gm2)), "drain")
+    if source is not None:
+        _companions(source, (gm1, gm2), "source")
+    if drain is not None:
+        _companions(drain, (gm1, gm2), "drain")
+    branch = periodic_branches([gm1, gm2], [(0, 1), (0, -1)], cp, f_lo, f_if, orders, harmonics, source=source,
+                               drain=drain, load={0: load}, shunt=shunt)[0]
+    return Transfers(branch.orders, branch.p, branch.gate[0], -branch.gate[1], branch.g_eff[0], branch.gm_max,
+                     branch.tail_impedance, branch.output_conductance)
+
+
+def periodic_branches(gm, sides, cp, f_lo, f_if, orders, harmonics=HARMONICS, source=None, drain=None, load=None,
+                      shunt=0.0):
+    """Harmonic transfer functions to each branch of any number of switches on one tail, solved over the LO period.
+
+    gm: one waveform for each switch, siemens at uniform samples of one LO period, the same start for all.
+    sides: for each switch, (branch, sign), the branch whose drains it is on and +1 for the drain that the
+    branch's output current is taken from or -1 for the other. source, drain: one waveform for each switch, as
+    for periodic(). load: {branch: ohm} between each branch's drains at the IF, zero for a branch left out.
+    cp, f_lo, f_if, orders, harmonics, shunt: as for periodic(). Returns {branch: Branch} in the order of sides.
+
+    Each switch is a common-gate device, so KCL at the tail reads (Y + G + j Omega Cp) V = U + D Vd, with Y the
+    conversion matrix of the switches' summed source conductance, G the shunt, Omega the diagonal of the
+    harmonics' angular frequencies, U the current into the tail and D Vd the current that the drain voltages drive
+    through gds. A branch's output current is the difference of its two drain sides, u_k - (Y+ - Y-) v +
+    (D+ vd+ - D- vd-), where u_k is the part of u that enters through a switch of the branch itself (gm times its
+    gate voltage, or its drain noise), signed by its side. The transconductor draws its current out of the tail,
+    so with the drains held P = (Y+ - Y-) T^-1, T the tail's matrix, and the other branches' switches enter T
+    alone. The drains move at the IF only, where the loads are, and the drain voltage of each branch returns
+    through gds and the tail into every branch, so the output currents i are solved together from
+    (1 + K diag(load) / 2) i = i_held. K holds the output current of each branch per half drain difference of
+    each, and its diagonal is each branch's own output conductance.
+    """
+    gm = _switch_waveforms(gm, orders)
+    sides = _sides(sides, len(gm))
+    branches = list(dict.fromkeys(branch for branch, _ in sides))
+    signs = {branch: np.array([sign if owner == branch else 0 for owner, sign in sides]) for branch in branches}
+    for branch, sign in signs.items():
+        if not (np.any(sign > 0) and np.any(sign < 0)):
+            raise ValueError(f"branch {branch!r} needs a switch on each of its two drain sides")
+    source = _companion_list(source, gm, "source")
+    drain = _companion_list(drain, [np.zeros_like(values) for values in gm], "drain")
+    loads = _loads(load, branches)
     capacitance = _capacitance(cp)
     shunt = _nonnegative(shunt, "shunt conductance")
-    load = complex(load)
-    if not (math.isfinite(load.real) and math.isfinite(load.imag)):
-        raise ValueError(f"the load must be finite, not {load}")
     f_lo, f_if = _positive(f_lo, "f_lo"), _positive(f_if, "f_if")
     if not isinstance(harmonics, int) or harmonics < orders:
         raise ValueError(f"harmonics must be an integer of at least orders ({orders}), not {harmonics!r}")
     k = np.arange(-harmonics, harmonics + 1)
     frequency = f_if + k * f_lo
     cp = np.array([capacitance(abs(value)) for value in frequency])
-    if shunt == 0 and np.any(cp == 0) and np.any(y1 + y2 == 0):
-        raise ValueError("y1 + y2 is zero at some sample and Cp is zero; give the switches a conductance floor")
-    gm1_max = float(np.max(gm1))
+    total = _signed_sum(source, np.ones(len(gm)))
+    if shunt == 0 and np.any(cp == 0) and np.any(total == 0):
+        raise ValueError("the switches' conductance is zero at some sample and Cp is zero; give the switches a "
+                         "conductance floor")
+    gm_max = float(np.max(gm[0]))
 
     omega_rad_s = 2 * np.pi * frequency
     at_if = (k == 0).astype(float)
 
-    # conversion matrices (S, and A/A for the noise scale)
-    tail_s = conversion(y1 + y2, harmonics) + np.diag(shunt + 1j * omega_rad_s * cp)
-    difference_s = conversion(y1 - y2, harmonics)
-    switch1_s = conversion(gm1, harmonics)
-    switch2_s = conversion(gm2, harmonics)
-    noise_scale = conversion(np.sqrt(gm1 / gm1_max), harmonics)
-
-    # T^-1, and the if row of (Y1 - Y2) T^-1: the output for each harmonic of current drawn from the tail
+    # T^-1 of the shared tail (S)
+    tail_s = conversion(total, harmonics) + np.diag(shunt + 1j * omega_rad_s * cp)
     try:
         inverse = np.linalg.inv(tail_s)
     except np.linalg.LinAlgError:
         raise ValueError("the tail's conversion matrix is singular; give the switches a conductance floor") from None
-    steering = difference_s[harmonics] @ inverse
-    if not np.all(np.isfinite(steering)):
-        raise ValueError("the tail solution is not finite")
+    switch_s = [conversion(values, harmonics) for values in gm]
+    noise_scale = [conversion(np.sqrt(values / gm_max), harmonics) for values in gm]
 
-    # drains at the if: gds of each side against the drain voltages, part of it returned through the tail
-    drain_difference = conversion(drain1 - drain2, harmonics)[:, harmonics]
-    output_conductance = complex(np.mean(drain1 + drain2) - steering @ drain_difference)
-    divisor = 1 + load * output_conductance / 2
+    # each branch's steering, the if row of (Y+ - Y-) T^-1, and its drains' part at the if
+    steering, drain_difference, own = [], [], []
+    for branch in branches:
+        found = conversion(_signed_sum(source, signs[branch]), harmonics)[harmonics] @ inverse
+        if not np.all(np.isfinite(found)):
+            raise ValueError("the tail solution is not finite")
+        steering.append(found)
+        drain_difference.append(conversion(_signed_sum(drain, signs[branch]), harmonics)[:, harmonics])
+        own.append(np.mean(_signed_sum(drain, abs(signs[branch]))))
 
-    # output current at the if, equations (1), (6) and (9), with H as G for the switches swapped
-    p = steering / divisor
-    g = (at_if - steering) @ switch1_s / divisor
-    h = (at_if + steering) @ switch2_s / divisor
-    g_eff = (at_if - steering) @ noise_scale / divisor
+    # drains at the if: output per half drain difference of each branch, returned through the tail
+    count = len(branches)
+    coupling = np.array([[(own[row] if row == column else 0) - steering[row] @ drain_difference[column]
+                          for column in range(count)] for row in range(count)], dtype=complex)
+    divisor = np.eye(count) + coupling * np.array([loads[branch] for branch in branches]) / 2
+
+    # output currents at the if, equations (1), (6) and (9), held and then with the drains moving
+    p = np.linalg.solve(divisor, np.array(steering))
+    gate, g_eff = [], []
+    for index in range(len(gm)):
+        direct = np.array([(signs[branch][index] * at_if - steering[row]) for row, branch in enumerate(branches)])
+        gate.append(np.linalg.solve(divisor, direct @ switch_s[index]))
+        g_eff.append(np.linalg.solve(divisor, direct @ noise_scale[index]))
 
     # tail voltage per current drawn, at the input's own harmonic, with the drains' share at the if
-    tail_impedance = np.diag(inverse) + (inverse @ drain_difference) * load * p / 2
+    tail_impedance = np.diag(inverse)
+    for row, branch in enumerate(branches):
+        tail_impedance = tail_impedance + (inverse @ drain_difference[row]) * loads[branch] * p[row] / 2
 
     n = np.arange(-orders, orders + 1)
     input_column = harmonics - n
-    return Transfers(n, p[input_column], g[input_column], h[input_column], g_eff[input_column], gm1_max,
-                     tail_impedance[input_column], output_conductance)
+    return {branch: Branch(n, p[row][input_column], np.array([values[row][input_column] for values in gate]),
+                           np.array([values[row][input_column] for values in g_eff]), gm_max,
+                           tail_impedance[input_column], complex(coupling[row, row]), signs[branch])
+            for row, branch in enumerate(branches)}
 
 
 def conversion(samples, harmonics):
@@ -289,6 +368,113 @@ def estimate(gm1, gm2, cp, f_lo, f_if, s_trans, s_src, s_gate, s_switch, v_flick
     nf_db = 10 * math.log10(noise_factor)
     return Estimate(c, found.alpha, found.beta, beta_eff, g0, found.gm1_max, terms, signal, noise_factor, nf_db,
                     found)
+
+
+def estimate_branch(branch, f_lo, f_if, s_trans, s_src, s_gate, s_switch, v_flicker, s_load):
+    """The noise estimate of one branch of periodic_branches(), with the densities of estimate(). Every switch on
+    the tail adds its gate and drain noise to the branch, those of the other branches through the tail alone."""
+    if not isinstance(branch, Branch):
+        raise ValueError(f"give a Branch of periodic_branches(), not {type(branch).__name__}")
+    f_lo, f_if = _positive(f_lo, "f_lo"), _positive(f_if, "f_if")
+    s_switch = _nonnegative(s_switch, "switch white density")
+    v_flicker = _nonnegative(v_flicker, "flicker density")
+    s_load = _nonnegative(s_load, "load density")
+    s_trans = _density(s_trans, "transconductor density")
+    s_src = _density(s_src, "source density")
+    s_gate = _density(s_gate, "gate density")
+
+    n, p = branch.orders, branch.p
+    band = abs(f_if - n * f_lo)
+    gate_power = np.sum(abs(branch.gate) ** 2, axis=0)
+    terms = {
+        "transconductor": float(sum(abs(p[i]) ** 2 * s_trans(band[i]) for i in range(n.size))),
+        "lo_port": float(sum(gate_power[i] * s_gate(band[i]) for i in range(n.size))),
+        "switch_white": 2 * branch.beta_eff * s_switch,
+        "switch_flicker": 2 * branch.g0 ** 2 * v_flicker,
+        "loads": s_load,
+    }
+    signal = branch.c ** 2 * s_src(band[n == -1][0])
+    if not signal > 0:
+        raise ValueError("the signal term c^2 S_src is zero, so no noise figure can be formed")
+    noise_factor = sum(terms.values()) / signal
+    positive = int(np.flatnonzero(branch.signs > 0)[0])
+    beta = float(np.sum(abs(branch.gate[positive]) ** 2))
+    return Estimate(branch.c, branch.alpha, beta, branch.beta_eff, branch.g0, branch.gm_max, terms, signal,
+                    noise_factor, 10 * math.log10(noise_factor), branch)
+
+
+def _switch_waveforms(gm, orders):
+    if not isinstance(orders, int) or orders < 1:
+        raise ValueError(f"orders must be a positive integer, not {orders!r}")
+    if (isinstance(gm, np.ndarray) and gm.ndim != 2) or len(gm) < 2:
+        raise ValueError("give two or more switch waveforms")
+    arrays = []
+    for index, values in enumerate(gm, 1):
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or values.size == 0:
+            raise ValueError(f"gm of switch {index} must be a non-empty one-dimensional array")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"gm of switch {index} holds NaN or infinity")
+        if np.any(values < 0):
+            raise ValueError(f"gm of switch {index} holds a negative transconductance")
+        if arrays and values.size != arrays[0].size:
+            raise ValueError(f"switch {index} has {values.size} samples and switch 1 has {arrays[0].size}")
+        arrays.append(values)
+    if arrays[0].size < SAMPLES_PER_ORDER * orders:
+        raise ValueError(f"{arrays[0].size} samples a period are too few for orders up to {orders}; "
+                         f"give at least {SAMPLES_PER_ORDER * orders}")
+    if not np.max(arrays[0]) > 0:
+        raise ValueError("the first switch's gm is zero over the whole period")
+    return arrays
+
+
+def _sides(sides, count):
+    sides = list(sides)
+    if len(sides) != count:
+        raise ValueError(f"{len(sides)} drain sides for {count} switches")
+    for side in sides:
+        if not (isinstance(side, tuple) and len(side) == 2 and side[1] in (1, -1) and not isinstance(side[1], bool)):
+            raise ValueError(f"a drain side is (branch, +1 or -1), not {side!r}")
+    return sides
+
+
+def _companion_list(waveforms, default, name):
+    if waveforms is None:
+        return default
+    if len(waveforms) != len(default):
+        raise ValueError(f"give {name} as {len(default)} waveforms, one for each switch, not {len(waveforms)}")
+    arrays = []
+    for index, values in enumerate(waveforms, 1):
+        values = np.asarray(values, dtype=float)
+        if values.shape != default[0].shape:
+            raise ValueError(f"{name} {index} has {values.size} samples, not the {default[0].size} of gm")
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise ValueError(f"{name} {index} holds NaN, infinity or a negative conductance")
+        arrays.append(values)
+    return arrays
+
+
+def _loads(load, branches):
+    load = {} if load is None else dict(load)
+    unknown = set(load) - set(branches)
+    if unknown:
+        raise ValueError(f"loads given for branches that no switch is on: {sorted(map(str, unknown))}")
+    found = {}
+    for branch in branches:
+        value = complex(load.get(branch, 0.0))
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise ValueError(f"the load of branch {branch!r} must be finite, not {value}")
+        found[branch] = value
+    return found
+
+
+def _signed_sum(waveforms, signs):
+    found = None
+    for values, sign in zip(waveforms, signs):
+        if sign:
+            term = values if sign == 1 else sign * values
+            found = term if found is None else found + term
+    return found
 
 
 def _waveforms(gm1, gm2, orders):

@@ -1,10 +1,10 @@
 import subprocess
-from pathlib import Path
 
 import pytest
 
 import deck_runner
-from test_noise_bench import corner_on, noise_bench, standin_tail
+from bench_cases import CASES, corner_on, standin_tail
+from culvert import bench, measure
 
 DECK = "* plain divider\nr1 in out 1k\nr2 out 0 1k\nv1 in 0 dc 1\n.control\nop\nprint v(out)\n.endc\n.end\n"
 
@@ -42,5 +42,5 @@ def test_conversion_bench_runs_under_a_broken_home(broken_home):
 
 
 def test_noise_bench_runs_under_a_broken_home(tmp_path, monkeypatch, broken_home):
-    corner = corner_on(tmp_path, monkeypatch, Path(noise_bench.ROOT) / "tests" / "cases" / "noise_bench" / "cells.spice")
-    assert noise_bench.tail_capacitance(corner, standin_tail()) == pytest.approx(100e-15, abs=0.5e-15)
+    corner = corner_on(tmp_path, monkeypatch, CASES / "cells.spice")
+    assert measure.tail_capacitance(corner, bench.SINGLE, standin_tail()) == pytest.approx(100e-15, abs=0.5e-15)

@@ -556,6 +556,243 @@ def test_periodic_refuses_garbled_tail_parts(changes):
         lptv.periodic(np.full(400, 1e-3), np.full(400, 1e-3), arguments.pop("cp"), F_LO, F_IF, 25, **arguments)
 
 
+# four switches on one tail: I and Q branches
+
+QUADRATURE_SIDES = [("i", 1), ("i", -1), ("q", 1), ("q", -1)]
+
+
+def quarters(samples, floor=1e-12):
+    """Ideal quarter-period switching in the order of QUADRATURE_SIDES: Q+ leads I+ by a quarter period."""
+    quarter = (np.arange(samples) + samples // 8) % samples // (samples // 4)
+    return [np.where(quarter == slot, GM_ON, floor) for slot in (1, 3, 0, 2)]
+
+
+def quadrature_at(theta, sharpness=8.0, peak=2e-3):
+    """Four sine LO phases at 0, 180, -90 and 90 degrees of theta: each switch's gm goes as the square root of its
+    exponential share of the tail current."""
+    phases = np.array([0.0, np.pi, -np.pi / 2, np.pi / 2])
+    weight = np.exp(sharpness * np.cos(np.asarray(theta)[None, :] - phases[:, None]))
+    return list(peak * np.sqrt(weight / weight.sum(axis=0)))
+
+
+def quadrature(samples, **shape):
+    return quadrature_at(2 * np.pi * np.arange(samples) / samples, **shape)
+
+
+def test_quarter_period_switching_gives_root_two_over_pi_each_branch():
+    found = lptv.periodic_branches(quarters(8192), QUADRATURE_SIDES, 0.0, F_LO, F_IF, 500, 500)
+    for branch in ("i", "q"):
+        assert found[branch].c == pytest.approx(math.sqrt(2) / math.pi, rel=1e-6)
+        # the tail current reaches a branch half the time, so alpha is 1/2 and not the pair's 1
+        assert found[branch].alpha == pytest.approx(0.5, abs=1e-3)
+        assert found[branch].beta_eff < 1e-3
+    assert found["q"].at("p", -1) == pytest.approx(-1j * found["i"].at("p", -1), rel=1e-9)
+
+
+@pytest.mark.parametrize("cp", [0.0, 200e-15])
+def test_i_and_q_branches_are_alike_and_a_quarter_period_apart(cp):
+    found = lptv.periodic_branches(quadrature(400), QUADRATURE_SIDES, cp, F_LO, F_IF, 25)
+    i_branch, q_branch = found["i"], found["q"]
+    assert q_branch.c == pytest.approx(i_branch.c, rel=1e-9)
+    assert q_branch.alpha == pytest.approx(i_branch.alpha, rel=1e-9)
+    assert q_branch.beta_eff == pytest.approx(i_branch.beta_eff, rel=1e-9)
+    # the signal above the lo reaches Q 90 degrees behind I, and the image 90 degrees ahead
+    rf = q_branch.at("p", -1) / i_branch.at("p", -1)
+    image = q_branch.at("p", 1) / i_branch.at("p", 1)
+    assert abs(rf) == pytest.approx(1.0, rel=1e-9)
+    assert np.degrees(np.angle(rf)) == pytest.approx(-90.0, abs=1e-6)
+    assert np.degrees(np.angle(image)) == pytest.approx(90.0, abs=1e-6)
+
+
+def test_soft_quadrature_c_lies_under_the_quarter_period_value():
+    found = lptv.periodic_branches(quadrature(400), QUADRATURE_SIDES, 0.0, F_LO, F_IF, 25)
+    assert 0.38 < found["i"].c < math.sqrt(2) / math.pi
+    assert found["i"].c == pytest.approx(0.4237, abs=1e-4)
+    assert lptv.periodic_branches(quadrature(400), QUADRATURE_SIDES, 200e-15, F_LO, F_IF, 25)["i"].c < found["i"].c
+
+
+def dead_pair(gm1, gm2):
+    return [gm1, gm2, np.zeros_like(gm1), np.zeros_like(gm1)]
+
+
+def test_four_switches_with_two_dead_give_two_over_pi():
+    gm1, gm2 = square(8192)
+    found = lptv.periodic_branches(dead_pair(gm1, gm2), QUADRATURE_SIDES, 0.0, F_LO, F_IF, 500, 500)
+    assert found["i"].c == pytest.approx(2 / math.pi, rel=1e-6)
+    assert found["i"].alpha == pytest.approx(1.0, abs=1e-3)
+    assert found["q"].c == 0
+
+
+@pytest.mark.parametrize("waveform", [soft, uneven], ids=["soft", "uneven"])
+def test_four_switches_with_two_dead_are_the_pair(waveform):
+    gm1, gm2 = waveform(400)
+    tail = dict(source=(1.2 * gm1 + 1e-5, 1.3 * gm2 + 1e-5), drain=(0.05 * gm1, 0.03 * gm2), shunt=1e-4)
+    pair = lptv.periodic(gm1, gm2, 200e-15, F_LO, F_IF, 25, load=LOAD_OHMS * (1 - 0.2j), **tail)
+    dead = np.zeros_like(gm1)
+    found = lptv.periodic_branches(dead_pair(gm1, gm2), QUADRATURE_SIDES, 200e-15, F_LO, F_IF, 25,
+                                   source=[*tail["source"], dead, dead], drain=[*tail["drain"], dead, dead],
+                                   load={"i": LOAD_OHMS * (1 - 0.2j), "q": LOAD_OHMS}, shunt=1e-4)["i"]
+    assert np.allclose(found.p, pair.p, rtol=1e-9, atol=1e-15)
+    assert np.allclose(found.gate[0], pair.g, rtol=1e-9, atol=1e-15 * GM_ON)
+    assert np.allclose(-found.gate[1], pair.h, rtol=1e-9, atol=1e-15 * GM_ON)
+    assert np.allclose(found.g_eff[0], pair.g_eff, rtol=1e-9, atol=1e-15)
+    assert np.allclose(found.tail_impedance, pair.tail_impedance, rtol=1e-9)
+    assert found.output_conductance == pytest.approx(pair.output_conductance, rel=1e-9)
+    assert found.c == pytest.approx(pair.c, rel=1e-9)
+    assert not np.any(found.gate[2:]) and not np.any(found.g_eff[2:])
+
+
+def test_held_branches_by_hand():
+    # constant conductances of 3, 1, 2 and 2 mS: the I branch takes (3 - 1)/8 of the tail current at the IF, and
+    # a current into the tail through switch k reaches it as its own sign less that quarter
+    conductances = [3e-3, 1e-3, 2e-3, 2e-3]
+    gm = [np.full(400, value) for value in conductances]
+    found = lptv.periodic_branches(gm, QUADRATURE_SIDES, 0.0, F_LO, F_IF, 25)["i"]
+    share = 0.25
+    assert found.at("p", 0) == pytest.approx(share, rel=1e-12)
+    assert found.alpha == pytest.approx(share ** 2, rel=1e-12)
+    own = [1 - share, -1 - share, -share, -share]
+    gate = [sign * value for sign, value in zip(own, conductances)]
+    assert found.gate[:, found.orders == 0].ravel() == pytest.approx(gate, rel=1e-12)
+    assert found.beta_eff == pytest.approx(sum(sign ** 2 * value / 3e-3 for sign, value in
+                                               zip(own, conductances)) / 2, rel=1e-12)
+    assert found.beta_eff == pytest.approx(0.58333, rel=1e-5)
+    assert found.g0 ** 2 == pytest.approx(sum(value ** 2 for value in gate) / 2, rel=1e-12)
+    assert found.g0 == pytest.approx(1.8875e-3, rel=1e-4)
+
+    # the branch the other way round turns p and keeps the noise
+    turned = lptv.periodic_branches(gm, [("i", -1), ("i", 1), ("q", 1), ("q", -1)], 0.0, F_LO, F_IF, 25)["i"]
+    assert turned.at("p", 0) == pytest.approx(-share, rel=1e-12)
+    assert turned.beta_eff == pytest.approx(found.beta_eff, rel=1e-12)
+
+
+def four_switch_if_amplitude(injection, branch, cp):
+    """IF amplitude of one branch's output current, time-stepped as for the pair, with the four switches of
+    quadrature_at() on the tail."""
+    step = 1 / (STEP_LO * STEPS_PER_PERIOD)
+    count = 2 * int(round(STEP_LO / STEP_IF)) * STEPS_PER_PERIOD
+    time = step * np.arange(2 * count + 1) / 2
+    gm = quadrature_at(2 * np.pi * STEP_LO * time)
+    total = sum(gm).tolist()
+    current = injection(time).tolist()
+
+    def slope(index, volts):
+        return (current[index] - total[index] * volts) / cp
+
+    volts = 0.0
+    node = np.empty(count)
+    for index in range(count):
+        node[index] = volts
+        k1 = slope(2 * index, volts)
+        k2 = slope(2 * index + 1, volts + step * k1 / 2)
+        k3 = slope(2 * index + 1, volts + step * k2 / 2)
+        k4 = slope(2 * index + 2, volts + step * k3)
+        volts += step * (k1 + 2 * k2 + 2 * k3 + k4) / 6
+
+    start = count // 2
+    at = slice(2 * start, 2 * count, 2)
+    positive, negative = (0, 1) if branch == "i" else (2, 3)
+    output = -(gm[positive][at] - gm[negative][at]) * node[start:]
+    return 2 * abs(np.mean(output * np.exp(-2j * np.pi * STEP_IF * time[at])))
+
+
+@pytest.mark.parametrize("branch", ["i", "q"])
+@pytest.mark.parametrize("order", [-1, 1])
+def test_four_switch_tail_matches_time_stepped_node(branch, order):
+    cp = 300e-15
+    frequency = STEP_IF - order * STEP_LO
+    expected = four_switch_if_amplitude(lambda time: np.cos(2 * np.pi * frequency * time), branch, cp)
+    found = lptv.periodic_branches(quadrature(400), QUADRATURE_SIDES, cp, STEP_LO, STEP_IF, 4)[branch]
+    assert abs(found.at("p", order)) == pytest.approx(expected, rel=1e-4)
+
+
+# noise of one branch
+
+def run_branch(branch, **changes):
+    inputs = dict(f_lo=F_LO, f_if=F_IF,
+                  s_trans=4 * KT * (RS + RG + GAMMA / GM3) * GM3 ** 2,
+                  s_src=4 * KT * RS * GM3 ** 2,
+                  s_gate=4 * KT * 3e3,
+                  s_switch=4 * KT * GAMMA * branch.gm_max,
+                  v_flicker=1e-14,
+                  s_load=8 * KT / RL)
+    inputs.update(changes)
+    return lptv.estimate_branch(branch, **inputs)
+
+
+def test_quarter_period_branch_matches_closed_form_nf():
+    # alpha / c^2 is pi^2 / 4 as for the pair, while the loads count against half the pair's signal power
+    found = lptv.periodic_branches(quarters(8192), QUADRATURE_SIDES, 0.0, F_LO, F_IF, 500, 500)["i"]
+    result = run_branch(found, s_gate=0.0, v_flicker=0.0)
+    signal = (2 / math.pi ** 2) * 4 * KT * RS * GM3 ** 2
+    factor = (math.pi ** 2 / 4) * (1 + (RG + GAMMA / GM3) / RS) + (8 * KT / RL) / signal
+    assert result.nf_db == pytest.approx(10 * math.log10(factor), abs=0.01)
+    assert result.nf_db == pytest.approx(15.26, abs=0.01)
+    assert result.shares()["loads"] == pytest.approx(5.95 / 33.58, rel=0.01)
+
+
+@pytest.mark.parametrize("cp", [0.0, 200e-15])
+def test_branch_estimate_with_two_dead_switches_is_the_pair_estimate(cp):
+    gm1, gm2 = soft(400)
+    pair = run(gm1, gm2, cp)
+    found = lptv.periodic_branches(dead_pair(gm1, gm2), QUADRATURE_SIDES, cp, F_LO, F_IF, 25)["i"]
+    result = run_branch(found)
+    assert result.nf_db == pytest.approx(pair.nf_db, abs=1e-9)
+    for name in ("c", "alpha", "beta", "beta_eff", "gm1_max"):
+        assert getattr(result, name) == pytest.approx(getattr(pair, name), rel=1e-9), name
+    assert result.g0 == pytest.approx(abs(pair.g0), rel=1e-9)
+    for name, value in pair.terms.items():
+        assert result.terms[name] == pytest.approx(value, rel=1e-9), name
+
+
+def test_the_other_branch_adds_its_switch_noise_through_the_tail():
+    gm = quadrature(400)
+    found = lptv.periodic_branches(gm, QUADRATURE_SIDES, 200e-15, F_LO, F_IF, 25)["i"]
+    own = float(np.sum(abs(found.g_eff[:2]) ** 2))
+    other = float(np.sum(abs(found.g_eff[2:]) ** 2))
+    assert 0 < other < own
+    assert found.beta_eff == pytest.approx((own + other) / 2, rel=1e-12)
+    with_q = run_branch(found).terms["switch_white"]
+    assert with_q == pytest.approx((own + other) * 4 * KT * GAMMA * found.gm_max, rel=1e-12)
+
+
+def test_branch_estimate_refuses_a_pair_result():
+    gm1, gm2 = soft(400)
+    with pytest.raises(ValueError):
+        lptv.estimate_branch(lptv.periodic(gm1, gm2, 0.0, F_LO, F_IF, 25), F_LO, F_IF, 1e-22, 1e-22, 1e-18, 1e-22,
+                             1e-14, 1e-24)
+
+
+@pytest.mark.parametrize("sides, changes", [
+    (QUADRATURE_SIDES[:3], {}),
+    ([("i", 1), ("i", -1), ("q", 1), ("q", 1)], {}),
+    ([("i", 1), ("i", 0), ("q", 1), ("q", -1)], {}),
+    ([("i", 1), ("i", True), ("q", 1), ("q", -1)], {}),
+    ([("i", 1), "i", ("q", 1), ("q", -1)], {}),
+    (QUADRATURE_SIDES, dict(load={"x": 1e3})),
+    (QUADRATURE_SIDES, dict(load={"q": math.nan})),
+    (QUADRATURE_SIDES, dict(drain=[np.full(400, 1e-5)] * 3)),
+    (QUADRATURE_SIDES, dict(source=[np.full(400, 1e-3)] * 3 + [np.full(400, -1e-3)])),
+], ids=["too_few_sides", "branch_on_one_side", "zero_sign", "sign_true", "garbled_side", "unknown_branch_load",
+        "nan_load", "three_drains", "negative_source"])
+def test_periodic_branches_refuses_garbled_sides_and_parts(sides, changes):
+    with pytest.raises(ValueError):
+        lptv.periodic_branches(quadrature(400), sides, 100e-15, F_LO, F_IF, 25, **changes)
+
+
+@pytest.mark.parametrize("gm", [
+    [np.full(400, 1e-3)],
+    [np.full(400, 1e-3), np.full(400, 1e-3), np.full(399, 1e-3), np.full(400, 1e-3)],
+    [np.zeros(400), np.full(400, 1e-3), np.full(400, 1e-3), np.full(400, 1e-3)],
+    [np.full(400, 1e-3), np.full(400, math.nan), np.full(400, 1e-3), np.full(400, 1e-3)],
+    [np.full(100, 1e-3)] * 4,
+], ids=["one_switch", "unequal_lengths", "first_switch_dead", "nan", "too_few_samples"])
+def test_periodic_branches_refuses_garbled_waveforms(gm):
+    sides = QUADRATURE_SIDES[:len(gm)] if len(gm) > 1 else [("i", 1)]
+    with pytest.raises(ValueError):
+        lptv.periodic_branches(gm, sides, 100e-15, F_LO, F_IF, 25)
+
+
 # tables
 
 def test_grid_lookup_is_exact_for_a_linear_function():

@@ -1,19 +1,11 @@
 """The model's equations on inputs whose answer is known by hand."""
 
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from culvert import model, spice_io
-
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "noise_bench"
-_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-model_bench = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(model_bench)
+from culvert import model
 
 
 # conversion gain
@@ -101,72 +93,6 @@ def test_a_pair_gain_without_rf_or_with_garbled_currents_fails():
         model.pair_gain(time, garbled, drain2, tail, 1e6, 403.5e6)
     with pytest.raises(ValueError):
         model.pair_gain(time, drain1, drain2, tail, 1e6, 403.7e6)
-
-
-# probes in the netlist
-
-def bench_cells(folder, names):
-    netlist = folder / "netlist.spice"
-    netlist.write_text("\n".join((CASES / name).read_text() for name in names))
-    cells = model_bench.noise_bench.read_cells(netlist)
-    switches = model_bench.noise_bench.Switches(cells)
-    return netlist, cells, switches, model_bench.Transconductor(cells, switches)
-
-
-def probed(folder, names):
-    netlist, cells, switches, transconductor = bench_cells(folder, names)
-    instances = model_bench.noise_bench.bench_instances(cells)
-    found = [model_bench.probe(instances, cells, transconductor.fingers, switches.tail, "vprobe_tail")]
-    for index, side in enumerate(switches.sides):
-        found.append(model_bench.probe(instances, cells, side, switches.drain[index], f"vprobe_drain{index + 1}"))
-    text = model_bench.insert_probes(netlist.read_text(), found)
-    path = folder / "probed.spice"
-    path.write_text(text)
-    return found, spice_io.read_subckts([path])
-
-
-def cards(cell):
-    return {card.split()[0]: card.split() for card in cell.cards}
-
-
-def test_probes_in_a_flat_core_carry_m3_and_each_side(tmp_path):
-    found, cells = probed(tmp_path, ["extracted_core.spice", "standin_bias_mux.spice"])
-    assert [item.vector for item in found] == ["i(v.xdut.xcore.vprobe_tail)", "i(v.xdut.xcore.vprobe_drain1)",
-                                               "i(v.xdut.xcore.vprobe_drain2)"]
-    core = cards(cells["culvert_core"])
-    assert core["vprobe_tail"][1:3] == ["x", "x_probe"]
-    assert core["vprobe_drain1"][1:3] == ["if_p", "if_p_probe"]
-    assert core["vprobe_drain2"][1:3] == ["if_n", "if_n_probe"]
-    # m3 moves to the probe, the switches keep the tail, and each side's drains move whichever way it is listed
-    assert core["x3"][1:5] == ["x_probe", "xgm_g", "xgm_s", "vss"]
-    assert core["x10"][1:5] == ["if_p_probe", "xsw_gp", "x", "vss"]
-    assert core["x11"][1:5] == ["x", "xsw_gp", "if_p_probe", "vss"]
-    assert core["x12"][1:5] == ["x", "xsw_gn", "if_n_probe", "vss"]
-    # the dummy and the wiring stay where they were
-    assert core["x0"][1:5] == ["vss", "vss", "vss", "vss"]
-    assert core["c0"][1:3] == ["x", "vss"]
-
-
-def test_probes_in_a_hierarchical_core_sit_in_the_cells_of_the_fingers(tmp_path):
-    found, cells = probed(tmp_path, ["schematic_core.spice", "standin_bias_mux.spice"])
-    assert [item.vector for item in found] == ["i(v.xdut.xcore.xgm.vprobe_tail)",
-                                               "i(v.xdut.xcore.xsw.vprobe_drain1)",
-                                               "i(v.xdut.xcore.xsw.vprobe_drain2)"]
-    transconductor, switches = cards(cells["culvert_transconductor"]), cards(cells["culvert_switches"])
-    assert transconductor["xm3"][1:5] == ["x_probe", "g", "s", "vss"]
-    assert transconductor["cwx"][1:3] == ["x", "vss"]
-    assert switches["xm1"][1:4] == ["if_p_probe", "gp", "x"]
-    assert switches["xm4"][1:4] == ["if_n_probe", "gn", "x"]
-
-
-def test_a_probe_whose_finger_is_missing_from_the_netlist_fails(tmp_path):
-    netlist, cells, switches, transconductor = bench_cells(tmp_path, ["extracted_core.spice",
-                                                                      "standin_bias_mux.spice"])
-    instances = model_bench.noise_bench.bench_instances(cells)
-    found = [model_bench.probe(instances, cells, transconductor.fingers, switches.tail, "vprobe_tail")]
-    text = netlist.read_text().replace("X3 x xgm_g", "X33 x xgm_g")
-    with pytest.raises(model_bench.BenchError, match="x3"):
-        model_bench.insert_probes(text, found)
 
 
 # tones on exact bins

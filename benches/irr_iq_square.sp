@@ -1,0 +1,97 @@
+* culvert-mixer quadrature mode driven by 50 % duty trapezoid quadrature, gain of each branch and the image rejection
+.include $ROOT/benches/bench_parts.spice
+.include $ROOT/spice/culvert_mixer_iq.spice
+
+vsup vdd 0 {vdd}
+xdut vdd 0 rf_in lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n test_out
++ sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 culvert_mixer_iq
+
+* 1 mV from 50 ohm at 403.5 MHz, 1 MHz above the lo
+xrf rf_in 0 bench_rf_source vrf=1m frf=403.5e6
+xlo lo_i_p lo_i_n lo_q_p lo_q_n 0 lo_quadrature_square vlo=0.3 flo=402.5e6
+
+* the lo as a bare divide-by-2 gives it: four 50 % duty trapezoids of 0.3 V peak open-circuit, 100 ps edges,
+* behind 50 ohm each; lo_q_p leads lo_i_p by a quarter period
+.subckt lo_quadrature_square lo_i_p lo_i_n lo_q_p lo_q_n vss vlo=0.3 flo=402.5e6 edge=100p
+.param period={1/flo}
+vloip eip vss pulse({-vlo} {vlo} 0 {edge} {edge} {period/2-edge} {period})
+vloin ein vss pulse({-vlo} {vlo} {period/2} {edge} {edge} {period/2-edge} {period})
+vloqp eqp vss pulse({-vlo} {vlo} {3*period/4} {edge} {edge} {period/2-edge} {period})
+vloqn eqn vss pulse({-vlo} {vlo} {period/4} {edge} {edge} {period/2-edge} {period})
+rloip eip lo_i_p 50
+rloin ein lo_i_n 50
+rloqp eqp lo_q_p 50
+rloqn eqn lo_q_n 50
+.ends lo_quadrature_square
+xif_i if_i_p if_i_n 0 bench_if_load
+xif_q if_q_p if_q_n 0 bench_if_load
+xpin test_out 0 bench_test_pin
+xnominal inom 0 bench_iref_nominal
+xiref iref xdut.xbias.nrb 0 bench_iref_reading
+
+* test mode off: the selects are held low through the driver's 1 kohm
+rsel0 sel_0 0 1k
+rsel1 sel_1 0 1k
+rsel2 sel_2 0 1k
+rsel3 sel_3 0 1k
+rsel4 sel_4 0 1k
+rsel5 sel_5 0 1k
+
+.control
+set num_threads=1
+save v(vdd) v(inom) v(rf_in) v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) v(xdut.x) i(vsup) v(iref)
+
+op
+let x_dc_v = v(xdut.x)
+let if_i_dc_v = v(if_i_p)
+let if_q_dc_v = v(if_q_p)
+print x_dc_v if_i_dc_v if_q_dc_v
+
+* 1 us to settle, then a 2 us window of 807 rf, 805 lo and 2 if periods
+tran 0.05n 3u 0 0.05n
+linearize v(vdd) v(inom) v(rf_in) v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) v(xdut.x) i(vsup) v(iref)
+let t = time
+let win = t ge 1u
+let share = mean(win)
+let f_if = 1e6
+let f_rf = 403.5e6
+let v_i = v(if_i_p) - v(if_i_n)
+let v_q = v(if_q_p) - v(if_q_n)
+
+let i_cos = mean(win*v_i*cos(2*pi*f_if*t))*2/share
+let i_sin = mean(win*v_i*sin(2*pi*f_if*t))*2/share
+let q_cos = mean(win*v_q*cos(2*pi*f_if*t))*2/share
+let q_sin = mean(win*v_q*sin(2*pi*f_if*t))*2/share
+let rf_cos = mean(win*v(rf_in)*cos(2*pi*f_rf*t))*2/share
+let rf_sin = mean(win*v(rf_in)*sin(2*pi*f_rf*t))*2/share
+let if_i_amplitude_mv = sqrt(i_cos^2 + i_sin^2)*1e3
+let if_q_amplitude_mv = sqrt(q_cos^2 + q_sin^2)*1e3
+let rf_amplitude_mv = sqrt(rf_cos^2 + rf_sin^2)*1e3
+
+let iref_ua = mean(win*v(iref))/share
+let iref_nominal_ua = mean(win*v(inom))/share
+let x_mean_v = mean(win*v(xdut.x))/share
+let if_i_mean_v = mean(win*v(if_i_p))/share
+let if_q_mean_v = mean(win*v(if_q_p))/share
+print iref_ua iref_nominal_ua x_mean_v if_i_mean_v if_q_mean_v
+print if_i_amplitude_mv if_q_amplitude_mv rf_amplitude_mv
+
+* a dead or runaway bias loop is a valid operating point, so no figure then
+* fails closed: a missing reading leaves the error at 1
+let iref_error = 1
+let iref_error = abs(iref_ua/iref_nominal_ua - 1)
+if iref_error < 0.3
+  let cg_i_db = 20*log10(if_i_amplitude_mv/rf_amplitude_mv)
+  let cg_q_db = 20*log10(if_q_amplitude_mv/rf_amplitude_mv)
+  let power_mw = -mean(win*i(vsup)*v(vdd))/share*1e3
+  print cg_i_db cg_q_db power_mw
+  let if_i = v(if_i_p) - v(if_i_n)
+  let if_q = v(if_q_p) - v(if_q_n)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata irr_iq.data if_i if_q
+else
+  echo "bias reference current missing or more than 30 % from nominal: no figure printed"
+end
+.endc
+.end
