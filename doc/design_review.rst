@@ -191,3 +191,34 @@ The last column names the test or run that covers each; run S is ``make signoff`
 The supply power at ff_hot was 0.508 mW, over the half milliwatt of the headline.
 The vgm and vlocm replica branches of culvert_bias now run at half their current with their replica devices scaled to keep the same voltages, which brought ff_hot to 0.4705 mW (0.446 to 0.490 mW over 30 mismatch samples) with its gain at 13.59 dB on the layout of that time (design note on the supply power at ff_hot).
 Rows supply_power_every_corner (at most 0.5 mW) and conversion_gain_target (at least 13 dB) of ``signoff/culvert.toml`` hold both at every corner; run S: 0.315, 0.228 and 0.471 mW, 13.53, 13.35 and 13.50 dB.
+
+Review of the quadrature mode
+-----------------------------
+
+The plan's quadrature mode was reviewed before it was built, and gave the findings Q1 to Q3.
+Run Q is ``.ci/run`` on commit cb5cc8b, whose sign-off of ``signoff/culvert_iq.toml`` is recorded in ``doc/runs/2026-12-25-signoff-iq.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The image-rejection budget took its phase error from threshold offsets, but an offset moves the edges of a switch's conduction window and not its centre, so mismatch shows as gain error (0.25 % per mV a switch), and with the single mixer's switch area IRR at 3 sigma is 32 to 34 dB, 2 to 4 dB over the 30 dB row.
+     - medium
+     - Budget on gain. Each switch of culvert_core_iq is two culvert_switches units in parallel, twice the single mixer's W L, at a cost of 0.08 dB of gain at tt. The image-rejection bench prints g and phi apart.
+     - Row image_rejection_mismatch of ``signoff/culvert_iq.toml`` over 30 fixed-seed samples at ss_cold, with g and phi printed: 42.4 to 77.4 dB in run Q, worst sample g = 0.985 and phi = -0.08 degrees; sigma g 0.67 %, sigma phi 0.03 degrees.
+   * - Q2
+     - A bare divide-by-2 gives 50 % duty quadrature, which keeps adjacent I and Q gates high together, so c falls and the gain error per mV of threshold offset rises; the four-sine bench cannot show it.
+     - medium
+     - The datasheet states the LO at the pins as four sines or 25 % duty non-overlapping quadrature; one recorded run drives 50 % duty trapezoids through 50 ohm.
+     - ``make square-lo``, recorded in ``doc/runs/2026-12-25-square-lo.md``: the gain of each branch falls from 15.68 to 13.75 dB at tt, c from 0.417 to about 0.334; the run is nominal only, so the loss of image rejection under mismatch was not measured.
+   * - Q3
+     - The sign convention of the IRR measurement was open: with lo_q_p leading lo_i_p, Q lags I at the IF, so a phase error taken against +90 degrees reads a correct circuit as minus infinity, and an I pin swapped with a Q pin reads 0 dB.
+     - low
+     - phi = arg(Q/I) + 90 degrees in ``culvert/irr.py``; a run whose IRR is minus infinity prints no figure and its row fails.
+     - ``tests/test_irr.py``: g = 1 with phi of 1, 90 and 180 degrees gives 41.2 dB, 0 dB and minus infinity, g and 1/g agree, garbled input fails; ``tests/test_irr_post.py``; fault ``q_pair_on_i_lo`` (the Q pair on lo_i_p) caught by image_rejection.

@@ -32,6 +32,23 @@ It runs from 1.62 to 1.98 V and from 0 to 85 C.
  culvert_test_mux: x, if_p, if_n, vbias_test -> test_out, selected by sel_0 to sel_3
 ```
 
+The quadrature mode, culvert_mixer_iq, puts a second switching pair on the same tail node, driven by the LO at 90 and 270 degrees, with loads of its own, so that the IF stage can reject the image at 401.5 MHz by combining I and Q.
+It keeps the transconductor, the bias and the current of culvert_mixer, and culvert_mixer itself is unchanged.
+
+```
+        culvert_loads_iq (I)                culvert_loads_iq (Q)
+          |           |                       |           |
+ if_i_p <-+           +-> if_i_n    if_q_p <-+           +-> if_q_n
+          |           |                       |           |
+ lo_i_p -> M1I       M2I <- lo_i_n   lo_q_p -> M1Q       M2Q <- lo_q_n
+              \       \                 /       /
+               +-------+------ x ------+-------+
+                               |
+                rf_in -> culvert_transconductor (M3)
+
+ culvert_bias, and two culvert_test_mux: x, if_i_p, if_i_n, if_q_p, if_q_n, vbias_test -> test_out
+```
+
 ## Ports of culvert_mixer
 
 | port | direction | function |
@@ -45,6 +62,8 @@ It runs from 1.62 to 1.98 V and from 0 to 85 C.
 
 In culvert_top the sequencer drives the selects from test_en, test_clk and test_rst_n; its pins are in the datasheet.
 
+culvert_mixer_iq has the same supply, RF and test pins, with lo_i_p, lo_i_n, lo_q_p and lo_q_n (402.5 MHz at 0, 180, 90 and 270 degrees, 300 mV peak each from 50 ohm, AC-coupled on chip), if_i_p, if_i_n, if_q_p and if_q_n (the I and Q IF pairs), and sel_0 to sel_5 (x, if_i_p, if_i_n, if_q_p, if_q_n and vbias_test).
+
 ## Cells
 
 | cell | source | contents |
@@ -56,6 +75,9 @@ In culvert_top the sequencer drives the selects from test_en, test_clk and test_
 | culvert_test_mux | `xschem/culvert_test_mux.sch`, drawn by `layout/culvert_test_mux.tcl` | four transmission gates with local inverters, select pull-downs and the 14 kohm resistor at x |
 | culvert_core | `spice/culvert_core.spice`, drawn by `layout/culvert_core.tcl` | hand-written SPICE: transconductor, switches, loads; its layout is drawn in Magic from the kit's device generators |
 | culvert_mixer | `spice/culvert_mixer.spice` | hand-written SPICE: core, bias, test mux |
+| culvert_loads_iq | `xschem/culvert_loads_iq.sch` | the quadrature mode's loads: two 16.6 kohm res_high_po for the same drop at half the current, and the IF filter capacitors halved |
+| culvert_core_iq | `spice/culvert_core_iq.spice` | hand-written SPICE: transconductor, I and Q pairs of two culvert_switches units each, two culvert_loads_iq, and estimated wire loads until it is drawn |
+| culvert_mixer_iq | `spice/culvert_mixer_iq.spice` | hand-written SPICE: quadrature core, bias and two test muxes, the second on if_q_p and if_q_n |
 | culvert_sequencer | `rtl/culvert_sequencer.sv` | SystemVerilog test sequencer, taken through the OpenROAD flow on sky130_fd_sc_hd by `flow/run.sh` |
 | culvert_top | `spice/culvert_top.spice` | hand-written SPICE: culvert_mixer, the sequencer's gate netlist and the pull-downs on test_en, test_clk and test_rst_n |
 
@@ -69,15 +91,17 @@ The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with i
 | command | what it does |
 |---|---|
 | `make conversion` | installs the Python packages, builds the netlists and runs the conversion bench at tt, printing gain, power and the bias reference current |
-| `make test` | the same set-up, the layout and the flow, then the Python tests, `signoff run` whole on `signoff/culvert.toml`, `signoff/core.toml`, `signoff/bias.toml` and `signoff/test_mux.toml`, the tester limits at the three sign-off corners against the design windows, and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make test` | the same set-up, the layout and the flow, then the Python tests, `signoff run` whole on `signoff/culvert.toml`, `signoff/core.toml`, `signoff/bias.toml`, `signoff/test_mux.toml` and `signoff/culvert_iq.toml`, the tester limits at the three sign-off corners against the design windows, and prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make tester-limits` | the dc_nodes bench with 30 mismatch samples at the sign-off corners and ten process and passive corners at the test supply, written into the datasheet's pass limits, outside CI (6 min 33 s on commit c62f933) |
 | `make two-tone` | the two-tone transient of the whole mixer at ss_cold and ff_hot, outside CI (49 min for both corners on commit c62f933, on a shared machine) |
 | `make crossings` | the shortest benches at the crossings of the specification's ranges, outside CI |
+| `make crossings-iq` | the quadrature mode's conversion bench at the same crossings, outside CI |
+| `make square-lo` | the quadrature mode driven by 50 % duty trapezoid quadrature at tt, outside CI |
 
 Both need ngspice, xschem, Magic, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff` on the path.
 `make plots` draws the layout picture from the built GDS with `$PYTHON_EXE`, which has the klayout module.
 `doc/plots/plot_results.py` and `doc/plots/plot_datasheet.py` draw the other plots from a finished `make signoff` and the two-tone record.
-`.ci/run` (`make clean` then `make test`) took 12 min 21 s on 8 cores in a clean clone of commit a705e5b with a copy of the shared folder beside it and CI=true, with the two-tone runs on the same machine, and ended with exit status 0 (361 Python tests passed, `signoff/culvert.toml`, `signoff/core.toml`, `signoff/bias.toml` and `signoff/test_mux.toml` all SIGNOFF PASS with the lock check passed, the tester limits inside their windows, `signoff/pending` empty).
+`.ci/run` (`make clean` then `make test`) took 22 min 48 s on 8 cores in a clean clone of commit cb5cc8b with a copy of the shared folder beside it and CI=true, with two short runs outside CI on the same machine for its first 5 min, and ended with exit status 0 (456 Python tests passed, `signoff/culvert.toml`, `signoff/core.toml`, `signoff/bias.toml`, `signoff/test_mux.toml` and `signoff/culvert_iq.toml` all SIGNOFF PASS with the lock check passed, the tester limits inside their windows, `signoff/pending` empty).
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 While rows or parts are open its last line is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
 
@@ -121,6 +145,27 @@ The flow's slow and fast corners are its own Liberty corners (ss 100 C 1.60 V an
 The faults `startup_injection_removed` and `gm_replica_full_size` patch culvert_bias's schematic and its layout script alike, so that LVS still matches, and were caught by bias_startup (and bias_alone_startup) and by conversion_gain; `sequencer_selects_ungated` was caught by sequencer_bench, `switch_drain_on_wrong_if` by LVS, and `switch_left_dummies_dropped` by switch_dummies_missing.
 The second circuit fault moves the model too: in the run on commit 389af68, Gm fell from 1.148 to 0.573 mS and the model's gain from 13.79 to 6.93 dB against 6.89 dB on transistors (`doc/runs/2026-12-25-fault-gm-replica.md`).
 RB is drawn as eight 1.66 um units like the vgm replica's Rs, which raised the reference current by 1.4 to 1.7 % against the schematic's single resistor, and the power at ff_hot from 0.471 to 0.479 mW (design note on RB in array units). Over 30 mismatch samples at ff_hot, outside the sign-off, the power reached 0.506 mW in one sample; the project's power row holds the nominal device at each corner.
+
+### Quadrature mode
+
+`signoff/culvert_iq.toml` holds the quadrature mode to rows of the project's own, with culvert_bias and culvert_test_mux from their extractions and the quadrature core's leaves on their schematics with estimated wire loads, because that core is not drawn yet; every row reads "met on the schematic".
+The figures come from `.ci/run` on commit cb5cc8b, recorded in `doc/runs/2026-12-25-signoff-iq.md` (run Q).
+
+| figure | limit (the project's own) | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| conversion gain, I and Q branches (dB) | at least 10 | 15.68 | 15.56 | 15.59 | transient (`conversion_iq`) |
+| supply power, quadrature LO running (mW) | at most 0.5 | 0.321 | 0.232 | 0.480 | transient (`conversion_iq`) |
+| image rejection, nominal devices (dB) | at least 30 | 124.3 | 124.0 | 134.2 | transient, `culvert/irr.py` (`irr_iq`) |
+| image rejection over 30 mismatch samples, worst (dB) | at least 30 | not a row | 42.4 (g = 0.985, phi = -0.08 degrees) | not a row | same |
+| SSB noise figure of one branch, estimate (dB) | at most 24 | 13.57 | 14.12 | 14.13 | `.noise` and the four-switch LPTV estimate (`noise_iq`) |
+| test pin error, six nodes, worst (mV) | within 3 | 0.002 | 0.016 | -0.005 | transient (`test_mux_iq`) |
+| test pin settling, worst (us) | at most 20 | 11.0 | 13.3 | 9.6 | transient (`test_mux_iq`) |
+| bias start-up, worst (us) | at most 10 | 1.40 | 3.81 | 0.17 | transient (`startup_iq`) |
+
+Each switch of culvert_core_iq is two culvert_switches units in parallel, twice the single mixer's W L, because mismatch moves the I to Q gain (0.25 % per mV a switch) and the 30 dB row must hold for every sample (finding Q1 of the design review); it costs 0.08 dB of gain at tt.
+A branch's c is 0.417 at tt against sqrt(2)/pi = 0.450 for ideal quarter-period switching, and Cp at x is 312 to 330 fF.
+The fault `q_pair_on_i_lo` puts the Q pair on lo_i_p and was caught by image_rejection (10.5 dB).
+Driven by 50 % duty trapezoids, as a bare divide-by-2 gives them, each branch loses 1.93 dB at tt (`make square-lo`, `doc/runs/2026-12-25-square-lo.md`), so the LO at the pins must be four sines or 25 % duty non-overlapping quadrature.
 
 The noise figure is an estimate from `.noise` at the quiescent point and the linear periodic time-varying method of "Periodic Time-Varying Noise in Current-Commutating CMOS Mixers" (Guo and Wen, 2011), Section 2, because ngspice has no periodic noise analysis.
 The tail node is solved over the LO period with its capacitance (`culvert/lptv.py`), where the paper's transfer functions freeze it in time and so drop the current Cp dv/dt at the LO harmonics.
@@ -183,6 +228,19 @@ The earlier runs are in `doc/runs/2026-12-24-crossings.md`, `doc/runs/2026-12-24
 The offset bench at ss_cold with 30 fixed-seed samples gave a mean and 3 sigma range of -14.5 to 15.8 mV, and an earlier schematic run at ff_hot with 300 samples gave -15.6 to 14.7 mV.
 Every crossing meets every row that its benches judge, the project's 13 dB and 0.5 mW rows included, so no crossing was added as a row.
 
+The quadrature mode's conversion bench ran at the same crossings (`make crossings-iq`, commit cb5cc8b, `doc/runs/2026-12-25-crossings-iq.md`), with its core's leaves on their schematics:
+
+| crossing | gain, I (dB) | gain, Q (dB) | power (mW) | if_i_p, LO idle (V) | x, LO idle (V) |
+|---|---|---|---|---|---|
+| ss, 1.62 V, 85 C, low resistors and capacitors | 15.46 | 15.46 | 0.388 | 1.003 | 0.437 |
+| ff, 1.62 V, 85 C, low resistors and capacitors | 15.36 | 15.36 | 0.376 | 1.018 | 0.440 |
+| ss, 1.62 V, 0 C, low resistors and capacitors | 15.63 | 15.63 | 0.316 | 1.139 | 0.347 |
+| ff, 1.98 V, 85 C, high resistors and capacitors | 15.50 | 15.50 | 0.352 | 1.365 | 0.457 |
+| tt, 1.8 V, 0 C | 15.71 | 15.71 | 0.300 | 1.317 | 0.355 |
+| tt, 1.8 V, 85 C | 15.57 | 15.57 | 0.366 | 1.183 | 0.446 |
+
+Each branch keeps over 10 dB and the power under 0.5 mW at every crossing.
+
 ## What the checks leave out
 
 - LVS drops shorted dummies and compares device totals, so a missing dummy or a wrong finger order still matches, and DRC cannot see finger order either. The `finger_order` benches of `signoff/core.toml` and `signoff/bias.toml` stand in: they read the built GDS and hold fingers out of order, dummies missing and dummies on their own diffusion at zero for the switching pair, the loads, the MK and MREF row, the PMOS mirror row and the bias's resistor array.
@@ -198,4 +256,5 @@ Every crossing meets every row that its benches judge, the project's 13 dB and 0
 Every part of the specification is built: the five leaf cells, culvert_core, culvert_bias and culvert_test_mux with their layouts, culvert_mixer, culvert_top with the sequencer through the OpenROAD flow, the benches for every transistor row, the noise estimate, the Python model with its bench, the datasheet, and five planted faults (two in culvert_bias's schematic and layout script, two in the core's layout script and one in the RTL).
 The repairs of the third design review (M1 to M7) are in, and the supply power is under 0.5 mW at every corner (0.479 mW at ff_hot).
 In the run on commit a6287a4 every row was met, every analog block was simulated from its extraction, all four configurations ended SIGNOFF PASS, and `signoff/pending` was empty.
+The quadrature mode runs on transistors with its own configuration, its rows met in the CI run on commit cb5cc8b, and a sixth fault; its core is not drawn yet, and the sequencer still steps four channels, so culvert_mixer_iq's six selects are driven by the bench.
 The design review's findings and the test or run that covers each are in `doc/design_review.rst`, and each design failure met is described in `doc/notes/`.

@@ -207,6 +207,42 @@ The skewed corners set the vbias_test limits, with samples from 0.672 V at test_
 With the LO idle the switching pair works as a DC differential pair, so if_p minus if_n spreads with a sigma near 27 mV and would fail about one good part in seven against 40 mV.
 The difference is therefore read at the IF pins with the LO running, where it is the specification's offset.
 
+## Quadrature mode
+
+culvert_mixer_iq adds a second switching pair on the tail node x, driven by the LO at 90 and 270 degrees, with loads of its own (culvert_loads_iq, 16.6 kohm each, IF filter capacitors halved), so that the IF stage can reject the image at 401.5 MHz by combining I and Q.
+It keeps culvert_mixer's transconductor, bias and current, so both modes draw the same supply power, and a second test mux reaches the Q outputs.
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss, rf_in, test_out | as culvert_mixer | |
+| lo_i_p, lo_i_n, lo_q_p, lo_q_n | input | 402.5 MHz LO at 0, 180, 90 and 270 degrees, lo_q_p leading lo_i_p, AC-coupled on chip |
+| if_i_p, if_i_n, if_q_p, if_q_n | output | differential 1 MHz I and Q IF, each pair into the IF amplifier input |
+| sel_0 to sel_5 | input | one-hot selects of x, if_i_p, if_i_n, if_q_p, if_q_n and vbias_test, pulled down on chip |
+
+The LO at the pins must be four sines 90 degrees apart (300 mV peak open-circuit each from 50 ohm, as on the benches) or 25 % duty non-overlapping quadrature.
+A 50 % duty quadrature, as a bare divide-by-2 gives it, keeps adjacent I and Q gates high together, so the tail current splits between them: with 50 % duty trapezoids through 50 ohm each branch loses 1.93 dB of gain at tt (run V).
+With the LO as the pins require, the image rejection is IRR = (1 + 2 g cos phi + g^2)/(1 - 2 g cos phi + g^2), from the amplitude ratio g of Q to I and the phase error phi = arg(Q/I) + 90 degrees at the IF.
+
+Figures are from run Q (`.ci/run` on commit cb5cc8b, `doc/runs/2026-12-25-signoff-iq.md`), with culvert_bias and culvert_test_mux extracted and the quadrature core's leaves on their schematics with estimated wire loads, and from run Y (`make crossings-iq` on commit cb5cc8b, `doc/runs/2026-12-25-crossings-iq.md`) and run V (`make square-lo` on commit cb5cc8b, `doc/runs/2026-12-25-square-lo.md`).
+The limits are the project's own.
+
+| parameter | conditions | min | typ | max | unit | limit | source |
+|---|---|---|---|---|---|---|---|
+| conversion gain, each branch | 1 mV at 403.5 MHz from the source, four-sine LO | 15.56 | 15.68 | 15.68 | dB | at least 10 | schematic core, transient, Q |
+| conversion gain at the crossings | as above | 15.36 | | 15.71 | dB | at least 10 | schematic core, transient, Y |
+| conversion gain, 50 % duty trapezoid LO | tt | | 13.75 | | dB | | schematic core, transient, V |
+| supply power | quadrature LO running, test mode off | 0.232 | 0.321 | 0.480 | mW | at most 0.5 | schematic core, transient, Q |
+| image rejection | tone at 403.5 MHz, nominal devices | 124.0 | 124.3 | 134.2 | dB | at least 30 | schematic core, transient, Q |
+| image rejection, 30 mismatch samples | ss_cold | 42.4 | | 77.4 | dB | at least 30 | schematic core, transient, Q |
+| I to Q amplitude ratio g, 30 mismatch samples | ss_cold, sigma 0.67 % | 0.985 | | 1.009 | | | schematic core, transient, Q |
+| SSB noise figure of one branch, estimate | 50 ohm source through the match, 1 MHz IF | | 13.57 | 14.13 | dB | at most 24 | schematic core, .noise and four-switch LPTV estimate, Q |
+| test pin minus routed node, six nodes | RF idle, 100 pF, from either rail | -0.005 | | 0.016 | mV | within 3 | schematic core, transient, Q |
+| test pin settling | from either rail | 1.37 | | 13.32 | us | at most 20 | schematic core, transient, Q |
+| bias start-up | supply ramps of 1 us and 100 us | | 1.40 | 3.81 | us | at most 10 | schematic core, transient, Q |
+
+With the LO idle x sits at 0.34 to 0.47 V in this mode (runs Q and Y), higher than in culvert_mixer because each switch carries half the current, so the tester window for x in the tester procedure applies to culvert_mixer only.
+The sequencer steps four channels, so culvert_mixer_iq's six selects are not yet driven by a sequencer of its own.
+
 ## Known limitations
 
 - Every noise figure is an estimate, because ngspice has no periodic noise analysis. The densities come from `.noise` at the operating point with the LO at its common mode, so a change of the transconductor's, the loads' or the bias block's own noise over the LO period is not in it. The switches enter through the factors of "Periodic Time-Varying Noise in Current-Commutating CMOS Mixers" (Guo and Wen, 2011), Section 2 (beta_eff for their white noise, the n = 0 term for their flicker noise), with the tail node solved over the LO period.
@@ -214,4 +250,5 @@ The difference is therefore read at the IF pins with the LO running, where it is
 - The two-tone transient of the whole circuit is a record outside CI (about 20 min a corner); CI judges IIP3 on the model.
 - The sequencer's transistor run covers one channel change and the break cycle; the whole sequence and the mode changes are simulated in Icarus.
 - LVS drops shorted dummies and compares device totals, so the finger order and the dummies of the core's matched rows are held by the project's own measurement of the built GDS (`finger_order` bench).
-- `signoff/pending` was empty at run S.
+- The quadrature core is simulated from its leaves' schematics with estimated wire loads, because it is not drawn yet.
+- `signoff/pending` was empty at runs S and Q.
