@@ -248,6 +248,7 @@ Each branch keeps over 10 dB and the power under 0.5 mW at every crossing.
 - The noise figure is an estimate from `.noise` and the periodic time-varying method, since ngspice has no periodic noise analysis.
 - The sequencer's standard cells are simulated from the kit's netlists, not from the routed layout's extraction, so the test_mode rows read "met on the schematic".
 - Antenna and density rules are not run on the drawn blocks.
+- The quadrature core is not drawn: its leaves run on their schematics with estimated wire loads placed in culvert_core_iq, and none at the switch gates, which are inner nets of culvert_switches (about 13 fF each in the drawn single core).
 - The two-tone IIP3 transient and the tester limits over the skewed process corners run outside CI (`make two-tone`, `make tester-limits`); CI checks the tester limits at the three sign-off corners only.
 - The kind of configuration that holds the mixer's rows does not check that a bench applies its corner, that its blocks are transistors or that a command's figure comes from a simulation; each bench prints the bias reference current and gives no figure when it is more than 30 % from nominal, and the command benches name the corner's header and netlist that they simulate.
 
