@@ -48,7 +48,19 @@ def draw(cell):
         view.load_layer_props(str(LAYER_PROPERTIES))
     view.cellview(0).cell = view.cellview(0).layout().cell(cell)
     view.max_hier()
-    view.zoom_box(box.enlarged(1.0, 1.0))
+
+    # scale bar under the cell, a round length near a fifth of its width
+    length = next(step for step in (1, 2, 5, 10, 20, 50, 100) if step >= box.width() / 5)
+    margin = max(1.0, box.height() * 0.08)
+    bar = lay.Annotation()
+    bar.p1 = db.DPoint(box.left, box.bottom - margin / 2)
+    bar.p2 = db.DPoint(box.left + length, box.bottom - margin / 2)
+    bar.style = lay.Annotation.StyleRuler
+    bar.fmt = f"{length} um"
+    view.insert_annotation(bar)
+    frame = db.DBox(box.left - 1.0, box.bottom - margin - 1.0, box.right + 1.0, box.top + 1.0)
+    height = round(WIDTH * frame.height() / frame.width())
+    view.zoom_box(frame)
     view.save_image(str(png), WIDTH, height)
     tag_png(png, "doc/plots/plot_layout.py")
     print(f"wrote {png.relative_to(ROOT)}, {box.width():.1f} x {box.height():.1f} um")
