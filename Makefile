@@ -75,7 +75,7 @@ conversion: setup netlists layout
 pytest: setup netlists layout
 	$(PYTHON) -m pytest -q tests
 
-# every configuration whole: the mixer's rows, then the drawn core alone
+# every configuration whole: the mixer's rows, each drawn block alone, then the quadrature mode
 CONFIGS := signoff/culvert.toml signoff/core.toml signoff/bias.toml signoff/test_mux.toml signoff/culvert_iq.toml
 
 signoff: setup netlists layout flow
