@@ -102,6 +102,7 @@ Both need ngspice, xschem, Magic, Icarus Verilog, the OpenROAD flow scripts unde
 `make plots` draws the layout picture from the built GDS with `$PYTHON_EXE`, which has the klayout module.
 `doc/plots/plot_results.py` and `doc/plots/plot_datasheet.py` draw the other plots from a finished `make signoff` and the two-tone record.
 `.ci/run` (`make clean` then `make test`) took 22 min 48 s on 8 cores in a clean clone of commit cb5cc8b with a copy of the shared folder beside it and CI=true, with two short runs outside CI on the same machine for its first 5 min, and ended with exit status 0 (456 Python tests passed, `signoff/culvert.toml`, `signoff/core.toml`, `signoff/bias.toml`, `signoff/test_mux.toml` and `signoff/culvert_iq.toml` all SIGNOFF PASS with the lock check passed, the tester limits inside their windows, `signoff/pending` empty).
+A second run on commit 4bcc1fa, with nothing else on the machine, took 25 min 59 s and ended the same way.
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 While rows or parts are open its last line is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
 
