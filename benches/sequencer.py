@@ -43,28 +43,41 @@ def run(command, folder):
     return output
 
 
-def simulate(bench, rtl, folder):
-    """Compiles one testbench with the RTL, runs it and returns its output."""
+def channel_count(text):
+    """The --channels argument: a whole number of at least two."""
+    if not re.fullmatch(r"\d+", text) or int(text) < 2:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a channel count of 2 or more")
+    return int(text)
+
+
+def simulate(bench, rtl, folder, channels):
+    """Compiles one testbench with the RTL at the channel count, runs it and returns its output."""
     image = folder / (bench.stem + ".vvp")
     # the testbench goes first, so its timescale also covers the RTL
-    log = run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(bench), str(rtl)], folder)
+    log = run(["iverilog", "-g2012", "-Wall", "-P", f"{bench.stem}.CHANNELS={channels}", "-o", str(image),
+               str(bench), str(rtl)], folder)
     output = run(["vvp", "-n", str(image)], folder)
     (folder / (bench.stem + ".log")).write_text(log + output)
     if "$finish called" not in output:
         raise BenchError(f"{bench.name} stopped before its end:\n{output}")
+    # each testbench prints the channel count it was built for
+    if read_count(output, "channels") != channels:
+        raise BenchError(f"{bench.name} ran {read_count(output, 'channels')} channels, not {channels}")
     return output
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", type=Path, default=RTL)
+    parser.add_argument("--channels", type=channel_count, default=4)
     arguments = parser.parse_args()
 
     with tempfile.TemporaryDirectory() as spare:
         folder = Path(os.environ.get("SIGNOFF_DIR") or spare).absolute()
         folder.mkdir(parents=True, exist_ok=True)
         try:
-            counts = {name: read_count(simulate(bench, arguments.rtl.absolute(), folder), name)
+            rtl = arguments.rtl.absolute()
+            counts = {name: read_count(simulate(bench, rtl, folder, arguments.channels), name)
                       for name, bench in BENCHES.items()}
         except BenchError as error:
             print(f"error: {error}")

@@ -2,6 +2,7 @@
 """Sequencer flow bench: runs the stock OpenROAD flow on culvert_sequencer and reads its slack, derate and
 routing violations from the flow's own reports."""
 
+import argparse
 import math
 import os
 import re
@@ -11,8 +12,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).absolute().parent.parent
 RUN = ROOT / "flow" / "run.sh"
+CONFIG = ROOT / "flow" / "config.mk"
 CORNERS = ("slow", "fast")
-RESULTS = Path("sky130hd") / "culvert_sequencer" / "base"
+PLATFORM = "sky130hd"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -76,9 +78,27 @@ def figures(timing_text, route_text):
     }
 
 
-def read_reports(work):
+def design_nickname(config):
+    """DESIGN_NICKNAME of a flow configuration, as the flow itself reads it."""
+    if not os.environ.get("FLOW_HOME"):
+        raise FlowError("FLOW_HOME is not set")
+    done = subprocess.run(["make", "-s", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={config}",
+                           "print-DESIGN_NICKNAME"], capture_output=True, text=True)
+    found = re.findall(r"^DESIGN_NICKNAME: *(\S+)\s*$", done.stdout, re.M)
+    if done.returncode != 0 or len(found) != 1:
+        raise FlowError(f"no DESIGN_NICKNAME from {config}:\n{done.stdout}{done.stderr}")
+    return found[0]
+
+
+def default_work(config):
+    """build/flow for flow/config.mk, and build/flow_NAME for flow/config_NAME.mk."""
+    return ROOT / "build" / ("flow" + config.stem.removeprefix("config"))
+
+
+def read_reports(work, design="culvert_sequencer"):
     """The figures from a flow folder that flow/run.sh has just written."""
-    paths = [work / "reports" / RESULTS / "sequencer_timing.rpt", work / "logs" / RESULTS / "5_2_route.log"]
+    results = Path(PLATFORM) / design / "base"
+    paths = [work / "reports" / results / "sequencer_timing.rpt", work / "logs" / results / "5_2_route.log"]
     for path in paths:
         if not path.is_file():
             raise FlowError(f"{path} is missing")
@@ -86,15 +106,23 @@ def read_reports(work):
 
 
 def main():
-    work = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
-    done = subprocess.run(["bash", str(RUN), str(work)], cwd=ROOT, capture_output=True, text=True)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", type=Path, default=CONFIG, help="flow configuration (default flow/config.mk)")
+    arguments = parser.parse_args()
+    config = arguments.config.absolute()
+    if not config.is_file():
+        print(f"error: no flow configuration {config}")
+        return 1
+
+    work = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") else default_work(config)
+    done = subprocess.run(["bash", str(RUN), str(work), str(config)], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         print(done.stdout + done.stderr)
         print(f"error: the flow failed with exit code {done.returncode}")
         return 1
 
     try:
-        values = read_reports(work)
+        values = read_reports(work, design_nickname(config))
     except (OSError, FlowError) as error:
         print(f"error: {error}")
         return 1

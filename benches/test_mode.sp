@@ -55,7 +55,13 @@ end
 let half = v(vdd)[last]/2
 let selects_on = (v(xdut.sel_0) gt half) + (v(xdut.sel_1) gt half) + (v(xdut.sel_2) gt half) + (v(xdut.sel_3) gt half)
 let most_on = vecmax(selects_on)
-let later_peak = vecmax(v(xdut.sel_2)) + vecmax(v(xdut.sel_3))
+let later_peak = 0
+foreach node xdut.sel_2 xdut.sel_3
+  let peak = vecmax(v($node))
+  if peak > later_peak
+    let later_peak = peak
+  end
+end
 let x_on = 0
 let x_off = 0
 let if_p_on = 0
@@ -65,7 +71,7 @@ meas tran if_p_on when v(xdut.sel_1)=$&half rise=1
 let dwell_cycles = (x_off - x_on)/period
 let break_cycles = (if_p_on - x_off)/period
 echo "x selected at $&x_on s for $&dwell_cycles cycles, break of $&break_cycles cycles, if_p selected at $&if_p_on s"
-if abs(dwell_cycles - 32) > 0.1 | abs(break_cycles - 1) > 0.1 | later_peak > 2*half
+if abs(dwell_cycles - 32) > 0.1 | abs(break_cycles - 1) > 0.1 | later_peak > half
   echo "the sequencer did not step from x through one break cycle to if_p"
   set fault = 1
 end

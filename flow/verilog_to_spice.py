@@ -84,8 +84,9 @@ def read_module(text):
     return name, ports, instances
 
 
-def convert(verilog, order, kit_spice=KIT_SPICE):
+def convert(verilog, order, kit_spice=KIT_SPICE, subcircuit=None):
     name, ports, instances = read_module(Path(verilog).read_text())
+    name = subcircuit or name
     expanded = [port if width is None else f"{port}[{index}]"
                 for port, width in ports.items() for index in range(width or 1)]
     if sorted(order) != sorted(expanded):
@@ -146,9 +147,10 @@ def main():
     parser.add_argument("verilog", type=Path)
     parser.add_argument("spice", type=Path)
     parser.add_argument("--ports", required=True, help="port order of the subcircuit after vdd and vss")
+    parser.add_argument("--name", help="subcircuit name, the module's unless given")
     arguments = parser.parse_args()
     try:
-        text = convert(arguments.verilog, arguments.ports.split())
+        text = convert(arguments.verilog, arguments.ports.split(), subcircuit=arguments.name)
     except (NetlistError, OSError) as error:
         print(f"error: {error}")
         return 1

@@ -16,8 +16,9 @@ _spec.loader.exec_module(sequencer_bench)
 VBIAS_SAMPLES = 2 * 32 * 4
 
 
-def run_bench(rtl=None):
+def run_bench(rtl=None, channels=None):
     command = [sys.executable, str(BENCH)] + (["--rtl", str(CASES / rtl)] if rtl else [])
+    command += ["--channels", str(channels)] if channels is not None else []
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     counts = {}
     for line in done.stdout.splitlines():
@@ -38,24 +39,55 @@ def test_a_missing_doubled_or_garbled_count_fails(case):
         sequencer_bench.read_count((CASES / case).read_text(), "failures")
 
 
-def test_the_sequencer_passes_both_benches():
-    code, counts, _ = run_bench()
+@pytest.mark.parametrize("channels", [None, 6])
+def test_the_sequencer_passes_both_benches(channels):
+    code, counts, _ = run_bench(channels=channels)
     assert code == 0
     assert counts == {"failures": 0, "unknown_outputs": 0}
 
 
-def test_a_channel_never_selected_fails_each_of_its_samples():
-    code, counts, _ = run_bench("vbias_stuck_low.sv")
+@pytest.mark.parametrize("channels", [None, 6])
+def test_a_channel_never_selected_fails_each_of_its_samples(channels):
+    code, counts, _ = run_bench("vbias_stuck_low.sv", channels)
     assert code == 0
     assert counts == {"failures": VBIAS_SAMPLES, "unknown_outputs": 0}
 
 
+@pytest.mark.parametrize("channels", [None, 6])
 @pytest.mark.parametrize("rtl, unknown", [("unknown_top_select.sv", 2), ("unknown_two_selects.sv", 4)])
-def test_the_reset_test_counts_each_unknown_output(rtl, unknown):
-    code, counts, _ = run_bench(rtl)
+def test_the_reset_test_counts_each_unknown_output(rtl, unknown, channels):
+    code, counts, _ = run_bench(rtl, channels)
     assert code == 0
     assert counts["unknown_outputs"] == unknown
     assert counts["failures"] > 0
+
+
+def test_a_count_that_wraps_after_four_channels_fails_only_at_six():
+    assert run_bench("wraps_at_four.sv", 4)[1] == {"failures": 0, "unknown_outputs": 0}
+    code, counts, _ = run_bench("wraps_at_four.sv", 6)
+    assert code == 0
+    assert counts["failures"] > 0
+
+
+@pytest.mark.parametrize("channels", ["six", "6.0", "-6", "1", "0", ""])
+def test_a_garbled_channel_count_fails(channels):
+    code, counts, _ = run_bench(channels=channels)
+    assert code != 0
+    assert counts == {}
+
+
+def test_a_missing_channel_count_fails():
+    done = subprocess.run([sys.executable, str(BENCH), "--channels"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "failures =" not in done.stdout and "unknown_outputs =" not in done.stdout
+
+
+def test_a_testbench_built_for_another_channel_count_fails(tmp_path):
+    bench = tmp_path / "sequencer_tb.sv"
+    bench.write_text(sequencer_bench.BENCHES["failures"].read_text().replace('"channels = %0d", $bits(sel)',
+                                                                             '"channels = %0d", $bits(sel) + 1'))
+    with pytest.raises(sequencer_bench.BenchError, match="ran 7 channels, not 6"):
+        sequencer_bench.simulate(bench, sequencer_bench.RTL, tmp_path, 6)
 
 
 def test_an_rtl_that_does_not_compile_fails(tmp_path):

@@ -55,3 +55,30 @@ def test_a_routing_log_without_its_counts_fails(route):
 def test_a_flow_folder_without_reports_fails(tmp_path):
     with pytest.raises(sequencer_flow.FlowError):
         sequencer_flow.read_reports(tmp_path)
+
+
+def test_each_flow_configuration_has_its_own_folder():
+    assert sequencer_flow.default_work(ROOT / "flow" / "config.mk") == ROOT / "build" / "flow"
+    assert sequencer_flow.default_work(ROOT / "flow" / "config_iq.mk") == ROOT / "build" / "flow_iq"
+
+
+@pytest.mark.parametrize("config, design", [("config.mk", "culvert_sequencer"),
+                                            ("config_iq.mk", "culvert_sequencer_iq")])
+def test_reads_the_nickname_that_the_flow_reads(config, design):
+    assert sequencer_flow.design_nickname(ROOT / "flow" / config) == design
+
+
+def test_a_missing_flow_configuration_fails(tmp_path):
+    with pytest.raises(sequencer_flow.FlowError):
+        sequencer_flow.design_nickname(tmp_path / "config_none.mk")
+
+
+def test_reports_are_read_from_the_design_folder(tmp_path):
+    results = Path("sky130hd") / "culvert_sequencer_iq" / "base"
+    (tmp_path / "reports" / results).mkdir(parents=True)
+    (tmp_path / "logs" / results).mkdir(parents=True)
+    (tmp_path / "reports" / results / "sequencer_timing.rpt").write_text((CASES / "timing_known.rpt").read_text())
+    (tmp_path / "logs" / results / "5_2_route.log").write_text((CASES / "route_left.log").read_text())
+    assert sequencer_flow.read_reports(tmp_path, "culvert_sequencer_iq")["route_violations"] == 2
+    with pytest.raises(sequencer_flow.FlowError):
+        sequencer_flow.read_reports(tmp_path)

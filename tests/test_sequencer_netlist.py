@@ -47,3 +47,10 @@ def test_a_netlist_that_cannot_be_simulated_as_written_fails(case):
 def test_ports_that_differ_from_the_module_fail():
     with pytest.raises(verilog_to_spice.NetlistError):
         verilog_to_spice.convert(CASES / "gates.v", ["clk", "en", "out[0]"])
+
+
+def test_takes_the_subcircuit_name_given():
+    text = verilog_to_spice.convert(CASES / "gates.v", PORTS, subcircuit="standin_iq")
+    assert [".subckt", "standin_iq", "vdd", "vss", "clk", "en", "out_0", "out_1"] in lines(text)
+    assert [".ends", "standin_iq"] in lines(text)
+    assert "standin " not in text

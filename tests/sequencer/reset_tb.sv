@@ -1,20 +1,23 @@
 `timescale 1ns / 1ps
 
-module reset_tb;
+module reset_tb #(
+    parameter int CHANNELS = 4
+);
 
     localparam real PERIOD = 1000.0;
-    localparam int ROUND = 4 * 33;
+    localparam int ROUND = CHANNELS * 33;
 
-    logic       test_clk = 1'b0;
-    logic       test_rst_n = 1'b0;
-    logic       test_en = 1'b0;
-    logic [3:0] sel_reset;
-    logic [3:0] sel_unreset;
-    logic [7:0] unknown = '0;
+    logic                  test_clk = 1'b0;
+    logic                  test_rst_n = 1'b0;
+    logic                  test_en = 1'b0;
+    logic [CHANNELS-1:0]   sel_reset;
+    logic [CHANNELS-1:0]   sel_unreset;
+    logic [2*CHANNELS-1:0] unknown = '0;
 
     // one sequencer reset from power-up, one never reset
-    culvert_sequencer reset_dut (.test_clk, .test_rst_n, .test_en, .sel(sel_reset));
-    culvert_sequencer unreset_dut (.test_clk, .test_rst_n(1'b1), .test_en, .sel(sel_unreset));
+    culvert_sequencer #(.CHANNELS(CHANNELS)) reset_dut (.test_clk, .test_rst_n, .test_en, .sel(sel_reset));
+    culvert_sequencer #(.CHANNELS(CHANNELS)) unreset_dut (.test_clk, .test_rst_n(1'b1), .test_en,
+                                                          .sel(sel_unreset));
 
     // an output counts once, however often it is unknown
     // the reset one is sampled from power-up on while test_en is low, and at every point once reset has been
@@ -24,11 +27,11 @@ module reset_tb;
     initial begin
         #(PERIOD / 8);
         forever begin
-            for (int bit_index = 0; bit_index < 4; bit_index++) begin
+            for (int bit_index = 0; bit_index < CHANNELS; bit_index++) begin
                 if ((released || test_en === 1'b0) && $isunknown(sel_reset[bit_index]))
                     unknown[bit_index] = 1'b1;
                 if (test_en === 1'b0 && $isunknown(sel_unreset[bit_index]))
-                    unknown[4 + bit_index] = 1'b1;
+                    unknown[CHANNELS + bit_index] = 1'b1;
             end
             #(PERIOD / 4);
         end
@@ -67,6 +70,7 @@ module reset_tb;
         cycles(3);
 
         #(PERIOD / 4);
+        $display("channels = %0d", $bits(sel_reset));
         if ($isunknown(unknown))
             $display("error: the unknown-output record is itself unknown");
         else

@@ -1,20 +1,21 @@
 `timescale 1ns / 1ps
 
-module sequencer_tb;
+module sequencer_tb #(
+    parameter int CHANNELS = 4
+);
 
     localparam real PERIOD = 1000.0;
     localparam int DWELL = 32;
-    localparam int CHANNELS = 4;
     localparam int ROUND = CHANNELS * (DWELL + 1);
     localparam int REPORTED = 10;
 
-    logic       test_clk = 1'b0;
-    logic       test_rst_n = 1'b1;
-    logic       test_en = 1'b0;
-    logic [3:0] sel;
-    int         failures = 0;
+    logic                test_clk = 1'b0;
+    logic                test_rst_n = 1'b1;
+    logic                test_en = 1'b0;
+    logic [CHANNELS-1:0] sel;
+    int                  failures = 0;
 
-    culvert_sequencer dut (.test_clk, .test_rst_n, .test_en, .sel);
+    culvert_sequencer #(.CHANNELS(CHANNELS)) dut (.test_clk, .test_rst_n, .test_en, .sel);
 
     // reference model
     // ticks counts test_clk edges taken with test_en high since the count was last clear;
@@ -39,14 +40,14 @@ module sequencer_tb;
             end
         end
 
-    function automatic logic [3:0] expected();
+    function automatic logic [CHANNELS-1:0] expected();
         int slot;
         if (test_en !== 1'b1 || test_rst_n !== 1'b1 || ticks == 0)
-            return 4'b0000;
+            return '0;
         slot = (ticks - 1) % ROUND;
         if (slot % (DWELL + 1) == DWELL)
-            return 4'b0000;
-        return 4'b0001 << (slot / (DWELL + 1));
+            return '0;
+        return CHANNELS'(1) << (slot / (DWELL + 1));
     endfunction
 
     task automatic fail(string what);
@@ -137,6 +138,7 @@ module sequencer_tb;
         cycles(2);
 
         #(PERIOD / 4);
+        $display("channels = %0d", $bits(sel));
         $display("failures = %0d", failures);
         $finish;
     end
