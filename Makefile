@@ -3,9 +3,10 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-LEAF_CELLS := culvert_transconductor culvert_switches culvert_loads culvert_loads_iq culvert_bias culvert_test_mux
+LEAF_CELLS := culvert_transconductor culvert_switches culvert_switches_iq culvert_loads culvert_loads_iq culvert_bias culvert_test_mux
 NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 CORE_LEAVES := culvert_transconductor culvert_switches culvert_loads
+CORE_IQ_LEAVES := culvert_transconductor culvert_switches_iq culvert_loads_iq
 
 .PHONY: all setup netlists flow conversion pytest signoff test crossings two-tone tester-limits plots clean crossings-iq square-lo
 
@@ -16,7 +17,7 @@ setup:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-netlists: $(NETLISTS) build/core/culvert_core.spice
+netlists: $(NETLISTS) build/core/culvert_core.spice build/core/culvert_core_iq.spice
 
 # set undo_type memory: xschem runs started together otherwise collide on ~/.xschem
 build/xschem/%.spice: xschem/%.sch
@@ -27,6 +28,10 @@ build/xschem/%.spice: xschem/%.sch
 
 # culvert_core with its three leaves in one file, the schematic that LVS compares with
 build/core/culvert_core.spice: spice/culvert_core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p build/core
+	cat $^ >$@
+
+build/core/culvert_core_iq.spice: spice/culvert_core_iq.spice $(CORE_IQ_LEAVES:%=build/xschem/%.spice)
 	@mkdir -p build/core
 	cat $^ >$@
 
@@ -61,12 +66,26 @@ build/layout/culvert_test_mux.gds: layout/culvert_test_mux.tcl
 	  >build/layout/culvert_test_mux.log 2>&1 </dev/null
 	@test -s $@ || (cat build/layout/culvert_test_mux.log; exit 1)
 
+# the quadrature core drawn the same way
+layout: build/layout/culvert_core_iq.gds
+
+build/layout/culvert_core_iq.gds: layout/culvert_core_iq.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc layout/culvert_core_iq.tcl \
+	  >build/layout/culvert_core_iq.log 2>&1 </dev/null
+	@test -s $@ || (cat build/layout/culvert_core_iq.log; exit 1)
+
 # the test sequencer through the kit's stock OpenROAD flow, and its routed gate netlist as SPICE for culvert_top
 FLOW_SOURCES := rtl/culvert_sequencer.sv $(wildcard flow/*)
-flow: build/flow/culvert_sequencer.spice
+flow: build/flow/culvert_sequencer.spice build/flow_iq/culvert_sequencer_iq.spice
 
 build/flow/culvert_sequencer.spice: $(FLOW_SOURCES)
 	bash flow/run.sh build/flow
+
+# the six-channel instance of culvert_top_iq
+build/flow_iq/culvert_sequencer_iq.spice: $(FLOW_SOURCES)
+	bash flow/run.sh build/flow_iq flow/config_iq.mk
 
 # main job: the whole mixer's conversion gain and power at tt
 conversion: setup netlists layout
@@ -76,7 +95,8 @@ pytest: setup netlists layout
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole: the mixer's rows, each drawn block alone, then the quadrature mode
-CONFIGS := signoff/culvert.toml signoff/core.toml signoff/bias.toml signoff/test_mux.toml signoff/culvert_iq.toml
+CONFIGS := signoff/culvert.toml signoff/core.toml signoff/bias.toml signoff/test_mux.toml signoff/core_iq.toml \
+  signoff/culvert_iq.toml
 
 signoff: setup netlists layout flow
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

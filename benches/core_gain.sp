@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 xcore vdd 0 rf_in lo_p lo_n if_p if_n vgm vlocm x culvert_core
 xbias vdd 0 vgm vlocm vbias_test culvert_bias
 
-* 1 mV from 50 ohm at 403.5 MHz, 1 MHz below the lo
+* 1 mV from 50 ohm at 403.5 MHz, 1 MHz above the lo
 xrf rf_in 0 bench_rf_source vrf=1m frf=403.5e6
 xlo lo_p lo_n 0 bench_lo_source vlo=0.3 flo=402.5e6
 xif if_p if_n 0 bench_if_load

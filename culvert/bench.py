@@ -179,7 +179,7 @@ QUADRATURE = Mixer(
     lo_sources=("xlo lo_i_p lo_i_n lo_q_p lo_q_n 0 bench_lo_quadrature vlo={vlo} flo={flo}",),
     if_loads=("xif_i if_i_p if_i_n 0 bench_if_load", "xif_q if_q_p if_q_n 0 bench_if_load"),
     selects=6,
-    units=2,
+    units=1,
     spice=(ROOT / "spice" / "culvert_core_iq.spice", ROOT / "spice" / "culvert_mixer_iq.spice"),
 )
 

@@ -120,7 +120,18 @@ ARRAY = RowPlan("array", "resistor", "AABBBBAAAABBBBAA", 1, {"A": ("nrb", "vss")
                 "sky130_fd_pr__res_high_po")
 BIAS_PLANS = (REFERENCE, MIRROR, ARRAY)
 
-CELLS = {"culvert_core": PLANS, "culvert_bias": BIAS_PLANS}
+# culvert_core_iq: I J Q R are the switches on if_i_p, if_i_n, if_q_p and if_q_n, sixteen units of two fingers;
+# in the loads each letter is one load of two halves in series
+QUADRATURE_PAIR = RowPlan("iq_pair", "mos", "IIQQRRJJRRJJQQJJIIQQIIRRIIRRQQJJ", 2,
+                          {"I": ("if_i_p", "x"), "J": ("if_i_n", "x"), "Q": ("if_q_p", "x"), "R": ("if_q_n", "x")},
+                          "sky130_fd_pr__nfet_01v8_lvt")
+QUADRATURE_LOADS = RowPlan("iq_load", "resistor", "IRQJRIJQ", 1,
+                           {"I": ("if_i_p", "vdd"), "J": ("if_i_n", "vdd"), "Q": ("if_q_p", "vdd"),
+                            "R": ("if_q_n", "vdd")},
+                           "sky130_fd_pr__res_high_po")
+QUADRATURE_PLANS = (QUADRATURE_PAIR, QUADRATURE_LOADS)
+
+CELLS = {"culvert_core": PLANS, "culvert_bias": BIAS_PLANS, "culvert_core_iq": QUADRATURE_PLANS}
 
 
 def chain_ends(pairs, internal):

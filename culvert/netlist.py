@@ -119,6 +119,7 @@ def device_terms(mixer, cells, switches, parts=()):
     core, ports = core_ports(mixer, cells, instances)
     bias = bias_path(mixer, instances, core, ports)
     gate_nets = {*(gate for gates in switches.gates for gate in gates), *(ports[port] for port in mixer.lo)}
+    loads = load_resistors(instances, core, ports["vdd"], switches.drain)
     terms = {}
     for device in instances:
         if not device.leaf:
@@ -132,7 +133,7 @@ def device_terms(mixer, cells, switches, parts=()):
             term = "source"
         elif nets & gate_nets:
             term = "gate"
-        elif device.path.startswith(core + ".") and ports["vdd"] in nets and nets & set(switches.drain):
+        elif device.path in loads:
             term = "loads"
         elif device.path.startswith(bias + "."):
             term = "bias"
@@ -140,6 +141,33 @@ def device_terms(mixer, cells, switches, parts=()):
             term = "transconductor"
         terms[device.path] = term
     return terms
+
+
+def load_resistors(instances, core, vdd, drains):
+    """Paths of the core's resistors from vdd to a switch drain, alone or in a series chain whose inner nets
+    join exactly two such resistors and nothing but wiring capacitance."""
+    resistors = [device for device in instances if device.leaf and device.path.startswith(core + ".")
+                 and device.model.startswith(KIT_PREFIX + "res_")]
+    touching = {}
+    for device in instances:
+        if device.leaf and not device.path.split(".")[-1].startswith("c"):
+            for net in set(device.nets):
+                touching.setdefault(net, set()).add(device.path)
+    ends = {vdd, *drains}
+    paths = {device.path for device in resistors}
+
+    def inner(net):
+        return net not in ends and len(touching[net]) == 2 and touching[net] <= paths
+
+    found = {}
+    for device in resistors:
+        terminals = device.nets[:2]
+        if all(net in ends or inner(net) for net in terminals) and set(terminals) & ends \
+                and len(set(terminals)) == 2:
+            found[device.path] = terminals
+    # each half of a chain needs its partner across the inner net
+    return {path for path, terminals in found.items()
+            if all(not inner(net) or touching[net] <= set(found) for net in terminals)}
 
 
 def gate_resistors(mixer, cells, switches):

@@ -14,8 +14,9 @@ BIAS_SCHEMATIC = ["schematic_core.spice", "schematic_bias.spice", "standin_mux.s
 BIAS_EXTRACTED = ["schematic_core.spice", "extracted_bias.spice", "standin_mux.spice"]
 ALL_EXTRACTED = ["extracted_core.spice", "extracted_bias.spice", "standin_mux.spice"]
 
-# the quadrature mixer with two units a side
+# the quadrature mixer from its leaves, and flat as Magic extracts its drawn core
 QUADRATURE = ["schematic_core.spice", "quadrature_core.spice", "standin_bias_mux.spice"]
+QUADRATURE_EXTRACTED = ["extracted_core_iq.spice", "standin_bias_mux.spice"]
 
 
 def write_netlist(folder, names, edit=None):

@@ -451,3 +451,87 @@ def test_built_bias_follows_the_plan():
     # make builds the layout before the tests
     assert set(bias_figures(BUILT_BIAS).values()) == {0}
     assert bias_orders(BUILT_BIAS) == PLANNED_BIAS
+
+
+# culvert_core_iq: sixteen two-finger units of four switches in one row, and four loads of two series halves
+BUILT_QUADRATURE = ROOT / "build" / "layout" / "culvert_core_iq.gds"
+QUADRATURE_LABELLED = ("if_i_p", "if_i_n", "if_q_p", "if_q_n", "x", "vss", "vdd")
+QUADRATURE_UNITS = "IQRJRJQJIQIRIRQJ"
+QUADRATURE_DRAIN = {"I": "if_i_p", "J": "if_i_n", "Q": "if_q_p", "R": "if_q_n"}
+QUADRATURE_HALVES = "IRQJRIJQ"
+
+
+def quadrature_row(units):
+    """Strips and gates of the units between two dummy gates at each end, all sources on x."""
+    strips, gates = ["x", "x"], ["x", "x"]
+    for unit in units:
+        strips += ["x", QUADRATURE_DRAIN[unit]]
+        gates += [f"g{unit}", f"g{unit}"]
+    return strips + ["x", "x", "x"], gates + ["x", "x"]
+
+
+def quadrature_halves(order):
+    """Each half's two heads: the first half of each load from vdd to its inner net, the second on to the drain."""
+    seen = set()
+    ends = []
+    for letter in order:
+        inner = f"m{letter}"
+        ends.append((inner, QUADRATURE_DRAIN[letter]) if letter in seen else ("vdd", inner))
+        seen.add(letter)
+    return ends
+
+
+def quadrature_core(units=QUADRATURE_UNITS, halves=QUADRATURE_HALVES):
+    drawing = Drawing("culvert_core_iq", QUADRATURE_LABELLED, "vdd vss if_i_p if_i_n if_q_p if_q_n x")
+    drawing.mos(5.0, *quadrature_row(units))
+    drawing.resistors(30.0, [("vss", "vss")] + quadrature_halves(halves) + [("vss", "vss")])
+    return drawing
+
+
+def quadrature_figures(path):
+    return {name: value for result in finger_order.measure(path, top="culvert_core_iq")
+            for name, value in result.figures().items()}
+
+
+def test_quadrature_rows_pass(tmp_path):
+    path = quadrature_core().write(tmp_path / "core_iq.gds")
+    assert set(quadrature_figures(path).values()) == {0}
+
+
+def test_quadrature_units_of_i_and_q_exchanged_are_out_of_order(tmp_path):
+    path = quadrature_core(units="QIRJRJQJIQIRIRQJ").write(tmp_path / "core_iq.gds")
+    found = quadrature_figures(path)
+    assert found["iq_pair_out_of_order"] == 4
+    assert found["iq_load_out_of_order"] == 0
+
+
+def test_quadrature_load_halves_exchanged_are_out_of_order(tmp_path):
+    path = quadrature_core(halves="IRQJRIQJ").write(tmp_path / "core_iq.gds")
+    found = quadrature_figures(path)
+    assert found["iq_load_out_of_order"] == 2
+    assert found["iq_pair_out_of_order"] == 0
+
+
+def test_quadrature_bench_agrees_with_the_netlist_and_fails_on_a_missing_device(tmp_path):
+    drawing = quadrature_core()
+    path = drawing.write(tmp_path / "core_iq.gds")
+    run = run_bench("--cell", "culvert_core_iq", path, drawing.netlist(tmp_path / "core_iq.spice"))
+    assert run.returncode == 0, run.stderr
+    assert re.search(r"^iq_pair_out_of_order = 0$", run.stdout, re.M)
+    run = run_bench("--cell", "culvert_core_iq", path, drawing.netlist(tmp_path / "short.spice", skip=1))
+    assert run.returncode != 0
+
+
+def test_quadrature_garbled_gds_fails(tmp_path):
+    path = tmp_path / "core_iq.gds"
+    path.write_bytes(b"not a layout")
+    with pytest.raises(finger_order.FingerOrderError):
+        finger_order.measure(path, top="culvert_core_iq")
+
+
+def test_built_quadrature_core_follows_the_plan():
+    # make builds the layout before the tests
+    assert set(quadrature_figures(BUILT_QUADRATURE).values()) == {0}
+    orders = {result.plan.name: result.order for result in finger_order.measure(BUILT_QUADRATURE, top="culvert_core_iq")}
+    assert orders == {"iq_pair": "DD" + "".join(unit * 2 for unit in QUADRATURE_UNITS) + "DD",
+                      "iq_load": "D" + QUADRATURE_HALVES + "D"}

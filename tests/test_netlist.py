@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from bench_cases import (ALL_EXTRACTED, BIAS_EXTRACTED, BIAS_SCHEMATIC, CASES, EXTRACTED, QUADRATURE, ROOT,
-                         SCHEMATIC, corner_on, reverse_fingers, switches_of, write_netlist)
+from bench_cases import (ALL_EXTRACTED, BIAS_EXTRACTED, BIAS_SCHEMATIC, CASES, EXTRACTED, QUADRATURE, QUADRATURE_EXTRACTED,
+                         ROOT, SCHEMATIC, corner_on, reverse_fingers, switches_of, write_netlist)
 from culvert import bench, measure, netlist, spice_io
 
 SINGLE = bench.SINGLE
@@ -291,15 +291,21 @@ def test_a_probe_whose_finger_is_missing_from_the_netlist_fails(tmp_path):
 
 # the quadrature mixer
 
-def test_quadrature_sides_hold_two_units_each(tmp_path):
+def test_quadrature_sides_hold_one_gate_each(tmp_path):
     _, switches = switches_of(tmp_path, QUADRATURE, mixer=bench.QUADRATURE)
     assert switches.drain == ["if_i_p", "if_i_n", "if_q_p", "if_q_n"]
     assert switches.tail == "xdut.x"
-    assert switches.gates == [[f"xdut.xcore.xsw_{branch}{unit}.{side}" for unit in (1, 2)]
-                              for branch in ("i", "q") for side in ("gp", "gn")]
+    assert switches.gates == [[f"xdut.xcore.xsw_{branch}.{side}"] for branch in ("i", "q") for side in ("gp", "gn")]
     assert switches.gate == [gates[0] for gates in switches.gates]
     assert [len(side) for side in switches.sides] == [4, 4, 4, 4]
     assert {finger.nets[0] for finger in switches.sides[2]} == {"if_q_p"}
+
+
+def test_extracted_quadrature_core_gives_eight_fingers_a_side(tmp_path):
+    _, switches = switches_of(tmp_path, QUADRATURE_EXTRACTED, mixer=bench.QUADRATURE)
+    assert switches.gates == [[f"xdut.xcore.xsw_{branch}_{side}"] for branch in ("i", "q") for side in ("gp", "gn")]
+    assert [len(side) for side in switches.sides] == [8, 8, 8, 8]
+    assert all(finger.nets[0] == "if_i_n" and finger.nets[2] == "xdut.x" for finger in switches.sides[1])
 
 
 def test_quadrature_terms_take_both_if_loads_and_every_gate(tmp_path):
@@ -307,21 +313,42 @@ def test_quadrature_terms_take_both_if_loads_and_every_gate(tmp_path):
     terms = netlist.device_terms(bench.QUADRATURE, cells, switches, measure.tail_parts(switches))
     counts = {term: list(terms.values()).count(term) for term in set(terms.values())}
     assert counts["switch"] == 16
-    assert counts["loads"] == 4
+    assert counts["loads"] == 8
     assert counts["if_model"] == 6
-    for unit in ("i1", "i2", "q1", "q2"):
-        assert terms[f"xdut.xcore.xsw_{unit}.xrlop"] == "gate"
+    for branch in ("i", "q"):
+        for resistor in ("xrlop1", "xrlop2", "xrlon1", "xrlon2"):
+            assert terms[f"xdut.xcore.xsw_{branch}.{resistor}"] == "gate"
+        assert terms[f"xdut.xcore.xload_{branch}.xrlp1"] == "loads"
+        assert terms[f"xdut.xcore.xload_{branch}.xrln2"] == "loads"
     assert terms["xlo.rloqn"] == "gate"
     resistors = netlist.gate_resistors(bench.QUADRATURE, cells, switches)
-    assert len(resistors) == 8 and all(len(paths) == 1 for paths in resistors.values())
+    assert len(resistors) == 4 and all(len(paths) == 2 for paths in resistors.values())
 
 
-def test_a_quadrature_side_of_one_unit_is_refused(tmp_path):
-    def one_unit(text):
-        return text.replace("xsw_q2 lo_q_p lo_q_n if_q_p if_q_n x vlocm vss culvert_switches", "")
+def test_extracted_quadrature_terms_find_the_loads_in_halves(tmp_path):
+    cells, switches = switches_of(tmp_path, QUADRATURE_EXTRACTED, mixer=bench.QUADRATURE)
+    terms = netlist.device_terms(bench.QUADRATURE, cells, switches, measure.tail_parts(switches))
+    counts = {term: list(terms.values()).count(term) for term in set(terms.values())}
+    assert counts["switch"] == 32
+    assert counts["loads"] == 8
 
-    with pytest.raises(bench.BenchError, match="gates on 1 nets .* not 2"):
-        switches_of(tmp_path, QUADRATURE, one_unit, mixer=bench.QUADRATURE)
+
+def test_a_load_half_that_ends_on_vss_is_not_a_load(tmp_path):
+    def half_to_vss(text):
+        return text.replace("XRLP2 if_p mp vss", "XRLP2 vss mp vss")
+
+    cells, switches = switches_of(tmp_path, QUADRATURE, half_to_vss, mixer=bench.QUADRATURE)
+    terms = netlist.device_terms(bench.QUADRATURE, cells, switches, measure.tail_parts(switches))
+    assert terms["xdut.xcore.xload_i.xrlp1"] != "loads"
+    assert terms["xdut.xcore.xload_i.xrln1"] == "loads"
+
+
+def test_a_quadrature_side_on_two_gate_nets_is_refused(tmp_path):
+    def split_gate(text):
+        return text.replace("XM1D if_p gp x vss", "XM1D if_p gp2 x vss")
+
+    with pytest.raises(bench.BenchError, match="gates on 2 nets .* not 1"):
+        switches_of(tmp_path, QUADRATURE, split_gate, mixer=bench.QUADRATURE)
 
 
 def test_quadrature_description_matches_the_mixer_cell():

@@ -51,13 +51,13 @@ def test_quadrature_bench_on_the_single_mixer_exits_non_zero_before_simulating(t
     assert not list((tmp_path / "run").glob("*.sp"))
 
 
-def test_quadrature_bench_with_a_branch_of_one_unit_exits_non_zero_before_simulating(tmp_path):
-    def one_unit(text):
-        return text.replace("xsw_i2 lo_i_p lo_i_n if_i_p if_i_n x vlocm vss culvert_switches", "")
+def test_quadrature_bench_without_its_q_pair_exits_non_zero_before_simulating(tmp_path):
+    def no_q_pair(text):
+        return text.replace("xsw_q lo_q_p lo_q_n if_q_p if_q_n x vlocm vss culvert_switches_iq", "")
 
     done = run_bench(tmp_path, "noise_iq.py", HEADER=typical_header(tmp_path),
-                     NETLIST=write_netlist(tmp_path, QUADRATURE, one_unit), DIR=tmp_path / "run", CORNER="tt",
+                     NETLIST=write_netlist(tmp_path, QUADRATURE, no_q_pair), DIR=tmp_path / "run", CORNER="tt",
                      VDD="1.8", TEMP="27")
     assert done.returncode != 0
-    assert "not 2" in done.stderr
+    assert "joins the tail xdut.x to if_q_p" in done.stderr
     assert not list((tmp_path / "run").glob("*.sp"))

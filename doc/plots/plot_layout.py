@@ -12,7 +12,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[2]
-CELLS = ("culvert_core", "culvert_bias", "culvert_test_mux")
+CELLS = ("culvert_core", "culvert_bias", "culvert_test_mux", "culvert_core_iq")
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 WIDTH = 1000
 
@@ -24,6 +24,21 @@ def tag_png(path, text):
     chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
     end_of_header = 8 + 4 + 4 + 13 + 4
     path.write_bytes(data[:end_of_header] + chunk + data[end_of_header:])
+
+
+def pins(layout, top):
+    """(name, position) of each text on a metal's label or pin layer (datatype 5 or 16) in the top cell."""
+    found = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype not in (5, 16) or not 67 <= info.layer <= 72:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.append((shape.text_string, db.DPoint(shape.dtext.x, shape.dtext.y)))
+    if not found:
+        sys.exit(f"{top.name} has no pin labels")
+    return sorted(set(found), key=lambda item: item[0])
 
 
 def draw(cell):
@@ -42,12 +57,21 @@ def draw(cell):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "false")
     view.load_layout(str(gds), True)
     if LAYER_PROPERTIES.is_file():
         view.load_layer_props(str(LAYER_PROPERTIES))
     view.cellview(0).cell = view.cellview(0).layout().cell(cell)
     view.max_hier()
+
+    # pin names as annotations, which keep a readable size at any zoom
+    for name, point in pins(layout, top):
+        label = lay.Annotation()
+        label.p1 = point
+        label.p2 = point
+        label.style = lay.Annotation.StyleCrossStart
+        label.fmt = name
+        view.insert_annotation(label)
 
     # scale bar under the cell, a round length near a fifth of its width
     length = next(step for step in (1, 2, 5, 10, 20, 50, 100) if step >= box.width() / 5)
