@@ -196,7 +196,8 @@ Review of the quadrature mode
 -----------------------------
 
 The plan's quadrature mode was reviewed before it was built, and gave the findings Q1 to Q3.
-Run Q is ``.ci/run`` on commit cb5cc8b, whose sign-off of ``signoff/culvert_iq.toml`` is recorded in ``doc/runs/2026-12-25-signoff-iq.md``.
+Run Q is ``.ci/run`` on commit cb5cc8b, whose sign-off of ``signoff/culvert_iq.toml`` is recorded in ``doc/runs/2026-12-25-signoff-iq.md``, with the quadrature core's leaves on their schematics.
+Run R is ``.ci/run`` on commit c42a8fe with the quadrature core drawn and extracted, recorded in ``doc/runs/2026-12-25-signoff-iq-2.md``.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +211,8 @@ Run Q is ``.ci/run`` on commit cb5cc8b, whose sign-off of ``signoff/culvert_iq.t
    * - Q1
      - The image-rejection budget took its phase error from threshold offsets, but an offset moves the edges of a switch's conduction window and not its centre, so mismatch shows as gain error (0.25 % per mV a switch), and with the single mixer's switch area IRR at 3 sigma is 32 to 34 dB, 2 to 4 dB over the 30 dB row.
      - medium
-     - Budget on gain. Each switch of culvert_core_iq is two culvert_switches units in parallel, twice the single mixer's W L, at a cost of 0.08 dB of gain at tt. The image-rejection bench prints g and phi apart.
-     - Row image_rejection_mismatch of ``signoff/culvert_iq.toml`` over 30 fixed-seed samples at ss_cold, with g and phi printed: 42.4 to 77.4 dB in run Q, worst sample g = 0.985 and phi = -0.08 degrees; sigma g 0.67 %, sigma phi 0.03 degrees.
+     - Budget on gain. Each switch of culvert_core_iq has twice the single mixer's W L (culvert_switches_iq, four two-finger units a side), at a cost of 0.08 dB of gain at tt, and the four switches share one common-centroid row in the drawn core. The image-rejection bench prints g and phi apart.
+     - Row image_rejection_mismatch of ``signoff/culvert_iq.toml`` over 30 fixed-seed samples at ss_cold, with g and phi printed: 43.0 to 83.4 dB on the extraction in run R, worst sample g = 0.986 and phi = -0.07 degrees, sigma g 0.63 %, sigma phi 0.026 degrees (42.4 to 77.4 dB on the schematics in run Q). Row iq_switch_finger_order of ``signoff/core_iq.toml`` holds the row's order, with fault ``i_and_q_units_exchanged``.
    * - Q2
      - A bare divide-by-2 gives 50 % duty quadrature, which keeps adjacent I and Q gates high together, so c falls and the gain error per mV of threshold offset rises; the four-sine bench cannot show it.
      - medium

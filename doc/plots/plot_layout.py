@@ -82,7 +82,8 @@ def draw(cell):
     bar.style = lay.Annotation.StyleRuler
     bar.fmt = f"{length} um"
     view.insert_annotation(bar)
-    frame = db.DBox(box.left - 1.0, box.bottom - margin - 1.0, box.right + 1.0, box.top + 1.0)
+    # room on the right and above for the pin names drawn beside their points
+    frame = db.DBox(box.left - 1.0, box.bottom - margin - 1.0, box.right + 0.1 * box.width(), box.top + 0.04 * box.height())
     height = round(WIDTH * frame.height() / frame.width())
     view.zoom_box(frame)
     view.save_image(str(png), WIDTH, height)

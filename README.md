@@ -47,6 +47,7 @@ It keeps the transconductor, the bias and the current of culvert_mixer, and culv
                 rf_in -> culvert_transconductor (M3)
 
  culvert_bias, and two culvert_test_mux: x, if_i_p, if_i_n, if_q_p, if_q_n, vbias_test -> test_out
+ culvert_top_iq: the sequencer with six channels steps sel_0 to sel_5
 ```
 
 ## Ports of culvert_mixer
@@ -63,6 +64,7 @@ It keeps the transconductor, the bias and the current of culvert_mixer, and culv
 In culvert_top the sequencer drives the selects from test_en, test_clk and test_rst_n; its pins are in the datasheet.
 
 culvert_mixer_iq has the same supply, RF and test pins, with lo_i_p, lo_i_n, lo_q_p and lo_q_n (402.5 MHz at 0, 180, 90 and 270 degrees, 300 mV peak each from 50 ohm, AC-coupled on chip), if_i_p, if_i_n, if_q_p and if_q_n (the I and Q IF pairs), and sel_0 to sel_5 (x, if_i_p, if_i_n, if_q_p, if_q_n and vbias_test).
+In culvert_top_iq a six-channel instance of the sequencer drives them from the same three test pins.
 
 ## Cells
 
@@ -75,15 +77,17 @@ culvert_mixer_iq has the same supply, RF and test pins, with lo_i_p, lo_i_n, lo_
 | culvert_test_mux | `xschem/culvert_test_mux.sch`, drawn by `layout/culvert_test_mux.tcl` | four transmission gates with local inverters, select pull-downs and the 14 kohm resistor at x |
 | culvert_core | `spice/culvert_core.spice`, drawn by `layout/culvert_core.tcl` | hand-written SPICE: transconductor, switches, loads; its layout is drawn in Magic from the kit's device generators |
 | culvert_mixer | `spice/culvert_mixer.spice` | hand-written SPICE: core, bias, test mux |
-| culvert_loads_iq | `xschem/culvert_loads_iq.sch` | the quadrature mode's loads: two 16.6 kohm res_high_po for the same drop at half the current, and the IF filter capacitors halved |
-| culvert_core_iq | `spice/culvert_core_iq.spice` | hand-written SPICE: transconductor, I and Q pairs of two culvert_switches units each, two culvert_loads_iq, and estimated wire loads until it is drawn |
+| culvert_switches_iq | `xschem/culvert_switches_iq.sch` | one quadrature pair: M1 and M2 at twice the single mixer's W L, each in four two-finger units for the common-centroid row, a 30 um MIM coupling capacitor and two bias resistors at each gate |
+| culvert_loads_iq | `xschem/culvert_loads_iq.sch` | the quadrature mode's loads: two 16.6 kohm res_high_po, each in two halves in series, for the same drop at half the current, and the IF filter capacitors halved |
+| culvert_core_iq | `spice/culvert_core_iq.spice`, drawn by `layout/culvert_core_iq.tcl` | hand-written SPICE: transconductor, the I and the Q culvert_switches_iq, two culvert_loads_iq |
 | culvert_mixer_iq | `spice/culvert_mixer_iq.spice` | hand-written SPICE: quadrature core, bias and two test muxes, the second on if_q_p and if_q_n |
-| culvert_sequencer | `rtl/culvert_sequencer.sv` | SystemVerilog test sequencer, taken through the OpenROAD flow on sky130_fd_sc_hd by `flow/run.sh` |
-| culvert_top | `spice/culvert_top.spice` | hand-written SPICE: culvert_mixer, the sequencer's gate netlist and the pull-downs on test_en, test_clk and test_rst_n |
+| culvert_sequencer | `rtl/culvert_sequencer.sv` | SystemVerilog test sequencer with its channel count as a parameter (4 by default, 6 for the quadrature mode), taken through the OpenROAD flow on sky130_fd_sc_hd by `flow/run.sh` |
+| culvert_top | `spice/culvert_top.spice` | hand-written SPICE: culvert_mixer, the four-channel sequencer's gate netlist and the pull-downs on test_en, test_clk and test_rst_n |
+| culvert_top_iq | `spice/culvert_top_iq.spice` | hand-written SPICE: culvert_mixer_iq, the six-channel sequencer's gate netlist and the same pull-downs |
 
-`make flow` runs the flow and writes the routed gate netlist as SPICE to `build/flow/culvert_sequencer.spice` (`flow/verilog_to_spice.py` types it out with the kit's cells, the tie cells included).
-The xschem netlists are written to `build/xschem/` by the Makefile, and `make layout` runs the three Magic scripts in batch and writes the whole hierarchy of culvert_core, culvert_bias and culvert_test_mux as GDS to `build/layout/`.
-No schematic carries estimated wire loads, because every bench simulates the three drawn blocks from their extractions, which give them.
+`make flow` runs the flow for both channel counts and writes the routed gate netlists as SPICE to `build/flow/culvert_sequencer.spice` and `build/flow_iq/culvert_sequencer_iq.spice` (`flow/verilog_to_spice.py` types them out with the kit's cells, the tie cells included; `flow/config_iq.mk` sets the six channels).
+The xschem netlists are written to `build/xschem/` by the Makefile, and `make layout` runs the four Magic scripts in batch and writes the whole hierarchy of culvert_core, culvert_bias, culvert_test_mux and culvert_core_iq as GDS to `build/layout/`.
+No schematic carries estimated wire loads, because every bench simulates the four drawn blocks from their extractions, which give them.
 The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with its Q = 10 coil and pad capacitance, the two 50 ohm LO sources, the IF amplifier input model, the 100 pF test pin load, the select drive) are the only ideal elements, and none of them is part of the IP.
 
 ## Running
@@ -91,7 +95,7 @@ The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with i
 | command | what it does |
 |---|---|
 | `make conversion` | installs the Python packages, builds the netlists and runs the conversion bench at tt, printing gain, power and the bias reference current |
-| `make test` | the same set-up, the layout and the flow, then the Python tests, `signoff run` whole on `signoff/culvert.toml`, `signoff/core.toml`, `signoff/bias.toml`, `signoff/test_mux.toml` and `signoff/culvert_iq.toml`, the tester limits at the three sign-off corners against the design windows, and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make test` | the same set-up, the layout and the flow, then the Python tests, `signoff run` whole on `signoff/culvert.toml`, `signoff/core.toml`, `signoff/bias.toml`, `signoff/test_mux.toml`, `signoff/core_iq.toml` and `signoff/culvert_iq.toml`, the tester limits at the three sign-off corners against the design windows, and prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make tester-limits` | the dc_nodes bench with 30 mismatch samples at the sign-off corners and ten process and passive corners at the test supply, written into the datasheet's pass limits, outside CI (6 min 33 s on commit c62f933) |
 | `make two-tone` | the two-tone transient of the whole mixer at ss_cold and ff_hot, outside CI (49 min for both corners on commit c62f933, on a shared machine) |
 | `make crossings` | the shortest benches at the crossings of the specification's ranges, outside CI |
@@ -101,8 +105,7 @@ The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with i
 Both need ngspice, xschem, Magic, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff` on the path.
 `make plots` draws the layout picture from the built GDS with `$PYTHON_EXE`, which has the klayout module.
 `doc/plots/plot_results.py` and `doc/plots/plot_datasheet.py` draw the other plots from a finished `make signoff` and the two-tone record.
-`.ci/run` (`make clean` then `make test`) took 22 min 48 s on 8 cores in a clean clone of commit cb5cc8b with a copy of the shared folder beside it and CI=true, with two short runs outside CI on the same machine for its first 5 min, and ended with exit status 0 (456 Python tests passed, `signoff/culvert.toml`, `signoff/core.toml`, `signoff/bias.toml`, `signoff/test_mux.toml` and `signoff/culvert_iq.toml` all SIGNOFF PASS with the lock check passed, the tester limits inside their windows, `signoff/pending` empty).
-A second run on commit 4bcc1fa, with nothing else on the machine, took 25 min 59 s and ended the same way.
+`.ci/run` (`make clean` then `make test`) took 29 min 47 s on 8 cores in a clean clone of commit c42a8fe with a copy of the shared folder beside it, CI=true and nothing else on the machine, and ended with exit status 0 (484 Python tests passed, all six configurations SIGNOFF PASS with the lock check passed, the tester limits inside their windows, `signoff/pending` empty; `doc/runs/2026-12-25-signoff-iq-2.md`, run R).
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 While rows or parts are open its last line is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
 
@@ -149,24 +152,33 @@ RB is drawn as eight 1.66 um units like the vgm replica's Rs, which raised the r
 
 ### Quadrature mode
 
-`signoff/culvert_iq.toml` holds the quadrature mode to rows of the project's own, with culvert_bias and culvert_test_mux from their extractions and the quadrature core's leaves on their schematics with estimated wire loads, because that core is not drawn yet; every row reads "met on the schematic".
-The figures come from `.ci/run` on commit cb5cc8b, recorded in `doc/runs/2026-12-25-signoff-iq.md` (run Q).
+`signoff/culvert_iq.toml` holds the quadrature mode to rows of the project's own, with culvert_core_iq, culvert_bias and culvert_test_mux from their extractions; every row reads "met" but the two test_mode_iq rows, which run the six-channel sequencer's standard cells from their netlists.
+`signoff/core_iq.toml` holds the drawn quadrature core to DRC, LVS, a gain row on the core alone with the bias block, and the finger order of its switch row and loads.
+The figures come from `.ci/run` on commit c42a8fe, recorded in `doc/runs/2026-12-25-signoff-iq-2.md` (run R).
 
 | figure | limit (the project's own) | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| conversion gain, I and Q branches (dB) | at least 10 | 15.68 | 15.56 | 15.59 | transient (`conversion_iq`) |
-| supply power, quadrature LO running (mW) | at most 0.5 | 0.321 | 0.232 | 0.480 | transient (`conversion_iq`) |
-| image rejection, nominal devices (dB) | at least 30 | 124.3 | 124.0 | 134.2 | transient, `culvert/irr.py` (`irr_iq`) |
-| image rejection over 30 mismatch samples, worst (dB) | at least 30 | not a row | 42.4 (g = 0.985, phi = -0.08 degrees) | not a row | same |
-| SSB noise figure of one branch, estimate (dB) | at most 24 | 13.57 | 14.12 | 14.13 | `.noise` and the four-switch LPTV estimate (`noise_iq`) |
-| test pin error, six nodes, worst (mV) | within 3 | 0.002 | 0.016 | -0.005 | transient (`test_mux_iq`) |
-| test pin settling, worst (us) | at most 20 | 11.0 | 13.3 | 9.6 | transient (`test_mux_iq`) |
-| bias start-up, worst (us) | at most 10 | 1.40 | 3.81 | 0.17 | transient (`startup_iq`) |
+| conversion gain, I; Q (dB) | at least 10 | 15.74; 15.73 | 15.59; 15.59 | 15.65; 15.64 | extracted layout, transient (`conversion_iq`) |
+| supply power, quadrature LO running (mW) | at most 0.5 | 0.321 | 0.231 | 0.482 | extracted layout, transient (`conversion_iq`) |
+| image rejection, nominal devices (dB) | at least 30 | 67.3 | 69.9 | 65.5 | extracted layout, transient, `culvert/irr.py` (`irr_iq`) |
+| image rejection over 30 mismatch samples, worst (dB) | at least 30 | not a row | 43.0 (g = 0.986, phi = -0.07 degrees) | not a row | same |
+| SSB noise figure of one branch, estimate (dB) | at most 24 | 13.91 | 14.71 | 14.19 | extracted layout, `.noise` and the four-switch LPTV estimate (`noise_iq`) |
+| test pin error, six nodes, worst (mV) | within 3 | 0.002 | 0.015 | -0.005 | extracted layout, transient (`test_mux_iq`) |
+| test pin settling, worst (us) | at most 20 | 11.0 | 13.3 | 9.6 | extracted layout, transient (`test_mux_iq`) |
+| bias start-up, worst (us) | at most 10 | 1.40 | 3.81 | 0.17 | extracted layout, transient (`startup_iq`) |
+| core alone with the bias block, I and Q gain, lower (dB) | at least 12 | 15.75 | 15.61 | 15.66 | extracted core and bias (`core_iq_gain`, `signoff/core_iq.toml`) |
+| fingers out of order, dummies missing, dummies apart, in the switch row and the loads | 0 each | 0 | | | built GDS (`finger_order`, `signoff/core_iq.toml`) |
+| test pin minus the node the six-channel sequencer selected, x and if_i_p (mV) | within 3 | 0.0013 | 0.0077 | -0.0038 | extracted layout and the sequencer's gate netlist, transient (`test_mode_iq`) |
+| selects on together while the sequencer steps | at most 1 | 1 | 1 | 1 | same (`test_mode_iq`) |
+| six-channel sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | RTL in Icarus (`sequencer_iq`), no corner |
+| six-channel sequencer setup slack; hold slack (ns), 5 % derate | at least 0 | 297.54; 0.13 | | | routed gate netlist, OpenROAD flow (`sequencer_flow_iq`), no violation after routing |
 
-Each switch of culvert_core_iq is two culvert_switches units in parallel, twice the single mixer's W L, because mismatch moves the I to Q gain (0.25 % per mV a switch) and the 30 dB row must hold for every sample (finding Q1 of the design review); it costs 0.08 dB of gain at tt.
-A branch's c is 0.417 at tt against sqrt(2)/pi = 0.450 for ideal quarter-period switching, and Cp at x is 312 to 330 fF.
-The fault `q_pair_on_i_lo` puts the Q pair on lo_i_p and was caught by image_rejection (10.5 dB).
-Driven by 50 % duty trapezoids, as a bare divide-by-2 gives them, each branch loses 1.93 dB at tt (`make square-lo`, `doc/runs/2026-12-25-square-lo.md`), so the LO at the pins must be four sines or 25 % duty non-overlapping quadrature.
+With nominal devices the drawn core's IRR is 65 to 70 dB, against 124 to 134 dB on the leaves' schematics (run Q), because its wiring leaves g at 0.9990 to 0.9994 and phi within 0.006 degrees; the ideal schematic had no such imbalance.
+Over the 30 mismatch samples at ss_cold sigma g was 0.63 % and sigma phi 0.026 degrees, so mismatch still shows as gain error (finding Q1 of the design review).
+Each switch of the quadrature core has twice the single mixer's W L for that reason.
+A branch's c is 0.417 at tt against sqrt(2)/pi = 0.450 for ideal quarter-period switching, and Cp at x is 311 to 337 fF.
+The fault `q_pair_on_i_lo` drives the Q pair's positive gate from lo_i_p in the schematic and in the layout script and was caught by image_rejection (10.5 dB); `i_and_q_units_exchanged` draws the switch row's first two units in the wrong order, which LVS still matches, and was caught by iq_switch_finger_order; `sequencer_wraps_at_four` was caught by sequencer_iq_bench.
+Driven by 50 % duty trapezoids, as a bare divide-by-2 gives them, each branch lost 1.93 dB at tt with the core's leaves on their schematics (`make square-lo`, `doc/runs/2026-12-25-square-lo.md`), so the LO at the pins must be four sines or 25 % duty non-overlapping quadrature.
 
 The noise figure is an estimate from `.noise` at the quiescent point and the linear periodic time-varying method of "Periodic Time-Varying Noise in Current-Commutating CMOS Mixers" (Guo and Wen, 2011), Section 2, because ngspice has no periodic noise analysis.
 The tail node is solved over the LO period with its capacitance (`culvert/lptv.py`), where the paper's transfer functions freeze it in time and so drop the current Cp dv/dt at the LO harmonics.
@@ -206,6 +218,17 @@ culvert_test_mux measures 21.5 by 14.8 um, drawn by `layout/culvert_test_mux.tcl
 Each transmission gate stands in a column with its inverter, the NMOS devices on a vss rail and the PMOS devices in one n-well under a vdd rail, the four select pull-downs stand on the right, and the 14 kohm resistor at x runs under the cell in its own ring so that the wire from x stays short.
 `signoff/test_mux.toml` holds it to zero DRC errors and an LVS match, with the pin error and settling of the mux alone.
 
+![culvert_core_iq layout](doc/plots/culvert_core_iq_layout.png)
+
+culvert_core_iq measures 127.9 by 116.0 um (14835 um2 by LVS), drawn by `layout/culvert_core_iq.tcl`.
+The four switches stand in one row of 36 gates in one diffusion at a 0.49 um pitch, sixteen units of two fingers around a shared drain between two dummy gates at each end: A C D B D B C B A C A D A D C B, where A, B, C and D are the switches on if_i_p, if_i_n, if_q_p and if_q_n.
+Each switch has its four units' centroid on the spine, and of the eight units beside its own, three lead it by a quarter period and three lag it; the other two are a dummy and the opposite switch for A and B, and the opposite switch twice for C and D.
+The sixteen gate pads rise to four metal2 tracks above the row, and the four drain tracks and x run in metal2 across the diffusion.
+The loads are one res_high_po array of eight 35.4 um halves between two dummies, A D C B D A B C with the letters of the switches whose drains they load, each load a pair of halves joined at the top in metal2 or metal3, so that the I and Q loads share one centroid, vdd enters the outer four halves and the outputs leave the inner four.
+The I and Q outputs run in metal4 from the row straight up past the loads to the IF filter capacitors along the top, as mirror images about the spine (if_i_n and if_q_n inner, if_q_p and if_i_p outer).
+The coupling capacitors stand in a column each side (lo_i_n and lo_q_p left, lo_q_n and lo_i_p right), the eight gate bias resistors in one array left of the row, M3 with Rs and Rg under the row with x rising to it in metal4, and Cin and Cmatch in a column at the right.
+`signoff/core_iq.toml` holds it to zero DRC errors and an LVS match, with a gain row on the core alone and the finger order of its switch row and loads.
+
 ![conversion gain by corner](doc/plots/gain_by_corner.png)
 ![IF output at tt](doc/plots/if_output_tt.png)
 
@@ -229,7 +252,7 @@ The earlier runs are in `doc/runs/2026-12-24-crossings.md`, `doc/runs/2026-12-24
 The offset bench at ss_cold with 30 fixed-seed samples gave a mean and 3 sigma range of -14.5 to 15.8 mV, and an earlier schematic run at ff_hot with 300 samples gave -15.6 to 14.7 mV.
 Every crossing meets every row that its benches judge, the project's 13 dB and 0.5 mW rows included, so no crossing was added as a row.
 
-The quadrature mode's conversion bench ran at the same crossings (`make crossings-iq`, commit cb5cc8b, `doc/runs/2026-12-25-crossings-iq.md`), with its core's leaves on their schematics:
+The quadrature mode's conversion bench ran at the same crossings (`make crossings-iq`, commit cb5cc8b, `doc/runs/2026-12-25-crossings-iq.md`), with its core's leaves on their schematics before the core was drawn:
 
 | crossing | gain, I (dB) | gain, Q (dB) | power (mW) | if_i_p, LO idle (V) | x, LO idle (V) |
 |---|---|---|---|---|---|
@@ -244,12 +267,12 @@ Each branch keeps over 10 dB and the power under 0.5 mW at every crossing.
 
 ## What the checks leave out
 
-- LVS drops shorted dummies and compares device totals, so a missing dummy or a wrong finger order still matches, and DRC cannot see finger order either. The `finger_order` benches of `signoff/core.toml` and `signoff/bias.toml` stand in: they read the built GDS and hold fingers out of order, dummies missing and dummies on their own diffusion at zero for the switching pair, the loads, the MK and MREF row, the PMOS mirror row and the bias's resistor array.
+- LVS drops shorted dummies and compares device totals, so a missing dummy or a wrong finger order still matches, and DRC cannot see finger order either. The `finger_order` benches of `signoff/core.toml`, `signoff/bias.toml` and `signoff/core_iq.toml` stand in: they read the built GDS and hold fingers out of order, dummies missing and dummies on their own diffusion at zero for the switching pair, the loads, the MK and MREF row, the PMOS mirror row, the bias's resistor array, the quadrature switch row and the quadrature loads. The quadrature core's gate bias resistors are not matched and not read.
 - The extraction is capacitance only, so no wire resistance or inductance is simulated. Magic also writes the whole diffusion of x on the source of one shorted dummy of the switching pair while the other devices keep their share, which counts about 25 fF of junction at the tail twice (design note on the pair's dummies); the figures err on the pessimistic side by that amount. The bias's nrb net carries the same doubled diffusion on one MK dummy, which adds capacitance there and no DC current.
 - The noise figure is an estimate from `.noise` and the periodic time-varying method, since ngspice has no periodic noise analysis.
-- The sequencer's standard cells are simulated from the kit's netlists, not from the routed layout's extraction, so the test_mode rows read "met on the schematic".
+- The sequencer's standard cells are simulated from the kit's netlists, not from the routed layout's extraction, so the test_mode and test_mode_iq rows read "met on the schematic".
 - Antenna and density rules are not run on the drawn blocks.
-- The quadrature core is not drawn: its leaves run on their schematics with estimated wire loads placed in culvert_core_iq, and none at the switch gates, which are inner nets of culvert_switches (about 13 fF each in the drawn single core).
+- The quadrature mode's crossings and its 50 % duty LO run were made before its core was drawn, with the leaves on their schematics, and have not been run again on the extraction.
 - The two-tone IIP3 transient and the tester limits over the skewed process corners run outside CI (`make two-tone`, `make tester-limits`); CI checks the tester limits at the three sign-off corners only.
 - The kind of configuration that holds the mixer's rows does not check that a bench applies its corner, that its blocks are transistors or that a command's figure comes from a simulation; each bench prints the bias reference current and gives no figure when it is more than 30 % from nominal, and the command benches name the corner's header and netlist that they simulate.
 
@@ -258,5 +281,5 @@ Each branch keeps over 10 dB and the power under 0.5 mW at every crossing.
 Every part of the specification is built: the five leaf cells, culvert_core, culvert_bias and culvert_test_mux with their layouts, culvert_mixer, culvert_top with the sequencer through the OpenROAD flow, the benches for every transistor row, the noise estimate, the Python model with its bench, the datasheet, and five planted faults (two in culvert_bias's schematic and layout script, two in the core's layout script and one in the RTL).
 The repairs of the third design review (M1 to M7) are in, and the supply power is under 0.5 mW at every corner (0.479 mW at ff_hot).
 In the run on commit a6287a4 every row was met, every analog block was simulated from its extraction, all four configurations ended SIGNOFF PASS, and `signoff/pending` was empty.
-The quadrature mode runs on transistors with its own configuration, its rows met in the CI run on commit cb5cc8b, and a sixth fault; its core is not drawn yet, and the sequencer still steps four channels, so culvert_mixer_iq's six selects are driven by the bench.
+The quadrature mode is built the same way: culvert_core_iq is drawn and simulated from its extraction in every bench, a six-channel instance of the sequencer steps its six test nodes in culvert_top_iq, and in the CI run on commit c42a8fe every row of `signoff/culvert_iq.toml` and `signoff/core_iq.toml` was met, with its three planted faults caught.
 The design review's findings and the test or run that covers each are in `doc/design_review.rst`, and each design failure met is described in `doc/notes/`.

@@ -223,25 +223,30 @@ The LO at the pins must be four sines 90 degrees apart (300 mV peak open-circuit
 A 50 % duty quadrature, as a bare divide-by-2 gives it, keeps adjacent I and Q gates high together, so the tail current splits between them: with 50 % duty trapezoids through 50 ohm each branch loses 1.93 dB of gain at tt (run V).
 With the LO as the pins require, the image rejection is IRR = (1 + 2 g cos phi + g^2)/(1 - 2 g cos phi + g^2), from the amplitude ratio g of Q to I and the phase error phi = arg(Q/I) + 90 degrees at the IF.
 
-Figures are from run Q (`.ci/run` on commit cb5cc8b, `doc/runs/2026-12-25-signoff-iq.md`), with culvert_bias and culvert_test_mux extracted and the quadrature core's leaves on their schematics with estimated wire loads, and from run Y (`make crossings-iq` on commit cb5cc8b, `doc/runs/2026-12-25-crossings-iq.md`) and run V (`make square-lo` on commit cb5cc8b, `doc/runs/2026-12-25-square-lo.md`).
+Figures are from run R (`.ci/run` on commit c42a8fe, `doc/runs/2026-12-25-signoff-iq-2.md`), with culvert_core_iq, culvert_bias and culvert_test_mux from their extractions, and from runs Y (`make crossings-iq`, `doc/runs/2026-12-25-crossings-iq.md`) and V (`make square-lo`, `doc/runs/2026-12-25-square-lo.md`), both on commit cb5cc8b before the core was drawn, with its leaves on their schematics and estimated wire loads.
 The limits are the project's own.
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
-| conversion gain, each branch | 1 mV at 403.5 MHz from the source, four-sine LO | 15.56 | 15.68 | 15.68 | dB | at least 10 | schematic core, transient, Q |
+| conversion gain, I and Q branches | 1 mV at 403.5 MHz from the source, four-sine LO | 15.59 | 15.74 | 15.74 | dB | at least 10 | extracted layout, transient, R |
 | conversion gain at the crossings | as above | 15.36 | | 15.71 | dB | at least 10 | schematic core, transient, Y |
 | conversion gain, 50 % duty trapezoid LO | tt | | 13.75 | | dB | | schematic core, transient, V |
-| supply power | quadrature LO running, test mode off | 0.232 | 0.321 | 0.480 | mW | at most 0.5 | schematic core, transient, Q |
-| image rejection | tone at 403.5 MHz, nominal devices | 124.0 | 124.3 | 134.2 | dB | at least 30 | schematic core, transient, Q |
-| image rejection, 30 mismatch samples | ss_cold | 42.4 | | 77.4 | dB | at least 30 | schematic core, transient, Q |
-| I to Q amplitude ratio g, 30 mismatch samples | ss_cold, sigma 0.67 % | 0.985 | | 1.009 | | | schematic core, transient, Q |
-| SSB noise figure of one branch, estimate | 50 ohm source through the match, 1 MHz IF | | 13.57 | 14.13 | dB | at most 24 | schematic core, .noise and four-switch LPTV estimate, Q |
-| test pin minus routed node, six nodes | RF idle, 100 pF, from either rail | -0.005 | | 0.016 | mV | within 3 | schematic core, transient, Q |
-| test pin settling | from either rail | 1.37 | | 13.32 | us | at most 20 | schematic core, transient, Q |
-| bias start-up | supply ramps of 1 us and 100 us | | 1.40 | 3.81 | us | at most 10 | schematic core, transient, Q |
+| supply power | quadrature LO running, test mode off | 0.231 | 0.321 | 0.482 | mW | at most 0.5 | extracted layout, transient, R |
+| image rejection | tone at 403.5 MHz, nominal devices | 65.5 | 67.3 | 69.9 | dB | at least 30 | extracted layout, transient, R |
+| image rejection, 30 mismatch samples | ss_cold | 43.0 | | 83.4 | dB | at least 30 | extracted layout, transient, R |
+| I to Q amplitude ratio g, 30 mismatch samples | ss_cold, sigma 0.63 % | 0.986 | | 1.009 | | | extracted layout, transient, R |
+| SSB noise figure of one branch, estimate | 50 ohm source through the match, 1 MHz IF | | 13.91 | 14.71 | dB | at most 24 | extracted layout, .noise and four-switch LPTV estimate, R |
+| test pin minus routed node, six nodes | RF idle, 100 pF, from either rail | -0.005 | | 0.015 | mV | within 3 | extracted layout, transient, R |
+| test pin settling | from either rail | 1.37 | | 13.31 | us | at most 20 | extracted layout, transient, R |
+| test pin minus the node the six-channel sequencer selected | x, then if_i_p | -0.004 | | 0.008 | mV | within 3 | extracted layout and the sequencer's gate netlist, transient, R |
+| bias start-up | supply ramps of 1 us and 100 us | | 1.40 | 3.81 | us | at most 10 | extracted layout, transient, R |
 
-With the LO idle x sits at 0.34 to 0.47 V in this mode (runs Q and Y), higher than in culvert_mixer because each switch carries half the current, so the tester window for x in the tester procedure applies to culvert_mixer only.
-The sequencer steps four channels, so culvert_mixer_iq's six selects are not yet driven by a sequencer of its own.
+With the LO idle x sits at 0.34 to 0.47 V in this mode (runs R and Y), higher than in culvert_mixer because each switch carries half the current, so the tester window for x in the tester procedure applies to culvert_mixer only.
+In culvert_top_iq the six-channel sequencer steps x, if_i_p, if_i_n, if_q_p, if_q_n and vbias_test from the same test_clk, test_rst_n and test_en pins, with the same 32-cycle dwell and break cycle as culvert_top.
+
+![culvert_core_iq layout](plots/culvert_core_iq_layout.png)
+
+culvert_core_iq measures 127.9 by 116.0 um (14835 um2), drawn by `layout/culvert_core_iq.tcl` (picture by `doc/plots/plot_layout.py` from the built GDS). Its four switches share one common-centroid row with dummies in the same diffusion, the I and Q loads are interdigitated in one array, and the I and Q outputs run to the IF filter capacitors along the top as mirror images about the centre line.
 
 ## Known limitations
 
@@ -250,5 +255,5 @@ The sequencer steps four channels, so culvert_mixer_iq's six selects are not yet
 - The two-tone transient of the whole circuit is a record outside CI (about 20 min a corner); CI judges IIP3 on the model.
 - The sequencer's transistor run covers one channel change and the break cycle; the whole sequence and the mode changes are simulated in Icarus.
 - LVS drops shorted dummies and compares device totals, so the finger order and the dummies of the core's matched rows are held by the project's own measurement of the built GDS (`finger_order` bench).
-- The quadrature core is simulated from its leaves' schematics with estimated wire loads, because it is not drawn yet.
-- `signoff/pending` was empty at runs S and Q.
+- The quadrature mode's crossings and its 50 % duty LO run were made on the core's leaves' schematics before the core was drawn.
+- `signoff/pending` was empty at runs S, Q and R.
