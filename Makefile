@@ -76,6 +76,22 @@ build/layout/culvert_core_iq.gds: layout/culvert_core_iq.tcl
 	  >build/layout/culvert_core_iq.log 2>&1 </dev/null
 	@test -s $@ || (cat build/layout/culvert_core_iq.log; exit 1)
 
+# the views an integrator places: GDS, LEF abstract from Magic and extracted netlist of each drawn block
+DRAWN := culvert_core culvert_bias culvert_test_mux culvert_core_iq
+.PHONY: views
+views: $(DRAWN:%=build/views/%.lef)
+
+build/views/%.lef: build/layout/%.gds layout/views.tcl
+	@mkdir -p build/views
+	VIEW_CELL=$* magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc layout/views.tcl \
+	  >build/views/$*.log 2>&1 </dev/null
+	@test -s $@ && test -s build/views/$*.spice || (cat build/views/$*.log; exit 1)
+
+# the datasheet's pin tables from the LEF abstracts
+.PHONY: pin-tables
+pin-tables: views
+	$(PYTHON) -m culvert.pin_table build/views --datasheet doc/datasheet.md
+
 # the test sequencer through the kit's stock OpenROAD flow, and its routed gate netlist as SPICE for culvert_top
 FLOW_SOURCES := rtl/culvert_sequencer.sv $(wildcard flow/*)
 flow: build/flow/culvert_sequencer.spice build/flow_iq/culvert_sequencer_iq.spice
@@ -91,19 +107,19 @@ build/flow_iq/culvert_sequencer_iq.spice: $(FLOW_SOURCES)
 conversion: setup netlists layout
 	signoff sim signoff/culvert.toml conversion --corner tt
 
-pytest: setup netlists layout
+pytest: setup netlists layout views
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole: the mixer's rows, each drawn block alone, then the quadrature mode
 CONFIGS := signoff/culvert.toml signoff/core.toml signoff/bias.toml signoff/test_mux.toml signoff/core_iq.toml \
   signoff/culvert_iq.toml
 
-signoff: setup netlists layout flow
+signoff: setup netlists layout views flow
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # what CI runs; the tester's limits at the sign-off corners are checked against the design's windows, and the
 # pending list is printed whatever the verdict
-test: pytest layout flow
+test: pytest layout views flow
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  $(PYTHON) -m culvert.tester_limits build/signoff/culvert/spec/values.csv || status=1; \
 	  echo "pending (signoff/pending):"; cat signoff/pending; exit $$status

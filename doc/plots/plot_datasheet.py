@@ -1,7 +1,10 @@
 """Datasheet plots from a finished `signoff run signoff/culvert.toml` and the two-tone run record.
 
-Noise by term and the model's IIP3 come from the model bench's command.log at each corner, the transistor
-two-tone points from the record that `make two-tone` gave.
+    python3 doc/plots/plot_datasheet.py [CLONE]
+
+CLONE is the checkout whose build/signoff holds the run (default: this one). Noise by term and the model's
+IIP3 come from the model bench's command.log at each corner, the transistor two-tone points from the record
+that `make two-tone` gave; the titles name the commit of each.
 """
 import re
 import sys
@@ -16,8 +19,11 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from culvert import two_tone  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_results import commit, netlist_source  # noqa: E402
 
-RUN = ROOT / "build" / "signoff" / "culvert" / "spec"
+CLONE = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else ROOT
+RUN = CLONE / "build" / "signoff" / "culvert" / "spec"
 RECORD = ROOT / "doc" / "runs" / "2026-12-25-two-tone-2.md"
 HERE = Path(__file__).resolve().parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -54,18 +60,23 @@ def noise_by_term():
     labels = [f"{corner}\nNF {model_figures(corner)['nf_ssb_db']:.1f} dB" for corner in CORNERS]
     axis.set_xticks(range(len(CORNERS)), labels)
     axis.set_ylabel("share of output noise (%)")
-    axis.set_title("SSB noise estimate by term, model")
-    axis.legend(fontsize=7, loc="center left", bbox_to_anchor=(1, 0.5))
+    axis.set_title(f"SSB noise estimate by term, model bench\n"
+                   f"{netlist_source(CLONE, 'culvert', 'model_gain_agreement')}, commit {commit(CLONE)}", fontsize=9)
+    axis.legend(fontsize=8, loc="center left", bbox_to_anchor=(1, 0.5))
     figure.tight_layout()
     figure.savefig(HERE / "noise_by_term.png")
 
 
 def two_tone_lines():
-    lines = RECORD.read_text().splitlines()
+    text = RECORD.read_text()
+    lines = text.splitlines()
+    recorded = re.search(r"commit (\w{7})", text)
+    if not recorded:
+        sys.exit(f"{RECORD} names no commit")
     corners = [corner for corner in ("ss_cold", "ff_hot") if two_tone.parse(lines, f"two_tone_{corner}")]
     if not corners:
         sys.exit(f"{RECORD} holds no two_tone readings")
-    figure, axes = plt.subplots(1, len(corners), figsize=(4 * len(corners), 3.2), dpi=100, squeeze=False)
+    figure, axes = plt.subplots(1, len(corners), figsize=(4.5 * len(corners), 4.4), dpi=100, squeeze=False)
     for axis, corner in zip(axes[0], corners):
         readings = sorted(two_tone.parse(lines, f"two_tone_{corner}"), key=lambda reading: reading.level_dbm)
         result = two_tone.intercept(readings)
@@ -90,8 +101,8 @@ def two_tone_lines():
         axis.set_ylim(products.min() - 10, max(tones.max(), gain + sweep[-1]) + 5)
         axis.set_xlabel("each tone, available power (dBm)")
         axis.set_ylabel("differential IF (dBV)")
-        axis.set_title(corner)
-        axis.legend(fontsize=6, loc="lower right")
+        axis.set_title(f"{corner}, transistors on commit {recorded.group(1)}, model on {commit(CLONE)}", fontsize=9)
+        axis.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=2)
     figure.tight_layout()
     figure.savefig(HERE / "two_tone.png")
 

@@ -109,6 +109,23 @@ Both need ngspice, xschem, Magic, Icarus Verilog, the OpenROAD flow scripts unde
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 While rows or parts are open its last line is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
 
+### Reading the sign-off output
+
+Each `signoff run` prints a line for each group of checks (lock, drc, lvs, pex, lef, spec, faults; a group that does not apply to the configuration's kind is N/A with its reason), the block figures, and the verdict as its last line.
+The rows of the spec group are tabulated in build/signoff/CONFIG/spec/table.md and their values in values.csv beside it.
+
+| word | meaning |
+|---|---|
+| tt, ss_cold, ff_hot | the locked corners: typical transistors at 1.8 V and 27 C; slow ones at 1.62 V and 0 C with high resistor and capacitor values; fast ones at 1.98 V and 85 C with low values |
+| ss_cold sample N | fixed-seed mismatch sample N at that corner |
+| met | met, with every analog block that the bench simulates taken from its extracted layout |
+| met on the schematic | met, with part of the circuit from a schematic; here only the test_mode rows, whose sequencer runs from the standard cells' netlists |
+| met (stretch) | a stretch row of the specification, printed and gating nothing |
+| the project's own | (in this README and the datasheet) a row whose limit the project set beyond the specification; the specification's rows are in the locked `signoff/culvert.limits.toml` |
+| caught by spec:ROW or lvs:CELL | a planted fault made that row or check fail, as it must |
+| note: | what a check left out or estimated, such as the density and antenna rules |
+| SIGNOFF PASS, OPEN, FAIL | the verdict: only PASS is signed off; OPEN means every failure stands in `signoff/pending` |
+
 ## Results
 
 culvert_core, culvert_bias and culvert_test_mux are simulated from their Magic extractions (capacitance only) in every bench, and the sequencer's cells from their netlists.
@@ -234,6 +251,20 @@ The coupling capacitors stand in a column each side (lo_i_n and lo_q_p left, lo_
 
 The two plots above are drawn by `doc/plots/plot_results.py` from the run on commit bed986e, with the core from its extraction, and the noise plot by `doc/plots/plot_datasheet.py` from the same run.
 
+## Views for an integrator
+
+| view | command | where |
+|---|---|---|
+| GDS of each drawn block (culvert_core, culvert_bias, culvert_test_mux, culvert_core_iq) | `make views` (after `make layout`) | build/views/CELL.gds |
+| LEF abstract from Magic, one obstruction over the block and the labelled ports as pins | `make views` | build/views/CELL.lef |
+| extracted netlist from Magic, capacitance only | `make views` | build/views/CELL.spice |
+| pin tables with layer and position, generated from the LEF | `make pin-tables` | doc/datasheet.md, section Integration |
+| routed sequencer, four and six channels | `make flow` | build/flow and build/flow_iq (the OpenROAD flow's results) |
+
+`layout/views.tcl` writes the LEF and the netlist, and each drawn block's configuration names its LEF, so that the sign-off tool's lef check holds the abstract's size, pins and cover.
+A Python test holds each LEF's pins to the ports of the block's netlist and the datasheet's pin tables to the built LEF.
+The IP has no ESD devices of its own; the datasheet's Integration section says what each pin meets.
+
 ## Crossings
 
 The mixer's shortest benches were run once at crossings of the specification's ranges that the locked corners do not reach.
@@ -271,7 +302,8 @@ Each branch keeps over 10 dB and the power under 0.5 mW at every crossing.
 - The extraction is capacitance only, so no wire resistance or inductance is simulated. Magic also writes the whole diffusion of x on the source of one shorted dummy of the switching pair while the other devices keep their share, which counts about 25 fF of junction at the tail twice (design note on the pair's dummies); the figures err on the pessimistic side by that amount. The bias's nrb net carries the same doubled diffusion on one MK dummy, which adds capacitance there and no DC current.
 - The noise figure is an estimate from `.noise` and the periodic time-varying method, since ngspice has no periodic noise analysis.
 - The sequencer's standard cells are simulated from the kit's netlists, not from the routed layout's extraction, so the test_mode and test_mode_iq rows read "met on the schematic".
-- Antenna and density rules are not run on the drawn blocks.
+- Antenna and density rules are not run on the drawn blocks, and no ESD event is simulated; the pad ring must protect every pin.
+- The LEF abstracts are judged for size, pins and cover only; the pins lie inside the blocks, and no router was run against them.
 - The quadrature mode's crossings and its 50 % duty LO run were made before its core was drawn, with the leaves on their schematics, and have not been run again on the extraction.
 - The two-tone IIP3 transient and the tester limits over the skewed process corners run outside CI (`make two-tone`, `make tester-limits`); CI checks the tester limits at the three sign-off corners only.
 - The kind of configuration that holds the mixer's rows does not check that a bench applies its corner, that its blocks are transistors or that a command's figure comes from a simulation; each bench prints the bias reference current and gives no figure when it is more than 30 % from nominal, and the command benches name the corner's header and netlist that they simulate.
