@@ -64,11 +64,18 @@ def draw(cell):
     view.cellview(0).cell = view.cellview(0).layout().cell(cell)
     view.max_hier()
 
-    # pin names as annotations, which keep a readable size at any zoom
+    # pin names as annotations, which keep a readable size at any zoom; a name that would overprint an
+    # earlier one is drawn lower, on a leader from its pin
+    placed = []
+    step = 0.035 * box.height()
     for name, point in pins(layout, top):
+        text = db.DPoint(point.x, point.y)
+        while any(abs(text.x - other.x) < 0.08 * box.width() and abs(text.y - other.y) < step for other in placed):
+            text = db.DPoint(text.x, text.y - step)
+        placed.append(text)
         label = lay.Annotation()
         label.p1 = point
-        label.p2 = point
+        label.p2 = text
         label.style = lay.Annotation.StyleCrossStart
         label.fmt = name
         view.insert_annotation(label)
