@@ -20,7 +20,8 @@ setup:
 netlists: $(NETLISTS) build/core/culvert_core.spice build/core/culvert_core_iq.spice
 
 # set undo_type memory: xschem runs started together otherwise collide on ~/.xschem
-build/xschem/%.spice: xschem/%.sch
+# the symbol beside a schematic sets the port order of its .subckt line
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
