@@ -146,7 +146,6 @@ crossings: setup netlists layout
 	  signoff sim benches/crossings.toml test_mux --corner $$corner; done
 	signoff sim benches/crossings.toml offset --corner ss_cold
 
-# two-tone intermodulation of the whole mixer at the IIP3 corners, outside CI (about 20 minutes a corner)
 # the quadrature mode's shortest bench at the same crossings, outside CI
 crossings-iq: setup netlists layout
 	for corner in $(CROSSINGS) tt_cold tt_hot; do \
@@ -156,6 +155,25 @@ crossings-iq: setup netlists layout
 square-lo: setup netlists layout
 	signoff sim benches/quadrature_square.toml irr_iq_square --corner tt
 
+# input impedance, s11, 1 dB compression and supply current of both modes at the sign-off corners (outside CI)
+.PHONY: rf-ports
+rf-ports: setup netlists layout
+	status=0; for corner in tt ss_cold ff_hot; do for bench in rf_input compression; do \
+	  signoff sim benches/rf_ports.toml $$bench --corner $$corner \
+	    --out build/rf_ports/$$bench-$$corner || status=1; \
+	  signoff sim benches/rf_ports_iq.toml $${bench}_iq --corner $$corner \
+	    --out build/rf_ports/$${bench}_iq-$$corner || status=1; done; done; exit $$status
+
+# LO port, IF port and LO feedthrough of both modes at the sign-off corners (outside CI)
+.PHONY: lo-if-ports
+lo-if-ports: setup netlists layout
+	status=0; for corner in tt ss_cold ff_hot; do for bench in lo_port if_port lo_feedthrough; do \
+	  signoff sim benches/lo_if_ports.toml $$bench --corner $$corner \
+	    --out build/lo_if_ports/$$bench-$$corner || status=1; \
+	  signoff sim benches/lo_if_ports_iq.toml $${bench}_iq --corner $$corner \
+	    --out build/lo_if_ports/$${bench}_iq-$$corner || status=1; done; done; exit $$status
+
+# two-tone intermodulation of the whole mixer at the IIP3 corners, outside CI (about 20 minutes a corner)
 two-tone: setup netlists layout
 	signoff sim benches/two_tone.toml two_tone --corner ss_cold
 	signoff sim benches/two_tone.toml two_tone --corner ff_hot

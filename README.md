@@ -103,6 +103,9 @@ The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with i
 | `make crossings` | the shortest benches at the crossings of the specification's ranges, outside CI |
 | `make crossings-iq` | the quadrature mode's conversion bench at the same crossings, outside CI |
 | `make square-lo` | the quadrature mode driven by 50 % duty trapezoid quadrature at tt, outside CI |
+| `make rf-ports` | input impedance, S11, P1dB and supply current of both modes at the three sign-off corners, outside CI (39 min as twelve separate runs, two at a time, on a shared machine; run F) |
+| `make lo-if-ports` | LO input impedance and drive, IF output impedance and bandwidth, and LO feedthrough of both modes at the three corners, outside CI (22 min 51 s on a shared machine; run G) |
+| `make views` | GDS, LEF abstract and extracted netlist of each drawn block into build/views |
 
 Both need ngspice, xschem, Magic, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff` on the path.
 `make plots` draws the layout picture from the built GDS with `$PYTHON_EXE`, which has the klayout module.
@@ -135,7 +138,7 @@ The sign-off tool marks a row "met" when every analog block that its bench simul
 The figures below come from one run, `make signoff` in a clean clone of commit a6287a4 on 2026-12-25, recorded in `doc/runs/2026-12-25-signoff-3.md`; all four configurations ended SIGNOFF PASS.
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
 Rows named "the project's own" are limits of this project beyond the specification's.
-The datasheet, `doc/datasheet.md`, gives the same figures as min, typ and max with the crossings, the tester procedure and the plots.
+The datasheet, `doc/datasheet.md`, gives the same figures as min, typ and max with the crossings, the tester procedure and the plots, and its section Port characteristics gives the input impedance and S11, P1dB, the LO and IF port impedances, the IF bandwidth and the LO feedthrough of both modes (runs F and G, outside CI).
 
 | figure | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|

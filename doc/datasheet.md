@@ -218,6 +218,33 @@ The power row is set at typical only, and the min and max of the power are the s
 The gain reads 13.37 dB at ss_cold and 13.55 dB at ff_hot, so tt gives both its typical and its max.
 The test_mode bench runs test_clk at 1.6 MHz, so that the 32-cycle dwell equals the 20 us settling limit, and reads the pin 19.8 us after selection. The tester procedure clocks at 1.0 MHz or slower.
 
+## Port characteristics
+
+The figures below are from extracted layouts of every analog block, with the LO running as in the operating conditions, test mode off, and the RF source, LO sources and IF load of the benches.
+Run F is `make rf-ports` and run G is `make lo-if-ports`, both on the working tree on top of commit 364efe7, whose circuits are those of the sign-off runs (`doc/runs/2026-12-25-rf-ports.md`, `doc/runs/2026-12-25-lo-if-ports.md`).
+Both run outside CI; the rows of the project's own in their configurations are the supply current and the IF bandwidth.
+Each cell gives culvert_mixer first and culvert_mixer_iq second where they differ; for the quadrature mode the figure is the worse of I and Q.
+
+| parameter | conditions | tt | ss_cold | ff_hot | unit | limit | run |
+|---|---|---|---|---|---|---|---|
+| supply current | 1.8, 1.62, 1.98 V; LO running, RF idle | 177 / 179 | 142 / 143 | 242 / 243 | uA | at most 500 at tt | F |
+| input impedance at the rf_in pin, 0.25 pF pad excluded | 403.5 MHz | 2.6 - j214 | 2.1 - j193 | 3.2 - j238 / 3.3 - j238 | ohm | | F |
+| input impedance at the pin, 402 to 405 MHz | | 2.5 - j215 to 2.6 - j213 | 2.1 - j194 to 2.1 - j192 | 3.2 - j239 to 3.3 - j237 | ohm | | F |
+| S11 at the source side of the 73 nH coil, 50 ohm | 402 to 405 MHz | -7.46 to -7.59 | -6.70 to -6.90 | -6.07 to -6.43 | dB | | F |
+| input P1dB, available power | 403.5 MHz, 1 MHz IF | -20.4 / -19.8 | -20.6 / -19.9 | -18.8 / -19.3 | dBm | | F |
+| LO input impedance, each pin, series | 402.5 MHz | 2647 - j1318 / 1328 - j634 to 1368 - j655 | 2890 - j1467 / 1452 - j698 to 1500 - j724 | 2390 - j1197 / 1199 - j583 to 1231 - j599 | ohm | | G |
+| LO power into each pin | 300 mV peak open-circuit from 50 ohm, -6.5 dBm available | -18.8 / -15.9 | -19.2 / -16.3 | -18.4 / -15.5 | dBm | | G |
+| IF output impedance, differential, parallel R and C | 1 MHz, each branch for the quadrature mode | 15.9 k, 0.97 pF / 31.2 k, 0.50 pF | 17.9 k, 1.08 pF / 35.1 k, 0.56 pF | 13.9 k, 0.87 pF / 27.1 k, 0.45 pF | ohm, pF | | G |
+| IF bandwidth, -3 dB from the gain at 1 MHz | IF amplifier input as the load | 8.91 / 7.63 | 7.36 / 6.46 | 11.01 / 9.26 | MHz | at least 3 | G |
+| LO feedthrough across the IF pair, 402.5 MHz | RF idle | 28.6 / 30.7 | 22.0 / 23.3 | 40.4 / 43.8 | mV peak | | G |
+| LO feedthrough at each IF pin, 805 MHz | RF idle | 2.6 / 5.4 | 2.4 / 4.2 | 2.6 / 7.3 | mV peak | | G |
+
+The input is a series resonance of the off-chip coil with the pad and the input capacitors, tuned for voltage gain from the source to the pad (about 2.7 times) rather than for a 50 ohm match, so S11 is poor: at resonance the source sees the coil's loss of about 18.5 ohm and the pin's 2 to 3 ohm.
+The pin looks like 1.84 pF (tt), 2.04 pF (ss_cold) and 1.66 pF (ff_hot) in parallel with about 18 kohm.
+The LO pins take 9.5 to 12 dB less than the source's available power, because each sees a MIM coupling capacitor and a switch gate far above 50 ohm; the drive is therefore stated as the 300 mV peak open-circuit voltage from 50 ohm.
+The IF amplifier must reject the LO feedthrough across the pair, up to 44 mV peak at ff_hot, and the 805 MHz common-mode component at each pin.
+P1dB lies 6.9 dB (ss_cold) and 8.4 dB (ff_hot) below the two-tone IIP3 of the transistors on commit c62f933, against 9.6 dB for a pure cubic.
+
 ## Characteristic curves
 
 ![conversion gain by corner](plots/gain_by_corner.png)
