@@ -311,6 +311,8 @@ Each branch keeps over 10 dB and the power under 0.5 mW at every crossing.
 - The LEF abstracts are judged for size, pins and cover only; the pins lie inside the blocks, and no router was run against them.
 - The quadrature mode's crossings and its 50 % duty LO run were made before its core was drawn, with the leaves on their schematics, and have not been run again on the extraction.
 - The two-tone IIP3 transient and the tester limits over the skewed process corners run outside CI (`make two-tone`, `make tester-limits`); CI checks the tester limits at the three sign-off corners only.
+- The port figures of the datasheet (input impedance, S11, P1dB, LO and IF ports, IF bandwidth, LO feedthrough) run outside CI (`make rf-ports`, `make lo-if-ports`); CI runs their decks only on stand-ins with known answers in the Python tests.
+- The xschem symbols are checked for their pins and pin order only, not for their drawing.
 - The kind of configuration that holds the mixer's rows does not check that a bench applies its corner, that its blocks are transistors or that a command's figure comes from a simulation; each bench prints the bias reference current and gives no figure when it is more than 30 % from nominal, and the command benches name the corner's header and netlist that they simulate.
 
 ## Status
@@ -319,4 +321,5 @@ Every part of the specification is built: the five leaf cells, culvert_core, cul
 The repairs of the third design review (M1 to M7) are in, and the supply power is under 0.5 mW at every corner (0.479 mW at ff_hot).
 In the run on commit a6287a4 every row was met, every analog block was simulated from its extraction, all four configurations ended SIGNOFF PASS, and `signoff/pending` was empty.
 The quadrature mode is built the same way: culvert_core_iq is drawn and simulated from its extraction in every bench, a six-channel instance of the sequencer steps its six test nodes in culvert_top_iq, and in the CI run on commit c42a8fe every row of `signoff/culvert_iq.toml` and `signoff/core_iq.toml` was met, with its three planted faults caught.
+The views an integrator needs are built by `make views` (GDS, LEF and extracted netlist of each drawn block), with xschem symbols for every leaf and both top cells and the datasheet's pin tables, port characteristics and ESD statement.
 The design review's findings and the test or run that covers each are in `doc/design_review.rst`, and each design failure met is described in `doc/notes/`.
