@@ -109,7 +109,7 @@ The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with i
 
 Both need ngspice, xschem, Magic, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff` on the path.
 `make plots` draws the layout picture from the built GDS with `$PYTHON_EXE`, which has the klayout module.
-`doc/plots/plot_results.py` and `doc/plots/plot_datasheet.py` draw the other plots from a finished `make signoff` and the two-tone record.
+`doc/plots/plot_results.py` and `doc/plots/plot_datasheet.py` draw the other plots from a finished `make signoff` or `make test` in the checkout given as their argument, and from the two-tone record; each title names the commit and whether the rows were met on extracted layouts.
 `.ci/run` (`make clean` then `make test`) took 29 min 47 s on 8 cores in a clean clone of commit c42a8fe with a copy of the shared folder beside it, CI=true and nothing else on the machine, and ended with exit status 0 (484 Python tests passed, all six configurations SIGNOFF PASS with the lock check passed, the tester limits inside their windows, `signoff/pending` empty; `doc/runs/2026-12-25-signoff-iq-2.md`, run R).
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 While rows or parts are open its last line is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
@@ -254,7 +254,7 @@ The coupling capacitors stand in a column each side (lo_i_n and lo_q_p left, lo_
 ![conversion gain by corner](doc/plots/gain_by_corner.png)
 ![IF output at tt](doc/plots/if_output_tt.png)
 
-The two plots above are drawn by `doc/plots/plot_results.py` from the run on commit bed986e, with the core from its extraction, and the noise plot by `doc/plots/plot_datasheet.py` from the same run.
+The two plots above are drawn by `doc/plots/plot_results.py` from the CI run on commit c42a8fe (run R), with every analog block from its extraction, and the noise and two-tone plots by `doc/plots/plot_datasheet.py` from the same run and the two-tone record.
 
 ## Views for an integrator
 

@@ -193,6 +193,8 @@ Each figure names its run:
 - L: `make tester-limits` on commit c62f933, the pass limits of the tester procedure
 - X: `make crossings` on commit c62f933, recorded in `doc/runs/2026-12-25-crossings-2.md`
 - T: `make two-tone` on commit c62f933, recorded in `doc/runs/2026-12-25-two-tone-2.md`, every analog block from its extraction
+- R: `.ci/run` on commit c42a8fe, recorded in `doc/runs/2026-12-25-signoff-iq-2.md`, every analog block from its extraction; the rows of `signoff/culvert.toml` gave the same values as in run S
+- F and G: `make rf-ports` and `make lo-if-ports`, the port characteristics below
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
@@ -249,21 +251,21 @@ P1dB lies 6.9 dB (ss_cold) and 8.4 dB (ff_hot) below the two-tone IIP3 of the tr
 
 ![conversion gain by corner](plots/gain_by_corner.png)
 
-Conversion gain at the three corners, run S, extracted core.
+Conversion gain of culvert_mixer and of both branches of culvert_mixer_iq at the three corners, run R, every analog block from its extraction.
 
 ![noise by term](plots/noise_by_term.png)
 
-Shares of the output noise by source in the SSB noise estimate at each corner, run S, from the model bench's log.
+Shares of the output noise by source in the SSB noise estimate at each corner, run R (the same figures as run S), from the model bench's log.
 The transconductor gives 61 to 64 %, the switches' white noise 21 to 23 %, the loads 7 to 9 %, the LO port 7 to 8 % and the switches' flicker noise under 0.3 % at a 1 MHz IF.
 
 ![two-tone lines](plots/two_tone.png)
 
 Tones and third-order products of the two-tone transient on transistors (points, run T) against the available power of each tone.
-The tone line has a slope of 1 through the lowest fitted level, the solid product line meets it at the model's IIP3 (run S), and the dotted one at the IIP3 fitted to the transistor points where the slopes are 1 and 3 within 0.05.
+The tone line has a slope of 1 through the lowest fitted level, the solid product line meets it at the model's IIP3 (run R, the same as run S), and the dotted one at the IIP3 fitted to the transistor points where the slopes are 1 and 3 within 0.05.
 
 ![culvert_core layout](plots/culvert_core_layout.png)
 
-The drawn core from the GDS that `make layout` writes.
+The drawn core from the GDS that `make layout` writes, with its pins named and a scale bar.
 
 ## Model
 
