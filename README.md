@@ -110,7 +110,10 @@ The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with i
 Both need ngspice, xschem, Magic, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff` on the path.
 `make plots` draws the layout picture from the built GDS with `$PYTHON_EXE`, which has the klayout module.
 `doc/plots/plot_results.py` and `doc/plots/plot_datasheet.py` draw the other plots from a finished `make signoff` or `make test` in the checkout given as their argument, and from the two-tone record; each title names the commit and whether the rows were met on extracted layouts.
-`.ci/run` (`make clean` then `make test`) took 29 min 47 s on 8 cores in a clean clone of commit c42a8fe with a copy of the shared folder beside it, CI=true and nothing else on the machine, and ended with exit status 0 (484 Python tests passed, all six configurations SIGNOFF PASS with the lock check passed, the tester limits inside their windows, `signoff/pending` empty; `doc/runs/2026-12-25-signoff-iq-2.md`, run R).
+On this machine (8 cores, nothing else running, the Python and Debian packages already installed), `make conversion` took 2 min 12 s in a fresh clone of commit b84dec6 with an empty HOME, its conversion bench with 30 mismatch samples at tt included.
+`.ci/run` (`make clean` then `make test`) took 26 min 55 s in a clean clone of commit 2506e50 with a copy of the shared folder beside it and CI=true, of which the Python tests took 5 min 3 s.
+It ended with exit status 0: 558 Python tests passed, all six configurations SIGNOFF PASS with the lock check passed and the LEF of each drawn block judged, the tester limits inside their windows and `signoff/pending` empty (`doc/runs/2026-12-25-signoff-views.md`).
+The figures of the results tables come from run R on commit c42a8fe (29 min 47 s, `doc/runs/2026-12-25-signoff-iq-2.md`), whose values.csv the later run matched row for row.
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 While rows or parts are open its last line is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
 
