@@ -301,10 +301,10 @@ def test_quadrature_sides_hold_one_gate_each(tmp_path):
     assert {finger.nets[0] for finger in switches.sides[2]} == {"if_q_p"}
 
 
-def test_extracted_quadrature_core_gives_eight_fingers_a_side(tmp_path):
+def test_extracted_quadrature_core_gives_each_finger_on_its_side(tmp_path):
     _, switches = switches_of(tmp_path, QUADRATURE_EXTRACTED, mixer=bench.QUADRATURE)
     assert switches.gates == [[f"xdut.xcore.xsw_{branch}_{side}"] for branch in ("i", "q") for side in ("gp", "gn")]
-    assert [len(side) for side in switches.sides] == [8, 8, 8, 8]
+    assert [len(side) for side in switches.sides] == [2, 2, 2, 2]
     assert all(finger.nets[0] == "if_i_n" and finger.nets[2] == "xdut.x" for finger in switches.sides[1])
 
 
@@ -329,8 +329,9 @@ def test_extracted_quadrature_terms_find_the_loads_in_halves(tmp_path):
     cells, switches = switches_of(tmp_path, QUADRATURE_EXTRACTED, mixer=bench.QUADRATURE)
     terms = netlist.device_terms(bench.QUADRATURE, cells, switches, measure.tail_parts(switches))
     counts = {term: list(terms.values()).count(term) for term in set(terms.values())}
-    assert counts["switch"] == 32
+    assert counts["switch"] == 8
     assert counts["loads"] == 8
+    assert terms["xdut.xcore.x29"] != "loads"
 
 
 def test_a_load_half_that_ends_on_vss_is_not_a_load(tmp_path):
