@@ -40,7 +40,7 @@ build/core/culvert_core_iq.spice: spice/culvert_core_iq.spice $(CORE_IQ_LEAVES:%
 .PHONY: layout
 layout: build/layout/culvert_core.gds
 
-build/layout/culvert_core.gds: layout/culvert_core.tcl
+build/layout/culvert_core.gds: layout/culvert_core.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc layout/culvert_core.tcl \
@@ -50,7 +50,7 @@ build/layout/culvert_core.gds: layout/culvert_core.tcl
 # culvert_bias drawn the same way
 layout: build/layout/culvert_bias.gds
 
-build/layout/culvert_bias.gds: layout/culvert_bias.tcl
+build/layout/culvert_bias.gds: layout/culvert_bias.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc layout/culvert_bias.tcl \
@@ -60,7 +60,7 @@ build/layout/culvert_bias.gds: layout/culvert_bias.tcl
 # culvert_test_mux drawn the same way
 layout: build/layout/culvert_test_mux.gds
 
-build/layout/culvert_test_mux.gds: layout/culvert_test_mux.tcl
+build/layout/culvert_test_mux.gds: layout/culvert_test_mux.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc layout/culvert_test_mux.tcl \
@@ -70,7 +70,7 @@ build/layout/culvert_test_mux.gds: layout/culvert_test_mux.tcl
 # the quadrature core drawn the same way
 layout: build/layout/culvert_core_iq.gds
 
-build/layout/culvert_core_iq.gds: layout/culvert_core_iq.tcl
+build/layout/culvert_core_iq.gds: layout/culvert_core_iq.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc layout/culvert_core_iq.tcl \

@@ -2,6 +2,7 @@
 # run from the repository root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/culvert_core.tcl
 
+set draw [file join [file dirname [file normalize [info script]]] draw.tcl]
 set out build/layout
 file mkdir $out
 cd $out
@@ -10,74 +11,7 @@ load culvert_core
 box 0 0 0 0
 snap internal
 
-# drawing helpers, lengths in um
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square metal1 $x $y 0.32
-    square metal2 $x $y 0.32
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.4
-    square metal3 $x $y 0.5
-    square via2 $x $y 0.28
-}
-
-proc via3 {x y} {
-    square metal3 $x $y 0.5
-    square metal4 $x $y 0.5
-    square via3 $x $y 0.32
-}
-
-proc pin {name layer x y} {
-    square $layer $x $y 0.5
-    box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
-    label $name c $layer
-    port make
-}
-
-# kit generator, cell origin placed at (x, y)
-proc device {name generator x y orientation args} {
-    set parameters [magic::gencell_defaults $generator sky130 [dict create {*}$args]]
-    if {[dict get $parameters class] eq "capacitor"} {
-        foreach side {w l} {
-            if {[dict get $parameters $side] > 30} {
-                error "$name: MIM side over 30 um, the generator would clamp it"
-            }
-        }
-    }
-    set parameters [sky130::${generator}_check $parameters]
-    set cell [magic::gencell_makecell sky130::$generator {*}$parameters]
-    box 0 0 0 0
-    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
-    identify $name
-}
-
-# ptap ring on vss through the centre line (x1, y1) to (x2, y2), drawn like the generators' rings
-proc guard_ring {x1 y1 x2 y2} {
-    foreach {a b c d vertical} [list $x1 $y1 $x1 $y2 1  $x2 $y1 $x2 $y2 1  $x1 $y1 $x2 $y1 0  $x1 $y2 $x2 $y2 0] {
-        rect locali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
-        if {$vertical} {
-            set contact [list [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]]
-        } else {
-            set contact [list [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]]
-        }
-        rect psubdiffcont {*}$contact
-        rect viali {*}$contact
-        rect psubdiff [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-    }
-}
+source $draw
 
 # floorplan: a band of devices at the bottom, the LO coupling and input MIMs above it,
 # the IF filter and match MIMs on top, and the loads in a column at the left edge.

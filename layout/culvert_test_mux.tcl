@@ -2,6 +2,7 @@
 # run from the repository root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/culvert_test_mux.tcl
 
+set draw [file join [file dirname [file normalize [info script]]] draw.tcl]
 set out build/layout
 file mkdir $out
 cd $out
@@ -10,45 +11,7 @@ load culvert_test_mux
 box 0 0 0 0
 snap internal
 
-# drawing helpers, lengths in um
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square metal1 $x $y 0.32
-    square metal2 $x $y 0.32
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.4
-    square metal3 $x $y 0.5
-    square via2 $x $y 0.28
-}
-
-proc pin {name layer x y} {
-    square $layer $x $y 0.5
-    box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
-    label $name c $layer
-    port make
-}
-
-# kit generator, cell origin placed at (x, y)
-proc device {name generator x y orientation args} {
-    set parameters [magic::gencell_defaults $generator sky130 [dict create {*}$args]]
-    set parameters [sky130::${generator}_check $parameters]
-    set cell [magic::gencell_makecell sky130::$generator {*}$parameters]
-    box 0 0 0 0
-    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
-    identify $name
-}
+source $draw
 
 # single-finger MOS with one gate contact, placed by the centre of its diffusion.
 # With one contact the generator centres the cell between diffusion and contact, so the

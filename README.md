@@ -88,7 +88,7 @@ In culvert_top_iq a six-channel instance of the sequencer drives them from the s
 Each leaf schematic has its xschem symbol beside it (`xschem/CELL.sym`), and culvert_mixer and culvert_mixer_iq have symbols of their own (`xschem/culvert_mixer.sym`, `xschem/culvert_mixer_iq.sym`) whose pins follow the hand SPICE subcircuits; these two netlist as a call only, so a design that places them must include `spice/culvert_mixer.spice` or `spice/culvert_mixer_iq.spice` and the leaf netlists.
 The pin order of each leaf's symbol sets the port order of its `.subckt` in `build/xschem/`, and `tests/test_symbols.py` holds every symbol's pins to its cell's ports.
 `make flow` runs the flow for both channel counts and writes the routed gate netlists as SPICE to `build/flow/culvert_sequencer.spice` and `build/flow_iq/culvert_sequencer_iq.spice` (`flow/verilog_to_spice.py` types them out with the kit's cells, the tie cells included; `flow/config_iq.mk` sets the six channels).
-The xschem netlists are written to `build/xschem/` by the Makefile, and `make layout` runs the four Magic scripts in batch and writes the whole hierarchy of culvert_core, culvert_bias, culvert_test_mux and culvert_core_iq as GDS to `build/layout/`.
+The xschem netlists are written to `build/xschem/` by the Makefile, and `make layout` runs the four Magic scripts in batch (their drawing procedures are shared in `layout/draw.tcl`) and writes the whole hierarchy of culvert_core, culvert_bias, culvert_test_mux and culvert_core_iq as GDS to `build/layout/`.
 No schematic carries estimated wire loads, because every bench simulates the four drawn blocks from their extractions, which give them.
 The bench-side parts in `benches/bench_parts.spice` (the 50 ohm RF source with its Q = 10 coil and pad capacitance, the two 50 ohm LO sources, the IF amplifier input model, the 100 pF test pin load, the select drive) are the only ideal elements, and none of them is part of the IP.
 
