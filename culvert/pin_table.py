@@ -12,6 +12,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from culvert import datasheet as datasheet_part
+
 # the blocks of each mode, in the order of the datasheet's tables
 MODES = {
     "culvert_mixer": ("culvert_core", "culvert_bias", "culvert_test_mux"),
@@ -152,13 +154,7 @@ END = "<!-- pin tables: end -->"
 
 def write_datasheet(datasheet, lines):
     """Replaces the text between the datasheet's two markers."""
-    datasheet = Path(datasheet)
-    text = datasheet.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise LefError(f"{datasheet}: needs one {BEGIN!r} line and one {END!r} line after it")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    datasheet.write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+    datasheet_part.replace_marked(datasheet, BEGIN, END, lines, LefError)
 
 
 def main(argv=None):

@@ -11,6 +11,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from culvert import datasheet as datasheet_part
+
 SIGNOFF_CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLES = 30
 SIGMAS = 4
@@ -228,13 +230,7 @@ def tester_limits(values, config):
 
 def write_datasheet(datasheet, lines):
     """Replaces the table between the datasheet's two markers."""
-    datasheet = Path(datasheet)
-    text = datasheet.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise LimitError(f"{datasheet}: needs one {BEGIN!r} line and one {END!r} line after it")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    datasheet.write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+    datasheet_part.replace_marked(datasheet, BEGIN, END, lines, LimitError)
 
 
 def main(argv=None):
