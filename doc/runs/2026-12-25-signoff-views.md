@@ -34,3 +34,5 @@ lef check (size, pins, cover of each abstract):
 The values.csv of all six configurations were compared row by row with those of run R (`.ci/run` on commit c42a8fe, `doc/runs/2026-12-25-signoff-iq-2.md`) and are identical.
 
 The same command on commit 7d220e9, whose layout scripts take their drawing procedures from `layout/draw.tcl` (the four GDS unchanged on every layer), took 27 min 8 s and exited 0 with 558 Python tests passed, the same six verdict lines and `signoff/pending` empty; its values.csv matched this run's row for row in all six configurations.
+
+On commit 1980552, where the tester limits and the pin tables share one routine to write the datasheet's marked parts, the same command took 27 min 31 s and exited 0 with 558 Python tests passed, the same six verdict lines and `signoff/pending` empty.
