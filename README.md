@@ -113,7 +113,7 @@ Both need ngspice, xschem, Magic, Icarus Verilog, the OpenROAD flow scripts unde
 On this machine (8 cores, nothing else running, the Python and Debian packages already installed), `make conversion` took 2 min 12 s in a fresh clone of commit b84dec6 with an empty HOME, its conversion bench with 30 mismatch samples at tt included.
 `.ci/run` (`make clean` then `make test`) took 26 min 55 s in a clean clone of commit 2506e50 with a copy of the shared folder beside it and CI=true, of which the Python tests took 5 min 3 s.
 It ended with exit status 0: 558 Python tests passed, all six configurations SIGNOFF PASS with the lock check passed and the LEF of each drawn block judged, the tester limits inside their windows and `signoff/pending` empty (`doc/runs/2026-12-25-signoff-views.md`).
-A last run on commit 7d220e9, after the layout scripts' shared procedures moved to `layout/draw.tcl`, took 27 min 8 s and ended the same way with identical values.
+Runs on commit 7d220e9, after the layout scripts' shared procedures moved to `layout/draw.tcl`, and on commit 1980552, after the datasheet writers were joined, took 27 min 8 s and 27 min 31 s and ended the same way, the first with identical values.
 The figures of the results tables come from run R on commit c42a8fe (29 min 47 s, `doc/runs/2026-12-25-signoff-iq-2.md`), whose values.csv the later run matched row for row.
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 While rows or parts are open its last line is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
